@@ -1,0 +1,43 @@
+Converter wake-up from power-down
+
+.include $ROOT/benches/include/sar_adc.spice
+.include $ROOT/benches/include/supplies.spice
+
+* Timing
+* Four releases, each followed by four conversions: inputs near both ends
+* of the range, each released 0.1 and 0.6 of a cycle after a rising edge.
+.param period=833.333n
+.param lsb={2*vref/512}
+.param release1={6.6*period} release2={70.1*period}
+.param release3={131.6*period} release4={195.1*period}
+.param low=4u
+
+* Inputs
+* Each input steps while PD is high.
+.param top={250*lsb} bottom={-250*lsb}
+vdiff vdiff_s 0 pwl(0 {top}
++ {release3-low} {top} {release3-low+1n} {bottom})
+rdiff vdiff_s 0 1meg
+.include $ROOT/benches/include/inputs.spice
+
+* Converter
+xadc vinp vinn vref avdd dvdd 0 clk rst_n pd
++ d8 d7 d6 d5 d4 d3 d2 d1 d0 valid sar_adc
+
+* Controls
+vrst rst_n_s 0 pwl(0 0 0.5u 0 0.501u {vdd})
+vpd pd_s 0 pwl(0 {vdd} {release1} {vdd} {release1+1n} 0
++ {release2-low} 0 {release2-low+1n} {vdd} {release2} {vdd} {release2+1n} 0
++ {release3-low} 0 {release3-low+1n} {vdd} {release3} {vdd} {release3+1n} 0
++ {release4-low} 0 {release4-low+1n} {vdd} {release4} {vdd} {release4+1n} 0)
+.include $ROOT/benches/include/controls.spice
+
+.control
+save v(vdiff_s) v(pd_s) v(xadc.xcore.vcm) v(xadc.xcore.top_en) v(valid) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+tran 20n 209u
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup.txt v(vdiff_s) v(pd_s) v(xadc.xcore.vcm) v(xadc.xcore.top_en) v(valid) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+.endc
+
+.end

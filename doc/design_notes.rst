@@ -1,0 +1,138 @@
+Design notes
+============
+
+These notes keep each design failure met while the converter was built,
+with its cause and its fix, and each attempt at a limit not yet met. Every
+figure names the run that made it. All figures so far come from the
+schematic: no block is drawn yet.
+
+Runs are named by the command that made them, for example
+``signoff sim signoff/sar_adc.toml converter --corner typical``. The run
+folders are ``build/signoff/sar_adc.sim.BENCH/spec/BENCH/CORNER``.
+
+Conversion time on transistors
+------------------------------
+
+One run of the converter bench (97.2 us of simulated time, a wake-up and
+nine conversions) took 7 min 52 s of CPU time at typical
+(``signoff sim signoff/sar_adc.toml converter --corner typical``, one
+thread). That is about 50 s of CPU a conversion, so a conversion costs
+about 8 % more than the plan's table assumed for the converter bench (6 min
+a run). The sine bench (176 us, seventeen conversions) took 11 min 51 s at
+typical. The CPU table of the plan is corrected with these figures in the
+table below, which counts runs, corners and samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - One run (CPU)
+     - CPU minutes
+   * - converter
+     - 3 corners
+     - 8 min
+     - 24
+   * - sine
+     - typical
+     - 12 min
+     - 12
+   * - wakeup
+     - 3 corners
+     - WAKEUP_TIME
+     - WAKEUP_CPU
+   * - powerdown
+     - 3 corners and 3 for the planted fault
+     - 0.5 min
+     - 3
+   * - comparator_offset
+     - 30 samples at 3 corners
+     - OFFSET_TIME
+     - OFFSET_CPU
+   * - comparator_delay, vcm_loop
+     - 4
+     - under 1 min
+     - 2
+
+Failures and fixes
+------------------
+
+Codes never read in the first converter run
+  The controller's digital output nodes were named ``d8`` to ``valid`` and
+  the bridge drove the pins ``D8`` to ``VALID`` of the same subcircuit.
+  SPICE ignores case, so both were one node and VALID never rose. The
+  digital nodes now carry a ``_d`` suffix.
+
+Analog power printed as failed
+  A ``.meas ... param`` in a deck whose transient runs from a ``.control``
+  block is evaluated a second time after the run, where it fails, and
+  signoff takes the last value. The converter and power-down benches now
+  measure and print from the ``.control`` block.
+
+Slow converter runs too slow
+  ``tran 2n`` sets a maximum step of 2 ns, so a 97 us run took more than
+  10 minutes at typical. A 20 us trial took 115 s with ``tran 2n`` and 77 s
+  with ``tran 20n``, whose steps are still set by the truncation error at
+  every edge. The converter, sine and wake-up benches use ``tran 20n``.
+
+Operating point lost at slow in power-down
+  At slow, 0 C and 1.08 V the operating point of the whole converter went
+  to NaN on the supplies: gmin stepping, source stepping and the transient
+  operating point all failed (``signoff sim signoff/sar_adc.toml powerdown
+  --corner slow``). At the operating point the capacitor arrays' top and
+  bottom plates are joined only through capacitors and switches that are
+  off, so the matrix is nearly singular. The configuration now sets
+  ``rshunt=1e12``, a 1 Tohm shunt on every node. It changes the power-down
+  current by about 1 pA a supply node: the same bench gave 0.163 nA with
+  the shunt and 0.154 nA with ``uic`` and no shunt.
+
+Transmission-gate dead zone in the sampling switch
+  At slow, 0 C and 1.08 V both devices of a 1u/1u gate are near threshold
+  around 0.45 V to 0.55 V, where the on-resistance peaked at 79 kohm, above
+  the 60 kohm that 32 units allow for 5 ns. A wide pmos (6u/0.25u) now
+  carries the middle of the range. The worst bit-8 time constant is 4.18 ns
+  at 0.475 V (``switch_settle --corner slow``).
+
+Sampling switch leakage
+  One lv nmos strong enough for the lower range leaked 0.3 nA to 0.9 nA from
+  the input pin at fast and 70 C. Two nmos in series cut it to 0.12 nA at
+  the same on-resistance. Note that in this kit a longer lv device has a
+  lower threshold (reverse short-channel effect): L = 0.25 um gives the
+  pmos more current than minimum length, while long nmos devices leak more.
+
+Vcm follower offset
+  The OTA's mirror diode sat at 0.24 V while its output sat at 0.5 V, and
+  the short halo-implanted devices' low output resistance gave a systematic
+  offset of -6 mV to -10 mV. A narrow, long mirror device (0.3u/4u), whose
+  gate sits near 0.43 V, brings it under 2.4 mV at every corner
+  (``vcm_start`` at typical, slow and fast).
+
+Vcm tail current at slow
+  A 1:1 mirror of the rhigh-fed bias gave a tail of 0.54 uA at slow and 0 C,
+  below the 0.6 uA that charging the arrays in 3 us needs. A 2:3
+  diode-to-tail ratio and a longer bias resistor give 0.68 uA at slow and
+  1.93 uA from AVDD in all at typical.
+
+Vcm generator power-down leakage
+  The first power-down switches were nmos with L = 0.5 um and the block drew
+  14.7 nA at fast and 70 C. Long lv nmos devices leak 4 nA to 8 nA each when
+  off at 1.32 V, against 0.5 nA at minimum length. The divider switch is now
+  a pmos at the VREF end and the bias switch a minimum-length nmos: 0.92 nA
+  (``vcm_start --corner fast``).
+
+Comparator hysteresis
+  COMPARATOR_NOTES
+
+Observations not yet explained
+------------------------------
+
+Gain at the ends of the range
+  At typical the converter's codes at -231 and +222 LSB are one code further
+  out than ideal (23 for 24, 478 for 477), and the sine bench shows the same
+  at 199.4 and 219.4 LSB. Both ends move outwards, which is a gain of about
+  +0.2 %, not an offset. The MIM model has no voltage coefficient and a
+  top-plate parasitic scales input and reference alike, so the likely cause
+  is charge that the comparator's large input pair kicks back into the
+  floating top plates at each decision. The function rows allow 1 LSB and
+  are met, and the model's SNDR is not moved by a gain error, so this stays
+  an observation until the comparator is refined.

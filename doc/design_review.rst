@@ -1,0 +1,109 @@
+Design review
+=============
+
+The converter plan was reviewed before design work by readers who had only
+the specification and the plan, and again later by a second reading of the
+plan. Each finding below holds a failing case that was worked through by
+hand. The table gives the fix that the design carries and the test or run
+that covers it. Where the covering part is not built yet, the finding stays
+on the pending list of the sign-off (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - After power-down release, VCM starts from VSS and the OTA tail is
+       weakest at slow and 0 C. With two sampling cycles the first cycle 0
+       dumps about 1.1 pC into VCM, VCM is 0.2 to 0.3 V high at the
+       sampling instant and the first code is wrong.
+     - high
+     - The controller samples for six cycles after the synchronised PD
+       falls. The tail is at least 0.6 uA at slow (0.68 uA simulated).
+     - The wakeup bench prints ``wake_us`` and the VCM error at the first
+       sampling instant, for inputs at both ends of the range and PD
+       released at two clock phases, at every corner. The controller test
+       checks the six sampling cycles after reset, release and every PD
+       pulse.
+   * - R2
+     - DOUT copied from the trial register at cycle 0 always carries the
+       trial 1 in bit 0, so quantisation doubles and the SNDR falls to
+       about 48.5 dB while the 1 LSB rows still pass.
+     - high
+     - DOUT takes bits 8 to 1 of the trial register and the bit-0
+       decision straight from the comparator.
+     - The controller test checks every DOUT bit with an ideal
+       comparator (codes 0, 1, 2, 85, 170, ... 511). The converter bench
+       needs exact codes at the mid-code DC inputs.
+   * - R3
+     - VALID at the first cycle 0 after reset or release flags a reset
+       value or an abandoned word, which can pass a 2 LSB wake-up test.
+     - medium
+     - A result-ready flag, set only when bit 0 resolves and cleared by
+       RST_N and PD, gates VALID.
+     - Controller test cases for reset, release, PD at cycle 6 and reset
+       mid-conversion. The wakeup bench's measurement fails if a VALID
+       after a release belongs to an instant before it.
+   * - R4
+     - A PD pulse shorter than a cycle powers Vcm down through the pin
+       while no clock edge sees it, and the next code is flagged valid.
+     - medium
+     - Both synchroniser stages are set asynchronously by PD, and Vcm is
+       powered down by the pin or the synchroniser's output, so every
+       pulse restarts the wake-up sequence.
+     - Controller test with PD pulses of 0.3, 0.9 and 1.5 cycles at
+       three phases. The converter run with a pulse in cycle 1 is not
+       built yet and is on the pending list.
+   * - R5
+     - A one-shot 2 mV decision-time deck can measure nothing when the
+       SR latch starts in the answer's state, and offset shifts the
+       effective input.
+     - medium
+     - The comparator_delay bench clocks -2, +2 and -2 mV in turn and
+       prints the larger delay of the later two edges.
+     - comparator_delay, and hand runs with the latch forced high and low
+       by .ic (see the design notes).
+   * - R6
+     - The offset budget left the latch too little once the input pair
+       was counted as a pair, so 30 samples could put the estimate at the
+       12 mV limit.
+     - medium
+     - The sigma is split by device: input pair, latch, rest.
+     - comparator_offset with 30 samples at three corners in CI. The
+       300-sample runs at slow and fast are on the pending list.
+   * - R7
+     - The CPU table counted one run a bench, not corners, samples and
+       faults.
+     - medium
+     - The table counts runs, corners, samples and faults, and the first
+       transistor conversions are timed.
+     - Run times are recorded in the design notes.
+   * - R8
+     - The once-off crossing list ran fast and cold in place of fast and
+       hot at low supply.
+     - medium
+     - The crossing list follows the specification.
+     - Block benches at the crossings, recorded in the design notes. The
+       runs not yet made are on the pending list.
+   * - R9
+     - Budget figures were off (MIM unit area, side capacitance, mismatch,
+       switching charge).
+     - low
+     - Corrected in the plan.
+     - The cdac bench prints each bit's capacitance.
+   * - S1
+     - An offset search that changes a parameter with alterparam and
+       reset redraws the kit's mismatch at every step. For a true sigma of
+       5 mV the results gather near zero and the row passes at about
+       10 mV.
+     - high
+     - The comparator_offset bench steps its input source with ``alter``
+       and never resets, so the search sees one draw, and it checks in
+       the same run that the decision flips across the offset found.
+     - comparator_offset with 30 samples at every corner, and the hand
+       runs in the design notes.

@@ -1,0 +1,137 @@
+"""Tests of the converter's measurements."""
+
+import numpy as np
+import pytest
+
+from measure import codes, post, wakeup_post
+from measure.codes import Conversion, conversions, ideal_code, lsb_of, worst_error
+from measure.waveform import WaveformError, crossings, read_table
+
+VREF, VDD = 1.0, 1.2
+PERIOD = codes.PERIOD
+LSB = lsb_of(VREF)
+
+
+def write_table(path, names, columns):
+    rows = np.column_stack(columns)
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def converter_table(path, words, step=2e-9):
+    """A bench table with one conversion a word of (code, input in volts).
+
+    The input is held at its value only while the top switches are open, so a
+    reader that took the wrong edge of TOP_EN would see another input.
+    """
+    frame = 12 * PERIOD
+    time = np.arange(0, (len(words) + 1) * frame, step)
+    top_en = np.full(time.size, VDD)
+    valid = np.zeros(time.size)
+    bits = np.zeros((9, time.size))
+    vdiff = np.full(time.size, -0.7)
+    for number, (code, volts) in enumerate(words):
+        start = number * frame
+        instant = start + 2 * PERIOD
+        ready = start + frame
+        top_en[(time >= instant) & (time < start + frame)] = 0
+        vdiff[(time >= instant - 0.2 * PERIOD) & (time < instant + 5 * PERIOD)] = volts
+        valid[(time >= ready) & (time < ready + PERIOD)] = VDD
+        for bit in range(9):
+            bits[bit, time >= ready] = VDD * ((code >> bit) & 1)
+    names = ["time", "v(vdiff_s)", "v(xadc.xcore.top_en)", "v(valid)"] + [f"v(d{bit})" for bit in range(8, -1, -1)]
+    write_table(path, names, [time, vdiff, top_en, valid] + [bits[bit] for bit in range(8, -1, -1)])
+
+
+def test_ideal_code_known_answers():
+    assert LSB == pytest.approx(3.90625e-3)
+    assert ideal_code(0.0, VREF) == 255
+    assert ideal_code(100 * LSB, VREF) == 355
+    assert ideal_code(-200 * LSB, VREF) == 55
+    assert ideal_code(0.6 * LSB, VREF) == 256
+    assert ideal_code(0.4 * LSB, VREF) == 255
+    assert ideal_code(-0.6 * LSB, VREF) == 254
+    assert ideal_code(-300 * LSB, VREF) == 0
+    assert ideal_code(300 * LSB, VREF) == 511
+
+
+def test_codes_and_inputs_are_paired(tmp_path):
+    words = [(24, -231 * LSB), (256, 1 * LSB), (1, -254 * LSB), (511, 255.8 * LSB), (300, 40 * LSB)]
+    converter_table(tmp_path / "table.txt", words)
+    found = conversions(read_table(tmp_path / "table.txt"), VREF, VDD)
+    assert [one.code for one in found] == [24, 256, 1, 511, 300]
+    assert [one.ideal for one in found] == [24, 256, 1, 511, 295]
+    assert [one.error for one in found] == [0, 0, 0, 0, 5]
+    assert found[0].input_lsb == pytest.approx(-231, abs=1e-6)
+    assert found[1].instant == pytest.approx(12 * PERIOD + 2 * PERIOD, abs=3e-9)
+
+
+def test_worst_error_in_both_orders():
+    low = Conversion(0, 1, 0.0, 255, 255)
+    high = Conversion(2, 3, 0.0, 258, 255)
+    assert worst_error([low, high]) == 3
+    assert worst_error([high, low]) == 3
+    with pytest.raises(WaveformError):
+        worst_error([])
+
+
+def test_crossing_edges_and_interpolation():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([0.0, 1.0, 0.0, 1.0])
+    assert list(crossings(time, values, 0.25, rising=True)) == pytest.approx([0.25, 2.25])
+    assert list(crossings(time, values, 0.25, rising=False)) == pytest.approx([1.75])
+
+
+def test_missing_and_garbled_tables_fail(tmp_path):
+    with pytest.raises(WaveformError):
+        read_table(tmp_path / "absent.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(valid)\n0 0\n1e-9 1.2\n2e-9 x\n")
+    with pytest.raises(WaveformError):
+        read_table(garbled)
+    short = tmp_path / "short.txt"
+    short.write_text("time v(valid)\n0 0\n1e-9\n2e-9 0\n")
+    with pytest.raises(WaveformError):
+        read_table(short)
+
+
+def test_bit_between_rails_fails(tmp_path):
+    converter_table(tmp_path / "table.txt", [(100, -155 * LSB)])
+    table = read_table(tmp_path / "table.txt")
+    table["v(d3)"] = np.where(table["v(d3)"] > 0, 0.6, 0.0) + 0.6 * (table["v(d3)"] == 0)
+    with pytest.raises(WaveformError):
+        conversions(table, VREF, VDD)
+
+
+def test_valid_without_instant_fails(tmp_path):
+    converter_table(tmp_path / "table.txt", [(100, -155 * LSB)])
+    table = read_table(tmp_path / "table.txt")
+    table["v(xadc.xcore.top_en)"] = np.full(table["time"].size, VDD)
+    with pytest.raises(WaveformError):
+        conversions(table, VREF, VDD)
+
+
+def test_judge_counts_conversions(tmp_path, monkeypatch, capsys):
+    converter_table(tmp_path / "converter.txt", [(0, 0.0), (24, -231 * LSB), (57, -197 * LSB)])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VREF", "1.0")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    post.judge_codes("converter.txt", skipped=1, points=2)
+    assert capsys.readouterr().out.strip().endswith("max_error_lsb = 1")
+    with pytest.raises(WaveformError):
+        post.judge_codes("converter.txt", skipped=1, points=8)
+    monkeypatch.delenv("SIGNOFF_VREF")
+    with pytest.raises(WaveformError):
+        post.judge_codes("converter.txt", skipped=1, points=2)
+
+
+def test_wake_time_takes_first_code_near_the_settled_one():
+    def series(codes_in_order):
+        return [Conversion(1e-5 * (number + 1), 1e-5 * (number + 1.8), 0.0, code, 0)
+                for number, code in enumerate(codes_in_order)]
+
+    assert wakeup_post.wake_time(series([100, 140, 141, 142]), 0.0) == pytest.approx(2e-5)
+    assert wakeup_post.wake_time(series([142, 100, 141, 142]), 0.0) == pytest.approx(1e-5)
+    assert wakeup_post.wake_time(series([139, 150, 142]), 0.5e-5) == pytest.approx(2.5e-5)
+    with pytest.raises(WaveformError):
+        wakeup_post.wake_time(series([1, 2]), 0.0)
