@@ -39,16 +39,16 @@ table below, which counts runs, corners and samples.
      - 12
    * - wakeup
      - 3 corners
-     - WAKEUP_TIME
-     - WAKEUP_CPU
+     - 12 min
+     - 36
    * - powerdown
      - 3 corners and 3 for the planted fault
      - 0.5 min
      - 3
    * - comparator_offset
      - 30 samples at 3 corners
-     - OFFSET_TIME
-     - OFFSET_CPU
+     - 9 s to 12 s
+     - 15
    * - comparator_delay, vcm_loop
      - 4
      - under 1 min
@@ -121,7 +121,43 @@ Vcm generator power-down leakage
   (``vcm_start --corner fast``).
 
 Comparator hysteresis
-  COMPARATOR_NOTES
+  With the NAND SR latch driven straight from the StrongARM's output nodes,
+  a ±2 mV input never flipped the decision, because the latch loads the two
+  nodes differently in its two states. An inverter on each output node now
+  isolates them, and the inverters feed a NOR SR latch, which gives the same
+  logic as the NAND latch on the inverted nodes. The delay bench gives
+  2.84 ns at slow with the latch forced high and forced low by .ic (hand
+  runs of copies of ``comparator_delay --corner slow``).
+
+Comparator offset on the first cut
+  A 2/0.2 latch nmos referred about a fifth of its mismatch to the input,
+  and the offset sigma was 2.53 mV at typical. A 1.6 um2 latch nmos and a
+  weak tail, which keeps the input pair in weak inversion until the latch
+  fires, bring the referral to about a tenth and the sigma to 1.65 mV
+  (``comparator_offset --corner typical --samples 30``). The decision at
+  slow rose from 0.8 ns to 2.8 ns, still far inside the 20 ns limit.
+
+Comparator power-down leakage
+  The first cut drew 14.8 nA from AVDD in reset at fast and 70 C. A 0.5 um
+  wide nmos leaks 0.49 nA there at L = 0.13 um but 4.3 nA at 0.5 um. The
+  tail and latch nmos are now 0.3/0.13 and the pmos 0.3 um long, which gives
+  3.74 nA (hand transient at fast with CLK held low).
+
+Comparator decision energy
+  A decision costs about 250 fJ at typical (hand transient), so ten
+  decisions at 100 kS/s take 0.25 uW, not the 0.1 uW of the plan's budget.
+  The 6.7 uW margin of the power budget absorbs it.
+
+Offset search that redraws its mismatch
+  A search that changes a parameter with alterparam needs a reset, and a
+  reset evaluates the kit's random mismatch again unless the seed is
+  restored, so every step would test another comparator and the sigma would
+  read far too small. The comparator_offset bench steps its input source
+  with ``alter`` between transients and never resets. Two runs with the same
+  seed gave -1.560059 mV both times, a slow ramp of the input in one
+  transient with the same seed flipped the decision at -1.5557 mV against
+  the search's -1.5601 mV (its step is 0.015 mV), and a copy of the deck
+  with the flip check's probes swapped printed no offset.
 
 Observations not yet explained
 ------------------------------
