@@ -12,6 +12,7 @@ PYTHON ?= python3
 # Run the converter at typical and print its codes
 all: rtl
 	signoff sim $(CONFIG) converter --corner typical
+	@cat $(BUILD)/signoff/sar_adc.sim.converter/spec/converter/typical/post.log
 
 # Build the controller for co-simulation
 rtl: $(BUILD)/rtl/sar_ctrl.vvp

@@ -1,7 +1,6 @@
 Vcm generator start-up after power-down
 
 .param release=1u
-.param rswitch=3k
 
 * feed the supplies
 Vavdd avdd_src 0 {vdd}
@@ -20,12 +19,20 @@ Xpdbbuf pd_b pdb_in dvdd 0 sg13g2_buf_2
 Cwire_pd pd 0 20f
 Cwire_pdb pd_b 0 20f
 
+* top switches closed, both polarities through buf_2
+Vtop_on top_on_src 0 {vdd}
+Vtop_off top_off_src 0 0
+Rtop_on top_on_src top_on_in 50
+Rtop_off top_off_src top_off_in 50
+Xtop_on top_on top_on_in dvdd 0 sg13g2_buf_2
+Xtop_off top_off top_off_in dvdd 0 sg13g2_buf_2
+
 Xdut vref avdd 0 pd pd_b vcm vcm_gen
 
 * load with the wire and both arrays through their top switches, bottom plates at VSS
 Cwire_vcm vcm 0 30f
-Rtopp vcm topp {rswitch}
-Rtopn vcm topn {rswitch}
+Xswtopp topp vcm top_on top_off avdd 0 top_switch
+Xswtopn topn vcm top_on top_off avdd 0 top_switch
 Xarrayp topp 0 cap_cmim w=28.28u l=28.28u
 Xarrayn topn 0 cap_cmim w=28.28u l=28.28u
 

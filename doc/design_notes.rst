@@ -54,6 +54,40 @@ table below, which counts runs, corners and samples.
      - under 1 min
      - 2
 
+Crossings run so far
+--------------------
+
+The blocks' short benches were run once outside CI at some of the
+crossings that the specification's ranges allow, with
+``signoff sim signoff/sar_adc.toml BENCH --corner CORNER --at ...``. Every
+figure below meets its target.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Crossing
+     - Figure
+   * - comparator_delay
+     - slow at 1.32 V; fast at 1.08 V; slow at 70 C
+     - 2.01 ns; 1.83 ns; 2.81 ns (limit 20 ns)
+   * - vcm_loop
+     - slow at 1.32 V; fast at 1.08 V
+     - 75.0 deg; 75.1 deg (limit 60 deg)
+   * - vcm_start
+     - slow at 1.32 V; fast at 1.08 V
+     - VCM error at 6 us -0.90 mV and -2.38 mV, power-down current 0.011 nA
+       and 1.14 nA (the bench then loaded VCM through 3 kohm in place of
+       the top switches)
+   * - switch_settle
+     - slow at 70 C; fast at 1.08 V
+     - bit-8 sampling time constant 2.00 ns and 0.52 ns (target 5 ns)
+
+Not run yet: the passives against the transistors (tt with wcs and with
+bcs passives, ss with bcs, ff with wcs), the comparator's offset and
+leakage at any crossing, and the converter benches at any crossing. These
+stay on the pending list under ``crossings``.
+
 Failures and fixes
 ------------------
 
@@ -159,6 +193,13 @@ Offset search that redraws its mismatch
   the search's -1.5601 mV (its step is 0.015 mV), and a copy of the deck
   with the flip check's probes swapped printed no offset.
 
+  The hazard itself was shown with ``tests/cases/mismatch_reset.sp``, one
+  1u/0.13u nmos of the mismatch library, run by hand. Without an
+  ``.option seed`` line its drain current read 6.39 uA, then 5.47 uA after
+  a reset and 4.72 uA after alterparam and a second reset. With
+  ``.option seed=2``, as signoff's header writes it, all three read
+  4.30 uA. The bench does not rely on that and never resets.
+
 Observations not yet explained
 ------------------------------
 
@@ -172,3 +213,10 @@ Gain at the ends of the range
   floating top plates at each decision. The function rows allow 1 LSB and
   are met, and the model's SNDR is not moved by a gain error, so this stays
   an observation until the comparator is refined.
+
+Operating point of the Vcm loop bench at fast
+  At fast the ``.ac`` operating point of ``vcm_loop`` converges only through
+  ngspice's transient fallback (CI run of ``make test``), and signoff notes
+  it. The phase margin is the same 72.96 deg as in the runs whose operating
+  point converged directly, and a ``.nodeset`` of the follower outputs at
+  0.5 V did not help, so it was not kept. The cause is not found yet.

@@ -18,11 +18,12 @@ def write_table(path, names, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def converter_table(path, words, step=2e-9):
+def converter_table(path, words, step=2e-9, extra=None):
     """A bench table with one conversion a word of (code, input in volts).
 
     The input is held at its value only while the top switches are open, so a
     reader that took the wrong edge of TOP_EN would see another input.
+    extra(time) may give more columns as {name: values}.
     """
     frame = 12 * PERIOD
     time = np.arange(0, (len(words) + 1) * frame, step)
@@ -40,7 +41,11 @@ def converter_table(path, words, step=2e-9):
         for bit in range(9):
             bits[bit, time >= ready] = VDD * ((code >> bit) & 1)
     names = ["time", "v(vdiff_s)", "v(xadc.xcore.top_en)", "v(valid)"] + [f"v(d{bit})" for bit in range(8, -1, -1)]
-    write_table(path, names, [time, vdiff, top_en, valid] + [bits[bit] for bit in range(8, -1, -1)])
+    columns = [time, vdiff, top_en, valid] + [bits[bit] for bit in range(8, -1, -1)]
+    for name, values in (extra(time) if extra else {}).items():
+        names.append(name)
+        columns.append(values)
+    write_table(path, names, columns)
 
 
 def test_ideal_code_known_answers():
@@ -135,3 +140,32 @@ def test_wake_time_takes_first_code_near_the_settled_one():
     assert wakeup_post.wake_time(series([139, 150, 142]), 0.5e-5) == pytest.approx(2.5e-5)
     with pytest.raises(WaveformError):
         wakeup_post.wake_time(series([1, 2]), 0.0)
+
+
+def wakeup_table(path, first, second):
+    """Two wake-up episodes of four conversions each, as (codes, Vcm error in volts) pairs."""
+    frame = 12 * PERIOD
+    words = [(code, (code - 255) * LSB) for code in first[0] + second[0]]
+    releases = [0.5 * PERIOD, 4 * frame + 0.5 * PERIOD]
+
+    def extra(time):
+        pd = np.where((time < releases[0]) | ((time >= 4 * frame) & (time < releases[1])), VDD, 0.0)
+        vcm = np.where(time < 4 * frame, 0.5 + first[1], 0.5 + second[1])
+        return {"v(pd_s)": pd, "v(xadc.xcore.vcm)": vcm}
+
+    converter_table(path, words, extra=extra)
+
+
+def test_wakeup_picks_the_worst_episode_in_both_orders(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VREF", "1.0")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    late = ([100, 140, 141, 142], -3e-3)
+    early = ([142, 142, 141, 142], 5e-3)
+    frame = 12 * PERIOD
+    for first, second in ((late, early), (early, late)):
+        wakeup_table(tmp_path / "wakeup.txt", first, second)
+        wakeup_post.main()
+        lines = capsys.readouterr().out.strip().splitlines()
+        assert lines[-1] == f"wake_us = {(frame + 2 * PERIOD - 0.5 * PERIOD) * 1e6:.4f}"
+        assert "vcm_error_mv = 5.000" in lines

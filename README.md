@@ -33,7 +33,27 @@ in ngspice with the kit's models, junction areas on every transistor and
 estimated wire loads, the controller running in d_cosim under Icarus. Each
 names the run that made it. The limits are the specification's.
 
-RESULTS_TABLE
+The figures come from one run of `.ci/run` on a clean clone, whose
+`signoff run signoff/sar_adc.toml` simulated each bench at each corner
+(typical: tt, 1.2 V, 27 °C; slow: ss, 1.08 V, 0 °C, wcs passives; fast: ff,
+1.32 V, 70 °C, bcs passives).
+
+| row | limit | typical | slow | fast | source |
+|---|---|---|---|---|---|
+| code error, 8-point DC sweep (`converter`) | ≤ 1 LSB | 1 | 0 | 0 | schematic |
+| code error, 16 conversions of a -1 dBFS 6.25 kHz sine (`sine`) | ≤ 1 LSB | 1 | | | schematic |
+| analog power at 100 kS/s, AVDD and VREF (`converter`) | ≤ 10 µW | 3.17 | | | schematic |
+| power-down current, AVDD and VREF (`powerdown`) | ≤ 50 nA (stretch ≤ 10 nA at typical) | 0.63 | 0.16 | 7.44 | schematic |
+| wake-up, release to the first code within 2 LSB (`wakeup`) | ≤ 10 µs | 6.59 | 6.59 | 6.59 | schematic |
+| VCM error at the first sampling instant after release (`wakeup`) | ± 20 mV (plan) | -0.30 mV | -0.12 mV | -0.38 mV | schematic |
+| comparator offset, \|mean\| + 3σ of 30 samples (`comparator_offset`) | ≤ 12 mV | 5.01 | 4.96 | 5.21 | schematic |
+| comparator decision at 2 mV (`comparator_delay`) | ≤ 20 ns | | 2.84 ns | | schematic |
+| Vcm loop phase margin, worse load (`vcm_loop`) | ≥ 60° | 74.8 | 77.3 | 73.0 | schematic |
+| SNDR, -1 dBFS sine (model) | ≥ 50 dB at slow, 70 °C | | not built | | model |
+
+The comparator's rows are binding on the extracted layout, which is not
+drawn yet, so their figures here are the schematic's. The numpy model, the
+controller's self-checking bench and its OpenROAD flow are not built yet.
 
 The rows that are not met or not built yet are listed in `signoff/pending`,
 which CI prints.
