@@ -54,6 +54,18 @@ table below, which counts runs, corners and samples.
      - under 1 min
      - 2
 
+Comparator offset over 300 samples
+----------------------------------
+
+The comparator_offset bench ran once outside CI with 300 fixed-seed
+mismatch samples at slow and at fast
+(``signoff sim signoff/sar_adc.toml comparator_offset --corner slow
+--samples 300``, and the same at fast). The sigma was 1.58 mV at slow and
+1.62 mV at fast, and |mean| + 3 sigma 4.78 mV and 4.91 mV, against 4.96 mV
+and 5.21 mV from the 30 samples of CI. The 30-sample figure is therefore
+not reading low. The run with the latch's mismatch turned off, which would
+separate the terms, is not made yet.
+
 Crossings run so far
 --------------------
 
@@ -90,6 +102,35 @@ stay on the pending list under ``crossings``.
 
 Failures and fixes
 ------------------
+
+Codes one off at the ends of the range
+  In the first CI run at typical the converter's codes at -231 and +222 LSB
+  were one code further out than ideal (23 for 24, 478 for 477), and the
+  sine bench showed the same at 199.4 and 219.4 LSB, while slow and fast
+  were exact. Hand runs of a copy of the typical converter deck, cut after
+  the -231 LSB conversion and saving the top plates and the comparator's
+  nodes, showed the cause. At the bit-3 decision the top plates held
+  +2.6 mV, the right sign, but within 0.5 ns of the comparator clock the
+  StrongARM's common-mode kick (about 15 mV on each top plate) had moved the
+  n side 3.1 mV more than the p side, and the decision came out wrong. The
+  kick reaches the bottom plates through the floating top plates, and the
+  plates held at VREF moved 12.4 mV against 8.9 mV for those held at VSS,
+  because the driver's pull-up (two 2u pmos on 1.0 V of gate drive) was
+  weaker than its pull-down. At the ends of the range one side has most
+  plates at VREF and the other most at VSS, so the common-mode kick became
+  a differential error there.
+
+  Attempt 1: 30 pF more VREF decoupling (hand run). The code stayed 23, so
+  the reference's impedance was not the cause.
+
+  Attempt 2: the driver's pmos widened to 6u, and one driver for every 32
+  units as for the switches (8, 4 and 2 drivers for bits 8, 7 and 6). The
+  bottom plates then moved 1.4 mV (VSS) and 1.1 mV (VREF), the differential
+  input was kept through the kick, and the code became 24 (hand run). The
+  design carries this fix. The converter bench at typical then gave all
+  eight codes exact, 24 to 477, with 3.22 µW of analog power
+  (``signoff sim signoff/sar_adc.toml converter --corner typical``).
+
 
 Codes never read in the first converter run
   The controller's digital output nodes were named ``d8`` to ``valid`` and
@@ -202,17 +243,6 @@ Offset search that redraws its mismatch
 
 Observations not yet explained
 ------------------------------
-
-Gain at the ends of the range
-  At typical the converter's codes at -231 and +222 LSB are one code further
-  out than ideal (23 for 24, 478 for 477), and the sine bench shows the same
-  at 199.4 and 219.4 LSB. Both ends move outwards, which is a gain of about
-  +0.2 %, not an offset. The MIM model has no voltage coefficient and a
-  top-plate parasitic scales input and reference alike, so the likely cause
-  is charge that the comparator's large input pair kicks back into the
-  floating top plates at each decision. The function rows allow 1 LSB and
-  are met, and the model's SNDR is not moved by a gain error, so this stays
-  an observation until the comparator is refined.
 
 Operating point of the Vcm loop bench at fast
   At fast the ``.ac`` operating point of ``vcm_loop`` converges only through

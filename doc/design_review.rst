@@ -74,8 +74,10 @@ on the pending list of the sign-off (``signoff/pending``).
        12 mV limit.
      - medium
      - The sigma is split by device: input pair, latch, rest.
-     - comparator_offset with 30 samples at three corners in CI. The
-       300-sample runs at slow and fast are on the pending list.
+     - comparator_offset with 30 samples at three corners in CI, and
+       300 samples at slow and fast outside CI (sigma 1.58 mV and 1.62 mV,
+       recorded in the design notes). The run with the latch's mismatch
+       off is on the pending list.
    * - R7
      - The CPU table counted one run a bench, not corners, samples and
        faults.

@@ -81,15 +81,28 @@ xswp0_0 VINP BP0 BP_EN BP_EN_B AVDD VSS bp_switch
 xswpd VINP BPD BP_EN BP_EN_B AVDD VSS bp_switch
 
 * P-side drivers
-xdrvp8 DP8 DRV_EN DRV_EN_B BP8 VREF VSS bp_driver
-xdrvp7 DP7 DRV_EN DRV_EN_B BP7 VREF VSS bp_driver
-xdrvp6 DP6 DRV_EN DRV_EN_B BP6 VREF VSS bp_driver
-xdrvp5 DP5 DRV_EN DRV_EN_B BP5 VREF VSS bp_driver
-xdrvp4 DP4 DRV_EN DRV_EN_B BP4 VREF VSS bp_driver
-xdrvp3 DP3 DRV_EN DRV_EN_B BP3 VREF VSS bp_driver
-xdrvp2 DP2 DRV_EN DRV_EN_B BP2 VREF VSS bp_driver
-xdrvp1 DP1 DRV_EN DRV_EN_B BP1 VREF VSS bp_driver
-xdrvp0 DP0 DRV_EN DRV_EN_B BP0 VREF VSS bp_driver
+* One driver serves at most 32 units, as the switches do, so every plate is held
+* equally hard while the comparator's kick passes through the top plate.
+xdrvp8_0 DP8 DRV_EN DRV_EN_B BP8 VREF VSS bp_driver
+xdrvp8_1 DP8 DRV_EN DRV_EN_B BP8 VREF VSS bp_driver
+xdrvp8_2 DP8 DRV_EN DRV_EN_B BP8 VREF VSS bp_driver
+xdrvp8_3 DP8 DRV_EN DRV_EN_B BP8 VREF VSS bp_driver
+xdrvp8_4 DP8 DRV_EN DRV_EN_B BP8 VREF VSS bp_driver
+xdrvp8_5 DP8 DRV_EN DRV_EN_B BP8 VREF VSS bp_driver
+xdrvp8_6 DP8 DRV_EN DRV_EN_B BP8 VREF VSS bp_driver
+xdrvp8_7 DP8 DRV_EN DRV_EN_B BP8 VREF VSS bp_driver
+xdrvp7_0 DP7 DRV_EN DRV_EN_B BP7 VREF VSS bp_driver
+xdrvp7_1 DP7 DRV_EN DRV_EN_B BP7 VREF VSS bp_driver
+xdrvp7_2 DP7 DRV_EN DRV_EN_B BP7 VREF VSS bp_driver
+xdrvp7_3 DP7 DRV_EN DRV_EN_B BP7 VREF VSS bp_driver
+xdrvp6_0 DP6 DRV_EN DRV_EN_B BP6 VREF VSS bp_driver
+xdrvp6_1 DP6 DRV_EN DRV_EN_B BP6 VREF VSS bp_driver
+xdrvp5_0 DP5 DRV_EN DRV_EN_B BP5 VREF VSS bp_driver
+xdrvp4_0 DP4 DRV_EN DRV_EN_B BP4 VREF VSS bp_driver
+xdrvp3_0 DP3 DRV_EN DRV_EN_B BP3 VREF VSS bp_driver
+xdrvp2_0 DP2 DRV_EN DRV_EN_B BP2 VREF VSS bp_driver
+xdrvp1_0 DP1 DRV_EN DRV_EN_B BP1 VREF VSS bp_driver
+xdrvp0_0 DP0 DRV_EN DRV_EN_B BP0 VREF VSS bp_driver
 * The dummy unit is sampled with the rest and then held at VSS.
 xdrvpd AVDD DRV_EN DRV_EN_B BPD VREF VSS bp_driver
 
@@ -118,15 +131,28 @@ xswn0_0 VINN BN0 BP_EN BP_EN_B AVDD VSS bp_switch
 xswnd VINN BND BP_EN BP_EN_B AVDD VSS bp_switch
 
 * N-side drivers
-xdrvn8 DN8 DRV_EN DRV_EN_B BN8 VREF VSS bp_driver
-xdrvn7 DN7 DRV_EN DRV_EN_B BN7 VREF VSS bp_driver
-xdrvn6 DN6 DRV_EN DRV_EN_B BN6 VREF VSS bp_driver
-xdrvn5 DN5 DRV_EN DRV_EN_B BN5 VREF VSS bp_driver
-xdrvn4 DN4 DRV_EN DRV_EN_B BN4 VREF VSS bp_driver
-xdrvn3 DN3 DRV_EN DRV_EN_B BN3 VREF VSS bp_driver
-xdrvn2 DN2 DRV_EN DRV_EN_B BN2 VREF VSS bp_driver
-xdrvn1 DN1 DRV_EN DRV_EN_B BN1 VREF VSS bp_driver
-xdrvn0 DN0 DRV_EN DRV_EN_B BN0 VREF VSS bp_driver
+* One driver serves at most 32 units, as the switches do, so every plate is held
+* equally hard while the comparator's kick passes through the top plate.
+xdrvn8_0 DN8 DRV_EN DRV_EN_B BN8 VREF VSS bp_driver
+xdrvn8_1 DN8 DRV_EN DRV_EN_B BN8 VREF VSS bp_driver
+xdrvn8_2 DN8 DRV_EN DRV_EN_B BN8 VREF VSS bp_driver
+xdrvn8_3 DN8 DRV_EN DRV_EN_B BN8 VREF VSS bp_driver
+xdrvn8_4 DN8 DRV_EN DRV_EN_B BN8 VREF VSS bp_driver
+xdrvn8_5 DN8 DRV_EN DRV_EN_B BN8 VREF VSS bp_driver
+xdrvn8_6 DN8 DRV_EN DRV_EN_B BN8 VREF VSS bp_driver
+xdrvn8_7 DN8 DRV_EN DRV_EN_B BN8 VREF VSS bp_driver
+xdrvn7_0 DN7 DRV_EN DRV_EN_B BN7 VREF VSS bp_driver
+xdrvn7_1 DN7 DRV_EN DRV_EN_B BN7 VREF VSS bp_driver
+xdrvn7_2 DN7 DRV_EN DRV_EN_B BN7 VREF VSS bp_driver
+xdrvn7_3 DN7 DRV_EN DRV_EN_B BN7 VREF VSS bp_driver
+xdrvn6_0 DN6 DRV_EN DRV_EN_B BN6 VREF VSS bp_driver
+xdrvn6_1 DN6 DRV_EN DRV_EN_B BN6 VREF VSS bp_driver
+xdrvn5_0 DN5 DRV_EN DRV_EN_B BN5 VREF VSS bp_driver
+xdrvn4_0 DN4 DRV_EN DRV_EN_B BN4 VREF VSS bp_driver
+xdrvn3_0 DN3 DRV_EN DRV_EN_B BN3 VREF VSS bp_driver
+xdrvn2_0 DN2 DRV_EN DRV_EN_B BN2 VREF VSS bp_driver
+xdrvn1_0 DN1 DRV_EN DRV_EN_B BN1 VREF VSS bp_driver
+xdrvn0_0 DN0 DRV_EN DRV_EN_B BN0 VREF VSS bp_driver
 * The dummy unit is sampled with the rest and then held at VSS.
 xdrvnd AVDD DRV_EN DRV_EN_B BND VREF VSS bp_driver
 

@@ -16,7 +16,7 @@ SR latch resolves one bit a cycle, and the controller `sar_ctrl`
 sg13g2_buf_2.
 
 ```
- VINP ──[bp_switch x21]──┐                    ┌──[bp_driver x10]── VREF/VSS
+ VINP ──[bp_switch x21]──┐                    ┌──[bp_driver x21]── VREF/VSS
                          ├─ cdac (p) ─ TOPP ──┤
                          │               │    └─ top_switch ─┐
                          │          comparator ─ CMP ─┐      ├── VCM ── vcm_gen ── PD
