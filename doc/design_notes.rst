@@ -61,7 +61,7 @@ The comparator_offset bench ran once outside CI with 300 fixed-seed
 mismatch samples at slow and at fast
 (``signoff sim signoff/sar_adc.toml comparator_offset --corner slow
 --samples 300``, and the same at fast). The sigma was 1.58 mV at slow and
-1.62 mV at fast, and |mean| + 3 sigma 4.78 mV and 4.91 mV, against 4.96 mV
+1.62 mV at fast, and the absolute mean plus 3 sigma 4.78 mV and 4.91 mV, against 4.96 mV
 and 5.21 mV from the 30 samples of CI. The 30-sample figure is therefore
 not reading low. The run with the latch's mismatch turned off, which would
 separate the terms, is not made yet.
@@ -131,6 +131,45 @@ Codes one off at the ends of the range
   eight codes exact, 24 to 477, with 3.22 µW of analog power
   (``signoff sim signoff/sar_adc.toml converter --corner typical``).
 
+
+Codes pulled inward at the ends at fast
+  After the driver fix, the CI run on a clean clone gave exact codes at
+  typical and slow, but at fast the two end points read one code inward
+  (25 for 24 at -231 LSB, 476 for 477 at +222 LSB), and the wake-up bench
+  at fast read 504 for 505 and 6 for 5 at ±250 LSB. The row is met, since
+  its limit is one code, but the end points have moved by more than half an
+  LSB. A hand run of a copy of the fast converter deck, cut after the -231 LSB conversion, saved
+  the top plates before each comparator clock and turned each residue back
+  into the input it implies. The implied input was -231.00 LSB at bit 8,
+  -230.36 at bit 7, -230.20 at bit 6 and -230.17 from bit 5 to bit 0: the
+  array lost charge only while one top plate stood far from Vcm, in the
+  first three decisions, and not at all once the residue was small.
+
+  Cause: gate tunnelling current of the comparator's input pair. While
+  the comparator is clocked, the input device whose gate sits on the high
+  top plate is in full inversion, and a hand run of the 32u/0.5u ng=8 pair
+  device with its gate at 0.9 V and source and drain at 0 V gave 8.1 nA at
+  ff and 70 C, 2.1 nA at tt and 27 C, and 0.46 nA at 0.5 V at ff. With the
+  high plate near 0.92 V for the 0.42 us of the bit-8 evaluation, that is
+  about 3.4 fC, or close to 0.8 LSB on the 1.09 pF array, and the current
+  falls steeply as the residue shrinks. The cause is inferred from these
+  two runs; no run with the model's gate current turned off was made.
+
+  The same current, about 0.2 LSB at ±227 LSB at typical, fits the
+  typical sine's misses at +226.67 and -226.67 LSB (one code inward, each
+  within 0.17 LSB of a code edge,
+  ``signoff sim signoff/sar_adc.toml sine --corner typical``). Its other
+  two misses, at +62.68 and -62.67 LSB where the sine is steepest, match
+  an input read about 20 ns early. That needs a time constant of about 20 ns
+  in the sampling path; the likeliest is the top plate's path to Vcm
+  through the top switch (sized for up to 90 kohm at slow onto 1.2 pF),
+  which makes a fixed aperture delay rather than a code error. No run has
+  isolated it yet.
+
+  Fix: not made yet. The comparator's polish will either keep the pair out
+  of inversion after its decision (a self-timed reset once the SR latch
+  has set) or trade gate area against offset (the offset row has 5.2 mV of
+  the 12 mV limit). Until then the ends at fast read about 0.8 LSB inward.
 
 Codes never read in the first converter run
   The controller's digital output nodes were named ``d8`` to ``valid`` and

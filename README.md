@@ -40,16 +40,21 @@ The figures come from one run of `.ci/run` on a clean clone, whose
 
 | row | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|
-| code error, 8-point DC sweep (`converter`) | ≤ 1 LSB | 1 | 0 | 0 | schematic |
-| code error, 16 conversions of a -1 dBFS 6.25 kHz sine (`sine`) | ≤ 1 LSB | 1 | | | schematic |
-| analog power at 100 kS/s, AVDD and VREF (`converter`) | ≤ 10 µW | 3.17 | | | schematic |
-| power-down current, AVDD and VREF (`powerdown`) | ≤ 50 nA (stretch ≤ 10 nA at typical) | 0.63 | 0.16 | 7.44 | schematic |
-| wake-up, release to the first code within 2 LSB (`wakeup`) | ≤ 10 µs | 6.59 | 6.59 | 6.59 | schematic |
+| code error, 8-point DC sweep at mid-code inputs (`converter`) | ≤ 1 LSB | 0 LSB | 0 LSB | 1 LSB | schematic |
+| code error, 16 conversions of a -1 dBFS 6.25 kHz sine (`sine`) | ≤ 1 LSB | 1 LSB | | | schematic |
+| analog power at 100 kS/s, AVDD and VREF (`converter`) | ≤ 10 µW | 3.22 µW | | | schematic |
+| power-down current, AVDD and VREF (`powerdown`) | ≤ 50 nA (stretch ≤ 10 nA at typical) | 0.88 nA | 0.40 nA | 9.01 nA | schematic |
+| wake-up, release to the first code within 2 LSB (`wakeup`) | ≤ 10 µs | 6.59 µs | 6.59 µs | 6.59 µs | schematic |
 | VCM error at the first sampling instant after release (`wakeup`) | ± 20 mV (plan) | -0.30 mV | -0.12 mV | -0.38 mV | schematic |
-| comparator offset, \|mean\| + 3σ of 30 samples (`comparator_offset`) | ≤ 12 mV | 5.01 | 4.96 | 5.21 | schematic |
+| comparator offset, \|mean\| + 3σ of 30 samples (`comparator_offset`) | ≤ 12 mV | 5.01 mV | 4.96 mV | 5.21 mV | schematic |
 | comparator decision at 2 mV (`comparator_delay`) | ≤ 20 ns | | 2.84 ns | | schematic |
-| Vcm loop phase margin, worse load (`vcm_loop`) | ≥ 60° | 74.8 | 77.3 | 73.0 | schematic |
+| Vcm loop phase margin, worse load (`vcm_loop`) | ≥ 60° | 74.8° | 77.3° | 73.0° | schematic |
 | SNDR, -1 dBFS sine (model) | ≥ 50 dB at slow, 70 °C | | not built | | model |
+
+A code error counts whole codes at mid-code inputs, so 1 means the input
+moved more than half an LSB. At fast the two end points read one code inward
+(about 0.8 LSB), through the gate tunnelling current of the comparator's
+input pair; the design notes give the runs, the cause and the fix to come.
 
 The comparator's rows are binding on the extracted layout, which is not
 drawn yet, so their figures here are the schematic's. The numpy model, the
@@ -96,7 +101,7 @@ code model and `ivlng` library, Icarus Verilog 13, the IHP SG13G2 kit under
 
 `.ci/run` installs what CI needs (Debian's make, patch and python3-venv,
 numpy and pytest from PyPI into `build/venv`) and calls `make test`. A whole
-run takes about 30 minutes on 8 cores.
+run on a clean clone took 20 minutes of wall time on 8 cores.
 
 ## Files
 
