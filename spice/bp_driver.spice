@@ -5,7 +5,7 @@
 * Pull up to VREF
 * The nwell sits on VREF, the only supply of the cell. A and EN_B swing to vdd, above VREF,
 * which only turns these devices off harder. The pmos sees only VREF of gate drive, so it is
-* six times the nmos width to give the same on-resistance. Matched strength matters when the
+* six times the nmos width to give about the same on-resistance. Matched strength matters when the
 * comparator fires: its common-mode kick reaches the bottom plates through the floating top
 * plates, and a weaker pull-up let plates at VREF move 40 % more than plates at VSS, which
 * turned the kick into a differential error of about 3 mV.

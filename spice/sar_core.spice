@@ -82,7 +82,7 @@ xswpd VINP BPD BP_EN BP_EN_B AVDD VSS bp_switch
 
 * P-side drivers
 * One driver serves at most 32 units, as the switches do, so every plate is held
-* equally hard while the comparator's kick passes through the top plate.
+* at least as hard as bit 8's plates while the comparator's kick passes through the top plate.
 xdrvp8_0 DP8 DRV_EN DRV_EN_B BP8 VREF VSS bp_driver
 xdrvp8_1 DP8 DRV_EN DRV_EN_B BP8 VREF VSS bp_driver
 xdrvp8_2 DP8 DRV_EN DRV_EN_B BP8 VREF VSS bp_driver
@@ -132,7 +132,7 @@ xswnd VINN BND BP_EN BP_EN_B AVDD VSS bp_switch
 
 * N-side drivers
 * One driver serves at most 32 units, as the switches do, so every plate is held
-* equally hard while the comparator's kick passes through the top plate.
+* at least as hard as bit 8's plates while the comparator's kick passes through the top plate.
 xdrvn8_0 DN8 DRV_EN DRV_EN_B BN8 VREF VSS bp_driver
 xdrvn8_1 DN8 DRV_EN DRV_EN_B BN8 VREF VSS bp_driver
 xdrvn8_2 DN8 DRV_EN DRV_EN_B BN8 VREF VSS bp_driver
