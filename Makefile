@@ -6,11 +6,12 @@ BUILD := build
 IVERILOG ?= iverilog
 VVP ?= vvp
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
-.PHONY: all rtl cdac rtl-test pytest test signoff converter clean
+.PHONY: all rtl cdac layout layout-png rtl-test pytest test signoff converter crossings mismatch latch-terms residue clean
 
 # Run the converter at typical and print its codes
-all: rtl
+all: rtl layout
 	signoff sim $(CONFIG) converter --corner typical
 	@cat $(BUILD)/signoff/sar_adc.sim.converter/spec/converter/typical/post.log
 
@@ -24,6 +25,17 @@ $(BUILD)/rtl/sar_ctrl.vvp: rtl/sar_ctrl.sv
 # Regenerate the capacitor array
 cdac:
 	$(PYTHON) tools/gen_cdac.py
+
+# Draw the comparator
+layout: $(BUILD)/layout/comparator.gds
+
+$(BUILD)/layout/comparator.gds: layout/comparator.py
+	mkdir -p $(BUILD)/layout
+	$(PYTHON_EXE) layout/comparator.py $@
+
+# Picture of the comparator for the docs
+layout-png: $(BUILD)/layout/comparator.gds
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/comparator_layout.png
 
 # Test the controller with an ideal comparator
 rtl-test: $(BUILD)/rtl/sar_ctrl_tb.vvp
@@ -39,12 +51,28 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Everything that CI runs
-test: rtl rtl-test pytest signoff
+test: rtl rtl-test pytest layout signoff
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
+	signoff run signoff/comparator.toml
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# Once-off runs outside CI, recorded in the design notes
+crossings: rtl layout
+	$(PYTHON) tools/corner_runs.py crossings converter-crossing
+
+mismatch: rtl layout
+	$(PYTHON) tools/corner_runs.py mismatch
+
+latch-terms:
+	$(PYTHON) tools/corner_runs.py latch-terms
+
+# Top-plate residues of one conversion at fast
+residue: rtl layout
+	signoff sim $(CONFIG) residue --corner fast
+	@cat $(BUILD)/signoff/sar_adc.sim.residue/spec/residue/fast/post.log
 
 clean:
 	rm -rf $(BUILD)

@@ -145,31 +145,96 @@ Codes pulled inward at the ends at fast
   array lost charge only while one top plate stood far from Vcm, in the
   first three decisions, and not at all once the residue was small.
 
-  Cause: gate tunnelling current of the comparator's input pair. While
-  the comparator is clocked, the input device whose gate sits on the high
-  top plate is in full inversion, and a hand run of the 32u/0.5u ng=8 pair
-  device with its gate at 0.9 V and source and drain at 0 V gave 8.1 nA at
-  ff and 70 C, 2.1 nA at tt and 27 C, and 0.46 nA at 0.5 V at ff. With the
-  high plate near 0.92 V for the 0.42 us of the bit-8 evaluation, that is
-  about 3.4 fC, or close to 0.8 LSB on the 1.09 pF array, and the current
-  falls steeply as the residue shrinks. The cause is inferred from these
-  two runs; no run with the model's gate current turned off was made.
+  Cause, as first inferred: gate tunnelling current of the comparator's
+  input pair. While the comparator is clocked, the input device whose gate
+  sits on the high top plate is in full inversion, and a hand run of the
+  32u/0.5u ng=8 pair device with its gate at 0.9 V and source and drain at
+  0 V gave 8.1 nA at ff and 70 C, 2.1 nA at tt and 27 C, and 0.46 nA at
+  0.5 V at ff. With the high plate near 0.92 V for the 0.42 us of the bit-8
+  evaluation, that is about 3.4 fC, or close to 0.8 LSB on the 1.09 pF
+  array.
 
   The same current, about 0.2 LSB at ±227 LSB at typical, fits the
   typical sine's misses at +226.67 and -226.67 LSB (one code inward, each
   within 0.17 LSB of a code edge,
   ``signoff sim signoff/sar_adc.toml sine --corner typical``). Its other
   two misses, at +62.68 and -62.67 LSB where the sine is steepest, match
-  an input read about 20 ns early. That needs a time constant of about 20 ns
-  in the sampling path; the likeliest is the top plate's path to Vcm
-  through the top switch (sized for up to 90 kohm at slow onto 1.2 pF),
-  which makes a fixed aperture delay rather than a code error. No run has
-  isolated it yet.
+  an input read about 20 ns early (see Aperture delay below).
 
-  Fix: not made yet. The comparator's polish will either keep the pair out
-  of inversion after its decision (a self-timed reset once the SR latch
-  has set) or trade gate area against offset (the offset row has 5.2 mV of
-  the 12 mV limit). Until then the ends at fast read about 0.8 LSB inward.
+  Diagnostic runs removed one suspect at a time. Each is the residue bench
+  (``benches/residue.sp``: a wake-up conversion, then one conversion at
+  -231 LSB, whose post script turns the top-plate difference 5 ns before
+  each comparator clock edge into the input it implies, with the arrays'
+  gain taken from the bit-8 residue) at fast, run by hand on a copy of the
+  deck that ``signoff sim signoff/sar_adc.toml residue --corner fast``
+  wrote. The gate current was turned off in a scratch copy of the kit's
+  model folder with ``swigate = 0`` in ``sg13g2_moslv_parm.lib``; the
+  top switches' leakage was removed by putting an ideal switch with
+  1e16 ohm off-resistance in their place. Neither variant is a product
+  file. The figure is the input implied before the last decision, less
+  the input.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Comparator
+       - Variant
+       - Code (ideal 24)
+       - Implied input drift
+     * - first cut
+       - as designed
+       - 25
+       - 0.82 LSB
+     * - first cut
+       - gate current off
+       - 24
+       - 0.13 LSB
+     * - first cut
+       - ideal top switches
+       - 25
+       - 0.81 LSB
+     * - self-timed reset
+       - as designed
+       - 24
+       - 0.22 LSB
+     * - self-timed reset
+       - gate current off
+       - 24
+       - 0.13 LSB
+     * - self-timed reset
+       - ideal top switches
+       - 24
+       - 0.21 LSB
+
+  The gate current of the input pair therefore carried 0.69 LSB of the
+  first cut's 0.82 LSB, and the top switches' off-state leakage at 70 C
+  about 0.01 LSB. The remaining 0.13 LSB stays with every leakage path
+  removed, so it is no charge lost during the conversion. It is already
+  present at bit 6 and flat after it, which fits an error in the sample
+  itself that the method's gain, taken at bit 8, spreads over the first
+  residues.
+
+  The first attempt at the gate-current run pointed only the
+  ``cornerMOSlv.lib`` line of the header at the scratch copy. Its waveforms
+  were identical to the kit's run to the last digit: a probe device in the
+  same deck still drew 8.08 nA, because ngspice resolved the model files
+  that the corner library includes in the folder of the last file the deck
+  included (the kit's ``sg13g2_bondpad.lib``). With every model path of
+  the header pointed at the copy the probe drew 1.8 pA.
+
+  Fix: a self-timed reset in the comparator. A NOR of the two output
+  inverters (``DONE_B``) falls once the latch has decided, a NAND SR latch
+  (``RUN``, ``STOP``) holds that until the clock falls, and the internal
+  clock ``CLKI = CLK AND RUN`` returns the StrongARM to reset about 1.2 ns
+  after the decision at slow, while the SR latch keeps the result. The
+  pair now sits in inversion for a few nanoseconds instead of 417 ns. The
+  residue bench at fast gives 0.22 LSB and code 24
+  (``signoff sim signoff/sar_adc.toml residue --corner fast``), within
+  the 0.25 LSB aimed at, and the bench now carries the project's own row
+  ``end_code_charge`` (at most 0.25 LSB either way) at every corner. The
+  reset costs two gate delays in the clock path: the decision at 2 mV and
+  slow went from 2.84 ns to 3.17 ns, and the power-down current at fast
+  from 9.0 nA to 13.7 nA (``signoff sim signoff/sar_adc.toml powerdown``).
 
 Codes never read in the first converter run
   The controller's digital output nodes were named ``d8`` to ``valid`` and

@@ -228,7 +228,5 @@ cw_dn3 DN3 VSS 10f
 cw_dn2 DN2 VSS 10f
 cw_dn1 DN1 VSS 10f
 cw_dn0 DN0 VSS 10f
-cw_cmp_q CMP_Q VSS 5f
-cw_cmp_qb CMP_QB VSS 5f
 
 .ends sar_core

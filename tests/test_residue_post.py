@@ -1,0 +1,92 @@
+"""Tests of the residue measurement."""
+
+import numpy as np
+import pytest
+
+from measure import residue_post
+from measure.codes import Conversion, lsb_of
+from measure.residue_post import implied_inputs, residues_of, trial_codes
+from measure.waveform import WaveformError, read_table
+
+VREF, VDD = 1.0, 1.2
+LSB = lsb_of(VREF)
+
+
+def exact_residues(code, input_lsb, gain, drift=None):
+    trials = np.array(trial_codes(code), dtype=float)
+    inputs = np.full(trials.size, input_lsb) if drift is None else input_lsb + np.asarray(drift)
+    return gain * LSB * (trials - 255.5 - inputs)
+
+
+def test_trial_codes_known_answer():
+    assert trial_codes(24) == [256, 128, 64, 32, 16, 24, 28, 26, 25]
+    assert trial_codes(477)[0] == 256
+    assert trial_codes(477)[-1] == 477
+
+
+def test_exact_residues_imply_the_input():
+    implied, gain = implied_inputs(exact_residues(24, -231.0, 0.93), 24, -231.0, VREF)
+    assert gain == pytest.approx(0.93)
+    assert implied == pytest.approx(np.full(9, -231.0), abs=1e-9)
+
+
+def test_lost_charge_moves_the_implied_input():
+    drift = [0, 0.5, 0.7, 0.8, 0.8, 0.8, 0.8, 0.8, 0.8]
+    implied, _ = implied_inputs(exact_residues(24, -231.0, 0.93, drift), 24, -231.0, VREF)
+    assert implied[1] == pytest.approx(-230.5)
+    assert implied[-1] == pytest.approx(-230.2)
+
+
+def test_swapped_plates_fail():
+    with pytest.raises(WaveformError, match="gain"):
+        implied_inputs(-exact_residues(24, -231.0, 0.93), 24, -231.0, VREF)
+
+
+def test_halved_gain_is_seen():
+    implied, gain = implied_inputs(exact_residues(477, 222.0, 0.6), 477, 222.0, VREF)
+    assert gain == pytest.approx(0.6)
+    assert implied[-1] == pytest.approx(222.0)
+
+
+def test_wrong_residue_count_fails():
+    with pytest.raises(WaveformError, match="residues"):
+        implied_inputs(exact_residues(24, -231.0, 0.93)[:8], 24, -231.0, VREF)
+
+
+def test_input_near_mid_scale_fails():
+    with pytest.raises(WaveformError, match="mid-scale"):
+        implied_inputs(exact_residues(256, 0.5, 0.93), 256, 0.5, VREF)
+
+
+def residue_table(path, edges, plus_level, minus_level):
+    time = np.linspace(0, 10e-6, 5001)
+    clock = np.zeros(time.size)
+    for edge in edges:
+        clock[(time >= edge) & (time < edge + 100e-9)] = VDD
+    names = ["time", "v(xadc.xcore.cmp_clk)", "v(xadc.xcore.topp)", "v(xadc.xcore.topn)"]
+    rows = np.column_stack([time, clock, np.full(time.size, plus_level), np.full(time.size, minus_level)])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+def test_residues_read_before_each_edge(tmp_path):
+    edges = 1e-6 + np.arange(9) * 0.8e-6
+    residue_table(tmp_path / "residue.txt", edges, 0.52, 0.48)
+    conversion = Conversion(0.5e-6, 9.5e-6, -231.0, 24, 24)
+    residues = residues_of(read_table(tmp_path / "residue.txt"), conversion, VDD)
+    assert residues == pytest.approx(np.full(9, 0.04))
+
+
+def test_missing_edge_fails(tmp_path):
+    edges = 1e-6 + np.arange(8) * 0.8e-6
+    residue_table(tmp_path / "residue.txt", edges, 0.52, 0.48)
+    conversion = Conversion(0.5e-6, 9.5e-6, -231.0, 24, 24)
+    with pytest.raises(WaveformError, match="edges"):
+        residues_of(read_table(tmp_path / "residue.txt"), conversion, VDD)
+
+
+def test_missing_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VREF", "1.0")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(WaveformError, match="no such file"):
+        residue_post.main()
