@@ -62,6 +62,14 @@ Cwire_offn offn 0 40f
 Xarrayoffp offp 0 cap_cmim w=27.08u l=27.08u
 Xarrayoffn offn 0 cap_cmim w=27.08u l=27.08u
 
+* Hold the open top plates at Vcm through 1 Gohm. Left floating, their DC
+* level is set by a few picoamps of switch leakage (0.89 V at fast), and the
+* operating point then converges only by the transient fallback. The hold
+* draws 5 pA at fast and adds a pole at 0.13 Hz.
+Vhold hold 0 {vref/2}
+Rholdp offp hold 1G
+Rholdn offn hold 1G
+
 .ac dec 50 1 10G
 
 .control

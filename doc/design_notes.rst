@@ -100,6 +100,53 @@ bcs passives, ss with bcs, ff with wcs), the comparator's offset and
 leakage at any crossing, and the converter benches at any crossing. These
 stay on the pending list under ``crossings``.
 
+Aperture delay
+--------------
+
+The codes follow the input as it was a short time before the top switches
+open, because the array's charging current flows through the top switch
+and the sampling path. The aperture bench measures that delay on the
+schematic core with the extracted comparator. It compares the charge that
+each side samples from a 0.1 V/us ramp with the charge from a DC input at
+the same level, at 0.1, 0.5 and 0.9 V on VINP
+(``signoff sim signoff/sar_adc.toml aperture --corner CORNER``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Differential delay
+     - Spread over the levels
+     - p side
+     - n side
+   * - typical
+     - 16.6 ns
+     - 0.6 ns
+     - 16.6 ns
+     - 16.5 ns
+   * - slow
+     - 112.5 ns
+     - 3.3 ns
+     - 109.6 ns
+     - 115.4 ns
+   * - fast
+     - 6.3 ns
+     - 0.1 ns
+     - 7.2 ns
+     - 5.4 ns
+
+The top switch carries about 97 % of the delay. Just before the instant,
+the ramping top plates sit 1.5 mV from Vcm at typical and about 10 mV at
+slow, which is 14 kohm and 91 to 97 kohm of on-resistance. At slow the
+resistance depends on whether the top plate sits above or below Vcm, so
+the two sides differ by 6 ns, but they move in opposite directions and the
+differential input, which the comparator sees, lags by their mean. At fast
+the last pair of frames reads a common-mode shift of 0.4 mV on both top
+plates, which appears as 4.4 ns of spread between the sides and cancels in
+the differential. A fixed delay costs no SNDR. The differential spread of
+3.3 ns at slow is about 0.03 LSB at the steepest point of a -1 dBFS
+6.25 kHz sine (an estimate, not a run).
+
 Failures and fixes
 ------------------
 
@@ -345,12 +392,25 @@ Offset search that redraws its mismatch
   ``.option seed=2``, as signoff's header writes it, all three read
   4.30 uA. The bench does not rely on that and never resets.
 
-Observations not yet explained
-------------------------------
-
 Operating point of the Vcm loop bench at fast
-  At fast the ``.ac`` operating point of ``vcm_loop`` converges only through
-  ngspice's transient fallback (CI run of ``make test``), and signoff notes
-  it. The phase margin is the same 72.96 deg as in the runs whose operating
-  point converged directly, and a ``.nodeset`` of the follower outputs at
-  0.5 V did not help, so it was not kept. The cause is not found yet.
+  At fast the ``.ac`` operating point of ``vcm_loop`` converged only through
+  ngspice's transient fallback. Runs of copies of the bench with parts
+  removed showed that the open-loop copy loaded by the open top switches
+  caused it. Its top plates have no DC path but a few picoamps of switch
+  leakage, and at fast they float to 0.89 V, so Newton, gmin and source
+  stepping all fail. The bench now holds those plates at half of VREF
+  through 1 Gohm, which draws 5 pA and adds a pole at 0.13 Hz. The
+  operating point converges directly or by gmin stepping at every corner,
+  and the phase margins are 74.85, 77.35 and 72.96 deg at typical, slow
+  and fast (``signoff sim signoff/sar_adc.toml vcm_loop --corner fast``),
+  as before the fix.
+
+Power-down pulse and power-down mid-conversion
+  The pd_pulse bench runs the converter on transistors at typical with a
+  DC input in the middle of code 332. A 200 ns PD pulse inside cycle 1
+  restarts the wake-up, and PD held for 3 us from cycle 5 of a later
+  conversion abandons it. All three flagged codes read 332, no VALID
+  flagged the abandoned conversion, and the first instant after the pulse
+  came six cycles after the synchronised release
+  (``signoff sim signoff/sar_adc.toml pd_pulse --corner typical``, 4.6 min
+  of CPU). The project's own row ``pd_pulse_codes`` holds it.

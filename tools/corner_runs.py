@@ -27,8 +27,9 @@ TYPICAL = ("typical", "tt", 1.2, 27, None)
 SLOW = ("slow", "ss", 1.08, 0, "wcs")
 FAST = ("fast", "ff", 1.32, 70, "bcs")
 
-# Shortest bench of each block, and the power-down bench for their leakage
-BLOCK_BENCHES = ["comparator_delay", "comparator_offset", "vcm_loop", "vcm_start", "cdac",
+# Shortest bench of each block, and the power-down bench for their leakage. The cdac
+# bench has no supply, and signoff refuses a deck that ignores the corners' {vdd}.
+BLOCK_BENCHES = ["comparator_delay", "comparator_offset", "vcm_loop", "vcm_start",
                  "switch_settle", "powerdown"]
 CONVERTER_CROSSING = "fast_hot_low"
 
@@ -49,7 +50,7 @@ def corner_text(name, process, vdd, temp, passives):
     return "\n".join(lines)
 
 
-def row_text(row, samples=None):
+def row_text(row, corners, samples=None):
     """A row of the locked limits, at every corner of the run's configuration."""
     lines = ["[[spec]]", f"name = {quoted(row['name'])}", f"figure = {quoted(row['figure'])}"]
     for key in ("min", "max"):
@@ -62,6 +63,9 @@ def row_text(row, samples=None):
         lines.append(f"samples = {count}")
         if "statistic" in row:
             lines.append(f"statistic = {quoted(row['statistic'])}")
+    # Name every corner, since mismatch samples otherwise run at typical alone
+    names = ", ".join(quoted(corner[0]) for corner in corners)
+    lines += [f"corners = [{names}]", 'reason = "a once-off run at these corners"']
     return "\n".join(lines)
 
 
@@ -118,21 +122,21 @@ def simulate(config, benches, extra, log_name):
 
 
 def crossings():
-    rows = [row_text(row) for row in locked_rows(BLOCK_BENCHES)]
+    rows = [row_text(row, CROSSINGS) for row in locked_rows(BLOCK_BENCHES)]
     config = write_config("crossings", CROSSINGS, BLOCK_BENCHES, rows)
     simulate(config, BLOCK_BENCHES, [], "crossings")
 
 
 def converter_crossing():
     crossing = next(corner for corner in CROSSINGS if corner[0] == CONVERTER_CROSSING)
-    rows = [row_text(row) for row in locked_rows(["converter"]) if row["name"] == "function_corners"]
+    rows = [row_text(row, [crossing]) for row in locked_rows(["converter"]) if row["name"] == "function_corners"]
     config = write_config("converter_crossing", [crossing], ["converter"], rows)
     simulate(config, ["converter"], [], "converter_crossing")
 
 
 def mismatch():
     """The converter's DC sweep at typical with three fixed-seed mismatch samples."""
-    rows = [row_text(row, samples=3) for row in locked_rows(["converter"]) if row["name"] == "function_corners"]
+    rows = [row_text(row, [TYPICAL], samples=3) for row in locked_rows(["converter"]) if row["name"] == "function_corners"]
     config = write_config("converter_mismatch", [TYPICAL], ["converter"], rows)
     simulate(config, ["converter"], [], "converter_mismatch")
 
@@ -149,7 +153,7 @@ def latch_terms():
     variant = OUT / "comparator_latch_exact.spice"
     OUT.mkdir(parents=True, exist_ok=True)
     variant.write_text(exact)
-    rows = [row_text(row) for row in locked_rows(["comparator_offset"])]
+    rows = [row_text(row, [TYPICAL, SLOW, FAST]) for row in locked_rows(["comparator_offset"])]
     config = write_config("latch_terms", [TYPICAL, SLOW, FAST], ["comparator_offset"], rows,
                           cells={"comparator": str(variant.relative_to(ROOT))})
     simulate(config, ["comparator_offset"], [], "latch_terms")
