@@ -3,7 +3,10 @@ Design review
 
 The converter plan was reviewed before design work by readers who had only
 the specification and the plan, and again later by a second reading of the
-plan. Each finding below holds a failing case that was worked through by
+plan. The first cut was then read as netlists, benches and waveforms and run
+from a clean clone (F1 to F4), and the comparator's self-timed reset, a change
+of topology, was given to a reader who had no part in it to break with
+simulations at the worst corners (C1 and C2). Each finding below holds a failing case that was worked through by
 hand. The table gives the fix that the design carries and the test or run
 that covers it. Where the covering part is not built yet, the finding stays
 on the pending list of the sign-off (``signoff/pending``).
@@ -109,3 +112,74 @@ on the pending list of the sign-off (``signoff/pending``).
        the same run that the decision flips across the offset found.
      - comparator_offset with 30 samples at every corner, and the hand
        runs in the design notes.
+   * - F1
+     - DC sweep at ff, 1.32 V, 70 C: the end points read one code inward
+       (25 for 24, 476 for 477). The input pair's gate current drained the
+       far top plate while the decided StrongARM held that device in
+       inversion for the rest of the clock's high half.
+     - high
+     - A self-timed reset returns the StrongARM to reset a few gate delays
+       after its decision while the SR latch keeps it. Diagnostic runs
+       with the gate current off and with ideal top switches put 0.69 LSB
+       of the first cut's 0.82 LSB on the gate current and about 0.01 LSB
+       on the top switches (design notes).
+     - The converter's DC sweep at every corner, and the residue bench
+       with the project's own row ``end_code_charge`` (at most 0.25 LSB
+       at every corner).
+   * - F2
+     - vcm_loop at fast: the operating point converged only through
+       ngspice's transient fallback, so the .ac could sit on a wrong bias.
+     - medium
+     - The open-loop copy's open top plates had no DC path. The bench
+       holds them at half of VREF through 1 Gohm.
+     - vcm_loop at every corner with no fallback note.
+   * - F3
+     - The sine's codes lagged the input by about 20 ns at typical. A delay
+       that differs between the sides or with the input would cost SNDR.
+     - medium
+     - None needed: the differential delay is 16.6 ns at typical, 112 ns
+       at slow and 6.3 ns at fast, and varies by at most 3.3 ns over the
+       input range. The datasheet states it.
+     - The aperture bench at every corner (figures in the design notes).
+   * - F4
+     - A PD pulse shorter than a cycle, and PD in the middle of a
+       conversion, were checked only with an ideal comparator.
+     - medium
+     - None needed on transistors.
+     - The pd_pulse bench and the project's own row ``pd_pulse_codes`` at
+       typical.
+   * - C1
+     - Self-timed comparator at -231 LSB, fast: in reset the input device
+       whose gate sits on the low plate (0.086 V) has its drain at AVDD and
+       its source near 1.0 V, and its gate current charges that plate by
+       about 0.05 LSB a cycle, now for the whole cycle. The residue row
+       reads 0.22 LSB on the schematic against its 0.25 LSB limit, and the
+       residue method cannot see drift before bit 8 (about 0.08 LSB more,
+       an estimate).
+     - medium
+     - None yet. The converter's codes are exact at every corner, and the
+       extracted comparator gives 0.20 LSB. A longer, narrower pair of the
+       same area (less gate-drain overlap) is the candidate if the margin
+       is needed.
+     - The residue bench and ``end_code_charge`` at every corner; the
+       reviewer's comparator-alone droop runs (0.049 LSB a cycle clocked,
+       0.052 LSB held in reset, 0.44 LSB for the first cut).
+   * - C2
+     - Power-down at fast, 70 C, 1.32 V: the added gates raised the
+       comparator's own leakage from 3.95 nA to 8.64 nA, most of it through
+       the minimum-length pmos of the clock inverter.
+     - low
+     - That pmos is now 0.3 um long (6.39 nA for the comparator alone in
+       the reviewer's run).
+     - powerdown at every corner.
+
+Cases the reviewer ran against the self-timed comparator that did not fail:
+the decision at 2 mV at slow (3.17 ns); inputs down to 1 nV after a 0.4 V
+opposite decision at slow, typical and fast (every decision full swing,
+at most 4.33 ns, no runt on SP or SN); the margin from Q crossing mid-rail
+to SP and SN falling (0.72 ns at slow, 0.29 ns at fast, 0.27 ns at worst
+over 10 mismatch samples at fast); power-up with the clock held low and
+held high (no state that never evaluates or evaluates while CLK is low);
+clock pulses of 0.71, 1.71 and 3.21 ns at slow (no false decision, Q kept);
+offset over 30 samples at every corner; and hysteresis after a 0.4 V
+decision of either sign (0 uV at every corner and over 6 samples at slow).

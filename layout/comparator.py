@@ -297,7 +297,7 @@ RIGHT_PMOS = [
     ("XRNP2", 0.5, 0.3, "AVDD", "RUN", "STOP", "a", 0),
     ("XCNP1", 0.5, 0.3, "CLKI_B", "AVDD", "CLK", "b", 0),
     ("XCNP2", 0.5, 0.3, "AVDD", "CLKI_B", "RUN", "a", 0),
-    ("XCIP", 1, 0.13, "AVDD", "CLKI", "CLKI_B", "a", 0),
+    ("XCIP", 1, 0.3, "AVDD", "CLKI", "CLKI_B", "a", 0),
 ]
 left_p = place_row("pmos", LEFT_PMOS, -0.7, PMOS_BOTTOM, NTAP_BOTTOM + 0.3)
 right_p = place_row("pmos", RIGHT_PMOS, 0.7, PMOS_BOTTOM + SHIFT, NTAP_BOTTOM + 0.3)

@@ -70,7 +70,7 @@ XCNP1 CLKI_B CLK AVDD AVDD sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=
 XCNP2 CLKI_B RUN AVDD AVDD sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long for low leakage
 XCNN1 CLKI_B CLK CNS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow, minimum length leaks least
 XCNN2 CNS RUN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow, minimum length leaks least
-XCIP CLKI CLKI_B AVDD AVDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the tail and four precharge gates
+XCIP CLKI CLKI_B AVDD AVDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, it leaks most of the block in power-down at minimum length
 XCIN CLKI CLKI_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives the tail and four precharge gates
 
 .ends
