@@ -63,8 +63,51 @@ mismatch samples at slow and at fast
 --samples 300``, and the same at fast). The sigma was 1.58 mV at slow and
 1.62 mV at fast, and the absolute mean plus 3 sigma 4.78 mV and 4.91 mV, against 4.96 mV
 and 5.21 mV from the 30 samples of CI. The 30-sample figure is therefore
-not reading low. The run with the latch's mismatch turned off, which would
-separate the terms, is not made yet.
+not reading low. These runs were made on the first cut's comparator.
+
+Offset terms of the comparator
+------------------------------
+
+``make latch-terms`` runs comparator_offset with 30 fixed-seed samples at
+every corner on a copy of the schematic whose four latch devices carry
+``mm_ok=0``, which turns their mismatch off. Against the same samples with
+every device mismatched, the latch's term follows as the root of the
+difference of the squares.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sigma, every device
+     - Sigma, latch exact
+     - Latch term
+   * - typical
+     - 1.65 mV
+     - 1.56 mV
+     - 0.54 mV
+   * - slow
+     - 1.61 mV
+     - 1.54 mV
+     - 0.47 mV
+   * - fast
+     - 1.72 mV
+     - 1.59 mV
+     - 0.66 mV
+
+The sigmas with every device mismatched come from
+``signoff sim signoff/sar_adc.toml comparator_offset --samples 30`` on the
+schematic of the self-timed comparator. The latch stays within the 1.0 mV
+that the offset budget gives it, and the input pair and the rest take the
+other 1.5 mV or so, close to the 1.38 mV that the pair alone should give.
+
+Mismatch on the whole converter
+-------------------------------
+
+``make mismatch`` runs the converter's DC sweep at typical with three
+fixed-seed mismatch samples, capacitor units and comparator together. Every
+code of every sample was exact (0 LSB), and the analog power ranged from
+3.31 uW to 3.40 uW. This run used the extracted comparator as drawn before
+its clock-inverter pmos was lengthened.
 
 Crossings run so far
 --------------------

@@ -102,6 +102,9 @@ module sar_ctrl (
     // Drive the analog core
     // In power-down the top plates stay on VCM, every bottom plate is held
     // at VSS and the comparator stays in reset.
+    // The drivers' enable pmos is off in power-down too. At 1.08 V the gate of
+    // the input pmos sits only 80 mV above VREF, and alone it let 60 nA through
+    // the 42 drivers at ff and 70 C.
     assign top_en   = pd_sync | sample_q;
     assign bp_en    = ~pd_sync & (sample_q | sample_late_q);
     assign drv_en   = pd_sync | convert_q;
@@ -113,7 +116,7 @@ module sar_ctrl (
 
     assign top_en_b = ~top_en;
     assign bp_en_b  = ~bp_en;
-    assign drv_en_b = ~drv_en;
+    assign drv_en_b = ~drv_en | pd_sync;
     assign vcm_pd_b = ~vcm_pd;
 
 endmodule
