@@ -110,11 +110,8 @@ def test_spread_in_both_orders():
         aperture_post.spread([])
 
 
-def test_main_prints_figures(tmp_path, monkeypatch, capsys):
+def test_main_prints_figures(tmp_path, capsys, run_folder):
     aperture_table(tmp_path / "aperture.txt", {0.1: 20e-9, 0.5: 18e-9, 0.9: 20e-9}, {0.1: 14e-9, 0.5: 16e-9, 0.9: 15e-9})
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VREF", "1.0")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     aperture_post.main()
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(figures["delay_p_ns"]) == pytest.approx(19.333, abs=0.1)
@@ -151,10 +148,7 @@ def test_top_plate_that_ignores_the_input_fails(tmp_path):
         side_delays(path, "p")
 
 
-def test_missing_and_garbled_files_fail(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VREF", "1.0")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+def test_missing_and_garbled_files_fail(tmp_path, run_folder):
     with pytest.raises(SystemExit) as raised:
         aperture_post.run(aperture_post.main)
     assert raised.value.code == 2

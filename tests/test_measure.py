@@ -116,11 +116,8 @@ def test_valid_without_instant_fails(tmp_path):
         conversions(table, VREF, VDD)
 
 
-def test_judge_counts_conversions(tmp_path, monkeypatch, capsys):
+def test_judge_counts_conversions(tmp_path, monkeypatch, capsys, run_folder):
     converter_table(tmp_path / "converter.txt", [(0, 0.0), (24, -231 * LSB), (57, -197 * LSB)])
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VREF", "1.0")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     post.judge_codes("converter.txt", skipped=1, points=2)
     assert capsys.readouterr().out.strip().endswith("max_error_lsb = 1")
     with pytest.raises(WaveformError):
@@ -156,10 +153,7 @@ def wakeup_table(path, first, second):
     converter_table(path, words, extra=extra)
 
 
-def test_wakeup_picks_the_worst_episode_in_both_orders(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VREF", "1.0")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+def test_wakeup_picks_the_worst_episode_in_both_orders(tmp_path, capsys, run_folder):
     late = ([100, 140, 141, 142], -3e-3)
     early = ([142, 142, 141, 142], 5e-3)
     frame = 12 * PERIOD

@@ -105,10 +105,7 @@ def test_lost_valid_fails(tmp_path):
         judge(path)
 
 
-def test_missing_and_garbled_files_fail(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VREF", "1.0")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+def test_missing_and_garbled_files_fail(tmp_path, run_folder):
     with pytest.raises(SystemExit) as raised:
         pd_pulse_post.run(pd_pulse_post.main)
     assert raised.value.code == 2
@@ -121,11 +118,8 @@ def test_missing_and_garbled_files_fail(tmp_path, monkeypatch):
     assert raised.value.code == 2
 
 
-def test_main_prints_figures(tmp_path, monkeypatch, capsys):
+def test_main_prints_figures(tmp_path, capsys, run_folder):
     bench_table(tmp_path / "pd_pulse.txt", [(FIRST, 332), (SECOND, 332), (CUT, None), (LAST, 332)], [PULSE, HELD])
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VREF", "1.0")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     pd_pulse_post.main()
     out = capsys.readouterr().out
     assert "flagged_bad = 0" in out

@@ -84,9 +84,6 @@ def test_missing_edge_fails(tmp_path):
         residues_of(read_table(tmp_path / "residue.txt"), conversion, VDD)
 
 
-def test_missing_file_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VREF", "1.0")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+def test_missing_file_fails(tmp_path, run_folder):
     with pytest.raises(WaveformError, match="no such file"):
         residue_post.main()
