@@ -28,40 +28,64 @@ sg13g2_buf_2.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated
-in ngspice with the kit's models, junction areas on every transistor and
-estimated wire loads, the controller running in d_cosim under Icarus. Each
-names the run that made it. The limits are the specification's.
+The comparator is drawn (`layout/comparator.py`) and every converter and
+comparator bench simulates its extracted netlist (capacitance only). The
+other blocks are simulated from the schematic, in ngspice with the kit's
+models, junction areas on every transistor and estimated wire loads, the
+controller running in d_cosim under Icarus. The limits are the
+specification's, except the rows marked as the project's own.
 
-The figures come from one run of `.ci/run` on a clean clone, whose
-`signoff run signoff/sar_adc.toml` simulated each bench at each corner
+The figures come from one run of `.ci/run` on a clean clone of commit
+`edbe786`, whose `signoff run signoff/sar_adc.toml` and
+`signoff run signoff/comparator.toml` simulated each bench at each corner
 (typical: tt, 1.2 V, 27 °C; slow: ss, 1.08 V, 0 °C, wcs passives; fast: ff,
-1.32 V, 70 °C, bcs passives).
+1.32 V, 70 °C, bcs passives). The comparator's configuration ended
+`SIGNOFF PASS` (DRC clean, LVS match, 41 devices); the converter's ended
+`SIGNOFF OPEN`, with every unmet item in `signoff/pending`.
 
 | row | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|
-| code error, 8-point DC sweep at mid-code inputs (`converter`) | ≤ 1 LSB | 0 LSB | 0 LSB | 1 LSB | schematic |
-| code error, 16 conversions of a -1 dBFS 6.25 kHz sine (`sine`) | ≤ 1 LSB | 1 LSB | | | schematic |
-| analog power at 100 kS/s, AVDD and VREF (`converter`) | ≤ 10 µW | 3.22 µW | | | schematic |
-| power-down current, AVDD and VREF (`powerdown`) | ≤ 50 nA (stretch ≤ 10 nA at typical) | 0.88 nA | 0.40 nA | 9.01 nA | schematic |
-| wake-up, release to the first code within 2 LSB (`wakeup`) | ≤ 10 µs | 6.59 µs | 6.59 µs | 6.59 µs | schematic |
-| VCM error at the first sampling instant after release (`wakeup`) | ± 20 mV (plan) | -0.30 mV | -0.12 mV | -0.38 mV | schematic |
-| comparator offset, \|mean\| + 3σ of 30 samples (`comparator_offset`) | ≤ 12 mV | 5.01 mV | 4.96 mV | 5.21 mV | schematic |
-| comparator decision at 2 mV (`comparator_delay`) | ≤ 20 ns | | 2.84 ns | | schematic |
+| code error, 8-point DC sweep at mid-code inputs (`converter`) | ≤ 1 LSB | 0 LSB | 0 LSB | 0 LSB | schematic, extracted comparator |
+| code error, 16 conversions of a -1 dBFS 6.25 kHz sine (`sine`) | ≤ 1 LSB | 1 LSB | | | schematic, extracted comparator |
+| analog power at 100 kS/s, AVDD and VREF (`converter`) | ≤ 10 µW | 3.36 µW | | | schematic, extracted comparator |
+| power-down current, AVDD and VREF (`powerdown`) | ≤ 50 nA (stretch ≤ 10 nA at typical) | 0.70 nA | 0.16 nA | 9.96 nA | schematic, extracted comparator |
+| power-down current at ff, 70 °C, 1.08 V (`powerdown`, own row) | ≤ 50 nA | | | 27.0 nA | schematic, extracted comparator |
+| wake-up, release to the first code within 2 LSB (`wakeup`) | ≤ 10 µs | 6.59 µs | 6.59 µs | 6.59 µs | schematic, extracted comparator |
+| VCM error at the first sampling instant after release (`wakeup`) | ± 20 mV (plan) | -0.30 mV | -0.13 mV | -0.38 mV | schematic, extracted comparator |
+| comparator offset, \|mean\| + 3σ of 30 samples (`comparator_offset`) | ≤ 12 mV | 3.45 mV | 3.46 mV | 3.46 mV | extracted |
+| comparator decision at 2 mV (`comparator_delay`) | ≤ 20 ns | | 4.88 ns | | extracted |
 | Vcm loop phase margin, worse load (`vcm_loop`) | ≥ 60° | 74.8° | 77.3° | 73.0° | schematic |
+| charge lost from a far top plate, one conversion at -231 LSB (`residue`, own row) | ± 0.25 LSB | 0.11 LSB | 0.12 LSB | 0.20 LSB | schematic, extracted comparator |
+| PD pulse in cycle 1 and PD mid-conversion: bad flagged codes (`pd_pulse`, own row) | 0 | 0 | | | schematic, extracted comparator |
+| LU.b and wide-metal spacing violations (`rule_check`, own rows) | 0 | 0 and 0 | | | layout |
 | SNDR, -1 dBFS sine (model) | ≥ 50 dB at slow, 70 °C | | not built | | model |
 
 A code error counts whole codes at mid-code inputs, so 1 means the input
-moved more than half an LSB. At fast the two end points read one code inward
-(about 0.8 LSB), through the gate tunnelling current of the comparator's
-input pair; the design notes give the runs, the cause and the fix to come.
+moved more than half an LSB. The sine's four misses lie within 0.17 LSB of a
+code edge: two at ±62.67 LSB, where the sine is steepest, fit the aperture
+delay below, and two at ±226.67 LSB fit the 0.1 LSB that the residue bench
+shows at typical.
 
-The comparator's rows are binding on the extracted layout, which is not
-drawn yet, so their figures here are the schematic's. The numpy model, the
-controller's self-checking bench and its OpenROAD flow are not built yet.
+The comparator has a self-timed reset: it returns to reset a few gate
+delays after each decision, so its input pair no longer sits in inversion
+with a gate on a far top plate. That removed the charge loss that pulled
+the end codes inward at fast in the first cut (0.82 LSB before, 0.20 LSB
+now). The design notes give the diagnostic runs. The drawn comparator is
+27.1 µm × 20.6 µm (558 µm²) with 95.7 fF of wiring in the same CI run.
 
-The rows that are not met or not built yet are listed in `signoff/pending`,
-which CI prints.
+![comparator layout](doc/comparator_layout.png)
+
+These figures come from runs outside CI, recorded in the design notes with
+the command that made each: the aperture delay (differential, 16.6 ns at
+typical, 112 ns at slow, 6.3 ns at fast, varying by at most 3.3 ns over the
+input range), the blocks' benches at seven crossings of the ranges
+(`make crossings`, every row met), the DC sweep at ff, 70 °C, 1.08 V and with
+three mismatch samples at typical (`make mismatch`, all codes exact), and the
+comparator's offset terms (`make latch-terms`, latch term 0.47 mV to 0.66 mV).
+
+The numpy model, the controller's self-checking bench and its OpenROAD flow
+are not built yet. The rows that are not met or not built yet are listed in
+`signoff/pending`, which CI prints.
 
 ## Ports
 
@@ -86,31 +110,40 @@ abandoned, and VALID never flags it.
 ## Building and testing
 
 You need the sign-off command `signoff`, which this project uses as its
-sign-off and does not contain. Only a run whose last line reads
+sign-off and does not contain, with the Magic and Netgen that it runs for
+extraction and LVS. Only a run whose last line reads
 `SIGNOFF PASS` is signed off. You also need ngspice 45 with its d_cosim
 code model and `ivlng` library, Icarus Verilog 13, the IHP SG13G2 kit under
-`$PDK_ROOT`, and Python 3 with numpy and pytest.
+`$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`, or the klayout package
+from PyPI), and Python 3 with numpy and pytest.
 
 | command | what it does |
 |---|---|
-| `make` | builds the controller and runs the converter's DC sweep at typical, printing each code |
-| `make test` | the test command of CI: builds the controller, runs its Icarus test and the pytest tests, then `signoff run signoff/sar_adc.toml` and prints `signoff/pending` |
+| `make` | builds the controller and the comparator's layout and runs the converter's DC sweep at typical, printing each code |
+| `make test` | the test command of CI: builds the controller and the layout, runs the controller's Icarus test and the pytest tests, then `signoff run` on `signoff/sar_adc.toml` and `signoff/comparator.toml`, and prints `signoff/pending` |
 | `make rtl-test` | the controller test with an ideal comparator |
+| `make layout` | draws the comparator into `build/layout/comparator.gds` |
+| `make layout-png` | writes `doc/comparator_layout.png` from that GDS |
 | `make cdac` | writes `spice/cdac.spice` again from `tools/gen_cdac.py` |
+| `make residue` | the residue bench at fast, printing the input implied before each decision |
+| `make crossings`, `make mismatch`, `make latch-terms` | the once-off runs outside CI (crossings, converter mismatch, offset terms) through `tools/corner_runs.py` |
 | `signoff sim signoff/sar_adc.toml BENCH --corner typical` | one bench at one corner while you design |
 
 `.ci/run` installs what CI needs (Debian's make, patch and python3-venv,
-numpy and pytest from PyPI into `build/venv`) and calls `make test`. A whole
-run on a clean clone took 20 minutes of wall time on 8 cores.
+numpy, pytest and klayout from PyPI into `build/venv`) and calls
+`make test`. A whole run on a clean clone took 29 minutes of wall time on
+8 cores, while other simulations shared the machine.
 
 ## Files
 
 | folder | contents |
 |---|---|
-| `spice/` | one subcircuit a block: `comparator`, `vcm_gen`, `cdac` (written by `tools/gen_cdac.py`), `bp_switch`, `bp_driver`, `top_switch`, and `sar_core`, which wires both sides, the interface cells, decoupling and wire loads |
+| `spice/` | one subcircuit a block: `comparator` (with its self-timed reset), `vcm_gen`, `cdac` (written by `tools/gen_cdac.py`), `bp_switch`, `bp_driver`, `top_switch`, and `sar_core`, which wires both sides, the interface cells, decoupling and wire loads |
 | `rtl/` | the controller `sar_ctrl` |
+| `layout/` | the comparator's layout script, its picture writer and the project's own rule check (LU.b and wide-metal spacing) |
 | `benches/` | ngspice testbenches, one for each row of the specification on transistors, and the blocks' own checks |
 | `measure/` | the scripts that turn the benches' waveforms into figures |
-| `signoff/` | the configuration, the locked limits and the list of open items |
-| `tests/` | pytest and Icarus tests, and the planted faults |
+| `signoff/` | the converter's and the comparator's configurations, the locked limits and the list of open items |
+| `tests/` | pytest and Icarus tests, and the planted faults (a circuit fault and a layout fault) |
+| `tools/` | the capacitor array's netlist writer and the once-off corner runs |
 | `doc/` | design review table and design notes |
