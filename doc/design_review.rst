@@ -60,8 +60,7 @@ on the pending list of the sign-off (``signoff/pending``).
        powered down by the pin or the synchroniser's output, so every
        pulse restarts the wake-up sequence.
      - Controller test with PD pulses of 0.3, 0.9 and 1.5 cycles at
-       three phases. The converter run with a pulse in cycle 1 is not
-       built yet and is on the pending list.
+       three phases, and the pd_pulse bench on transistors (F4).
    * - R5
      - A one-shot 2 mV decision-time deck can measure nothing when the
        SR latch starts in the answer's state, and offset shifts the
@@ -79,8 +78,8 @@ on the pending list of the sign-off (``signoff/pending``).
      - The sigma is split by device: input pair, latch, rest.
      - comparator_offset with 30 samples at three corners in CI, and
        300 samples at slow and fast outside CI (sigma 1.58 mV and 1.62 mV,
-       recorded in the design notes). The run with the latch's mismatch
-       off is on the pending list.
+       recorded in the design notes), and ``make latch-terms`` with the
+       latch's mismatch off (latch term 0.47 mV to 0.66 mV).
    * - R7
      - The CPU table counted one run a bench, not corners, samples and
        faults.
@@ -93,8 +92,10 @@ on the pending list of the sign-off (``signoff/pending``).
        hot at low supply.
      - medium
      - The crossing list follows the specification.
-     - Block benches at the crossings, recorded in the design notes. The
-       runs not yet made are on the pending list.
+     - ``make crossings``: the blocks' benches at seven crossings and the
+       converter at ff, 70 C, 1.08 V, recorded in the design notes. It
+       found 68 nA of power-down current at ff, 70 C, 1.08 V, now 27 nA and
+       kept as the row ``powerdown_current_low_supply``.
    * - R9
      - Budget figures were off (MIM unit area, side capacitance, mismatch,
        switching charge).
