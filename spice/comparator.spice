@@ -46,11 +46,11 @@ XBP2 QB Q QBS AVDD sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 * self-timed reset
 * The pair sits in strong inversion once the latch has decided, with one gate on a
 * top plate far from Vcm, and its gate current then drains that plate for the rest
-* of the clock's high half (0.8 LSB at fast, 70 C). DONE_B falls once either output
+* of the clock's high half (0.7 LSB at fast, 70 C). DONE_B falls once either output
 * inverter has fired, STOP latches it until CLK falls, and CLKI resets the latch
 * a few gate delays after the decision. The SR latch keeps the decision meanwhile.
-XDNP1 DNS SP AVDD AVDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked, off in reset
-XDNP2 DONE_B SN DNS AVDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked, off in reset
+XDNP1 DNS SP AVDD AVDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked and long for low leakage
+XDNP2 DONE_B SN DNS AVDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked and long for low leakage
 XDNN1 DONE_B SP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow, minimum length leaks least
 XDNN2 DONE_B SN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow, minimum length leaks least
 
