@@ -120,6 +120,27 @@ schematic of the self-timed comparator. The latch stays within the 1.0 mV
 that the offset budget gives it, and the input pair and the rest take the
 other 1.5 mV or so, close to the 1.38 mV that the pair alone should give.
 
+Offset of the extracted comparator
+----------------------------------
+
+On the extracted comparator CI reads an offset sigma of 1.08 mV over the
+30 fixed-seed samples at typical (3.45 mV for the absolute mean plus 3
+sigma), against 1.65 mV on the schematic, although the input pair alone
+should give 1.38 mV in both views. A hand run with 100 samples gave 1.26 mV
+(``signoff sim signoff/sar_adc.toml comparator_offset --corner typical
+--samples 100``). Scratch runs outside the project traced it to the seeds.
+Every finger of the extracted pair draws its own mismatch with the kit's
+sigma, and the offset follows the drawn threshold difference of the pair
+with a slope of 1.00 in both views, with the latch referred the same way.
+A seed puts the pair at a different place in the random stream in the two
+netlists, and seeds 1 to 30 happen to draw a small pair mismatch in the
+extracted one (1.09 mV of drawn pair sigma) and a large one in the
+schematic (1.58 mV). The same bench on seeds 101 to 200 gave 1.43 mV
+extracted and 1.39 mV schematic, and the draws of seeds 1 to 1000 put the
+comparator's sigma near 1.45 mV. Read the 30-sample row figure as about
+20 % low. The absolute mean plus 3 sigma would then be near 4.4 mV, still
+far inside the 12 mV limit.
+
 Mismatch on the whole converter
 -------------------------------
 

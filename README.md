@@ -82,6 +82,10 @@ input range), the blocks' benches at seven crossings of the ranges
 (`make crossings`, every row met), the DC sweep at ff, 70 °C, 1.08 V and with
 three mismatch samples at typical (`make mismatch`, all codes exact), and the
 comparator's offset terms (`make latch-terms`, latch term 0.47 mV to 0.66 mV).
+The 30 fixed seeds of the offset row happen to draw a small input-pair
+mismatch on the extracted netlist: runs on other seeds put the offset sigma
+near 1.45 mV, about 20 % above the row's 1.08 mV to 1.10 mV (design notes,
+Offset of the extracted comparator).
 
 The numpy model, the controller's self-checking bench and its OpenROAD flow
 are not built yet. The rows that are not met or not built yet are listed in
