@@ -30,13 +30,14 @@ def implied_inputs(residues, code, input_lsb, vref):
     residues = np.asarray(residues, dtype=float)
     if residues.size != trials.size:
         raise WaveformError(f"{residues.size} residues, expected {trials.size}")
-    first_level = trials[0] - 2 ** (BITS - 1) + 0.5 - input_lsb
+    levels = trials - 2 ** (BITS - 1) + 0.5
+    first_level = levels[0] - input_lsb
     if abs(first_level) < 4:
         raise WaveformError("the input lies within 4 LSB of mid-scale, too close to take the gain from bit 8")
     gain = residues[0] / (first_level * lsb)
     if not 0.5 < gain < 1.0:
         raise WaveformError(f"array gain {gain:.3f} from bit 8 is not between 0.5 and 1")
-    return trials - 2 ** (BITS - 1) + 0.5 - residues / (gain * lsb), gain
+    return levels - residues / (gain * lsb), gain
 
 
 def residues_of(table, conversion, vdd):

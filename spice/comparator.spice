@@ -5,7 +5,7 @@ StrongARM comparator with SR latch
 * clocked tail
 * Keep the tail weak. The pair then stays in weak inversion, so its gain before the
 * latch fires divides the latch offset by about ten.
-XTAIL TAIL CLKI VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak tail, 2.8 ns decision at slow
+XTAIL TAIL CLKI VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak tail, 3.2 ns decision at slow
 
 * input pair
 XINP FP INP TAIL VSS sg13_lv_nmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u $ 16 um2 for 1.4 mV pair sigma

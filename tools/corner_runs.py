@@ -107,10 +107,10 @@ def locked_rows(benches):
             if row["figure"].split(".")[0] in benches and not row.get("stretch")]
 
 
-def simulate(config, benches, extra, log_name):
+def simulate(config, benches, log_name):
     """Run signoff sim, echo its output and keep it in a log."""
     command = ["signoff", "sim", str(config.relative_to(ROOT)), *benches,
-               "--out", str((OUT / log_name).relative_to(ROOT)), *extra]
+               "--out", str((OUT / log_name).relative_to(ROOT))]
     print("corner_runs: " + " ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = result.stdout + result.stderr
@@ -118,33 +118,36 @@ def simulate(config, benches, extra, log_name):
     print(text, flush=True)
     if result.returncode != 0:
         raise SystemExit(f"corner_runs: {log_name} failed with exit code {result.returncode}")
-    return text
+
+
+def function_row():
+    """The locked row of the converter's DC sweep."""
+    return next(row for row in locked_rows(["converter"]) if row["name"] == "function_corners")
 
 
 def crossings():
     rows = [row_text(row, CROSSINGS) for row in locked_rows(BLOCK_BENCHES)]
     config = write_config("crossings", CROSSINGS, BLOCK_BENCHES, rows)
-    simulate(config, BLOCK_BENCHES, [], "crossings")
+    simulate(config, BLOCK_BENCHES, "crossings")
 
 
 def converter_crossing():
     crossing = next(corner for corner in CROSSINGS if corner[0] == CONVERTER_CROSSING)
-    rows = [row_text(row, [crossing]) for row in locked_rows(["converter"]) if row["name"] == "function_corners"]
+    rows = [row_text(function_row(), [crossing])]
     config = write_config("converter_crossing", [crossing], ["converter"], rows)
-    simulate(config, ["converter"], [], "converter_crossing")
+    simulate(config, ["converter"], "converter_crossing")
 
 
 def mismatch():
     """The converter's DC sweep at typical with three fixed-seed mismatch samples."""
-    rows = [row_text(row, [TYPICAL], samples=3) for row in locked_rows(["converter"]) if row["name"] == "function_corners"]
+    rows = [row_text(function_row(), [TYPICAL], samples=3)]
     config = write_config("converter_mismatch", [TYPICAL], ["converter"], rows)
-    simulate(config, ["converter"], [], "converter_mismatch")
+    simulate(config, ["converter"], "converter_mismatch")
 
 
 def latch_terms():
     """Comparator offset with the latch's mismatch turned off, at every corner."""
-    source = (ROOT / "spice" / "comparator.spice").read_text()
-    exact = source
+    exact = (ROOT / "spice" / "comparator.spice").read_text()
     for device in LATCH_DEVICES:
         pattern = re.compile(rf"^({device} .*?)(\s*\$.*)?$", re.MULTILINE)
         exact, count = pattern.subn(lambda match: match.group(1) + " mm_ok=0" + (match.group(2) or ""), exact)
@@ -156,7 +159,7 @@ def latch_terms():
     rows = [row_text(row, [TYPICAL, SLOW, FAST]) for row in locked_rows(["comparator_offset"])]
     config = write_config("latch_terms", [TYPICAL, SLOW, FAST], ["comparator_offset"], rows,
                           cells={"comparator": str(variant.relative_to(ROOT))})
-    simulate(config, ["comparator_offset"], [], "latch_terms")
+    simulate(config, ["comparator_offset"], "latch_terms")
 
 
 RUNS = {"crossings": crossings, "converter-crossing": converter_crossing, "mismatch": mismatch,
