@@ -8,7 +8,7 @@ VVP ?= vvp
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl cdac layout layout-png rtl-test pytest test signoff converter crossings mismatch latch-terms residue clean
+.PHONY: all rtl cdac layout layout-png rtl-test pytest test signoff converter crossings mismatch latch-terms residue logic flow model-records plots clean
 
 # Run the converter at typical and print its codes
 all: rtl layout
@@ -73,6 +73,31 @@ latch-terms:
 residue: rtl layout
 	signoff sim $(CONFIG) residue --corner fast
 	@cat $(BUILD)/signoff/sar_adc.sim.residue/spec/residue/fast/post.log
+
+# Controller bench and reset test in Icarus
+logic:
+	bash benches/logic/run_logic.sh
+
+# Controller through the stock OpenROAD flow
+flow:
+	bash flow/run_flow.sh
+
+# Model records too long for CI: linearity, SNDR over input frequency, spectrum
+model-records:
+	signoff sim $(CONFIG) model_records --corner slow --at temp=70 --samples 2 -j 2 --out $(BUILD)/records/linearity
+	@cat $(BUILD)/records/linearity/spec/model_records/*_sample_1/command.log
+
+# Datasheet curves from the model, the SNDR rows' samples and the wake-up bench
+# The plot script needs matplotlib.
+plots: rtl layout model-records
+	signoff sim $(CONFIG) model_sndr --corner slow --at temp=70 --samples 20 -j 4 --out $(BUILD)/records/sndr_slow
+	signoff sim $(CONFIG) model_sndr --corner typical --samples 20 -j 4 --out $(BUILD)/records/sndr_typical
+	signoff sim $(CONFIG) wakeup -j 3 --out $(BUILD)/records/wakeup
+	mkdir -p $(BUILD)/records/sndr
+	cp -r $(BUILD)/records/sndr_slow/spec/model_sndr/. $(BUILD)/records/sndr_typical/spec/model_sndr/. $(BUILD)/records/sndr/
+	$(PYTHON) tools/datasheet_plots.py --records $(BUILD)/records/linearity/spec/model_records/slow_temp_70.0_sample_1 \
+		--sndr $(BUILD)/records/sndr --wakeup $(BUILD)/records/wakeup/spec/wakeup
+	$(PYTHON_EXE) layout/plot_layout.py $(BUILD)/layout/comparator.gds doc/comparator_layout.png
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,79 @@
+Comparator noise estimate for the model
+
+* Input pair copied from the comparator's netlist
+.include pair.spice
+
+* Supplies
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {vdd}
+
+* Balanced inputs at Vcm, loaded like the top plates
+vinp inp_src 0 0.5
+vinn inn_src 0 0.5
+rinp inp_src inp 2k
+rinn inn_src inn 2k
+cinp inp 0 1.1p
+cinn inn 0 1.1p
+
+* One decision from a clock edge at 10 ns
+vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n 100n 200n)
+rclk clk_src clk_in 50
+xclkbuf clk clk_in dvdd 0 sg13g2_buf_2
+xdut inp inn clk q qb avdd 0 comparator
+
+* Input pair held at the integration's operating point
+* The sources are set by alter from the transient. Drain currents are read
+* through noiseless transresistances, so only the pair makes noise.
+vgp gp 0 dc 0.5 ac 1
+vgn gn 0 dc 0.5
+vdp dp 0 dc {vdd}
+vdn dn 0 dc {vdd}
+vts ts 0 dc 0.1
+xpair dp dn gp gn ts 0 input_pair
+hp outp 0 vdp 1k
+hn outn 0 vdn 1k
+
+* Poly resistor check, one rhigh as in the Vcm divider fed by a current
+iprobe 0 rnode dc 0 ac 1
+xrcheck rnode 0 0 rhigh w=0.5u l=10u
+
+.control
+* Find the integration window
+* It runs from the tail's clock edge until the drains have fallen by 0.4 V,
+* about one threshold, where the latch's nmos take over.
+tran 0.01n 40n
+let half = v(avdd)[0] / 2
+let drop = v(avdd)[0] - 0.4
+meas tran t_start when v(xdut.clki)=$&half rise=1
+meas tran t_end when v(xdut.fp)=$&drop fall=1
+let t_int = t_end - t_start
+let t_mid = (t_start + t_end) / 2
+meas tran v_fp find v(xdut.fp) at=$&t_mid
+meas tran v_fn find v(xdut.fn) at=$&t_mid
+meas tran v_tail find v(xdut.tail) at=$&t_mid
+echo "integration_s = $&t_int"
+echo "fp_mid_v = $&v_fp"
+echo "fn_mid_v = $&v_fn"
+echo "tail_mid_v = $&v_tail"
+
+* Input-referred noise of the pair at that point
+alter vdp dc = $&v_fp
+alter vdn dc = $&v_fn
+alter vts dc = $&v_tail
+noise v(outp,outn) vgp dec 20 10 100g
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata pair_noise.txt inoise_spectrum onoise_spectrum
+setplot noise2
+echo "pair_inoise_total_v2 = $&inoise_total"
+
+* Noise of the poly resistor at 1 kHz
+noise v(rnode) iprobe lin 1 1k 1k
+setplot noise3
+let r_ohm = onoise_spectrum / inoise_spectrum
+echo "resistor_onoise_v = $&onoise_spectrum"
+echo "resistor_ohm = $&r_ohm"
+.endc
+
+.end

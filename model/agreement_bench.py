@@ -1,0 +1,66 @@
+"""Model against the transistor converter on a DC sweep."""
+
+import os
+
+import numpy as np
+
+from measure.codes import conversions
+from measure.waveform import WaveformError, read_table
+
+from . import blocks
+from .converter import convert, differential
+from .spectrum import MeasureError
+
+# Inputs in LSB, each a quarter LSB from a code edge (edges lie at half
+# integers), alternately above and below one, on both sides of mid-scale
+# and near both ends. A missing gain, offset or leakage term flips codes here.
+POINTS = [-250.25, -149.75, -76.25, -11.75, 4.25, 63.75, 128.25, 249.75]
+
+
+def transistor_codes():
+    """(inputs in V, codes) of the converter deck run with the agreement points."""
+    vvp = blocks.ROOT / "build/rtl/sar_ctrl.vvp"
+    if not vvp.is_file():
+        raise blocks.SimulationError(f"{vvp}: no such file, run make rtl first")
+    points = " ".join(f"k{number}={value}" for number, value in enumerate([0] + POINTS))
+    deck = blocks.compose(blocks.ROOT / "benches/converter.sp", "converter", cells=True,
+                          replace={".param k0=": f".param {points}"})
+    blocks.simulate(deck)
+    vref, vdd = float(blocks.environment("SIGNOFF_VREF")), float(blocks.environment("SIGNOFF_VDD"))
+    found = conversions(read_table(deck.parent / "converter.txt"), vref, vdd)
+    if len(found) != len(POINTS) + 1:
+        raise blocks.SimulationError(f"converter: {len(found)} conversions, expected {len(POINTS) + 1}")
+    judged = found[1:]
+    lsb = 2 * vref / 512
+    inputs = np.array([conversion.input_lsb * lsb for conversion in judged])
+    expected = np.array(POINTS) * lsb
+    if np.any(np.abs(inputs - expected) > 0.01 * lsb):
+        raise blocks.SimulationError("converter: the sampled inputs are not the agreement points")
+    return inputs, np.array([conversion.code for conversion in judged])
+
+
+def compare(inputs, model, transistor):
+    """Print both codes of each point and return the worst difference (LSB)."""
+    if not (len(inputs) == len(model) == len(transistor)) or not len(inputs):
+        raise MeasureError("the model and the transistors gave different numbers of codes")
+    lsb = 2 * float(blocks.environment("SIGNOFF_VREF")) / 512
+    print(" input (LSB)   model  transistors  difference")
+    for volts, model_code, transistor_code in zip(inputs, model, transistor):
+        print(f"{volts / lsb:12.2f}  {model_code:6d}  {transistor_code:11d}  {model_code - transistor_code:10d}")
+    return int(np.max(np.abs(np.asarray(model) - np.asarray(transistor))))
+
+
+def main():
+    params = blocks.parameters()
+    inputs, transistor = transistor_codes()
+    vinp, vinn = differential(inputs)
+    model = convert(params, vinp, vinn)
+    print(f"model: corner {os.environ.get('SIGNOFF_CORNER', '?')}, model without noise draws")
+    print(f"max_code_diff_lsb = {compare(inputs, model, transistor)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (blocks.SimulationError, MeasureError, WaveformError, ValueError, OSError) as error:
+        blocks.fail(error)

@@ -1,0 +1,265 @@
+"""Block simulations that set the model's parameters."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .converter import BITS, Parameters
+
+ROOT = Path(__file__).resolve().parent.parent
+GROUPS = [str(bit) for bit in range(BITS - 1, -1, -1)] + ["d"]
+# Slowest wander that one record of the SNDR bench can see
+RECORD_SECONDS = 4096 / 100e3
+FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+class SimulationError(Exception):
+    """A block simulation that failed or printed too little."""
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set")
+    return value
+
+
+def run_folder():
+    folder = Path(environment("SIGNOFF_DIR"))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def write_spiceinit(folder):
+    """One thread a run and the kit's compiled device models."""
+    osdi = Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    for model in ("psp103.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        if not (osdi / model).is_file():
+            raise SimulationError(f"{osdi / model}: no such file")
+        lines.append(f"osdi {osdi / model}")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def standard_cells():
+    path = Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise SimulationError(f"{path}: no such file")
+    return path
+
+
+def inline(path, seen=()):
+    """Text of a deck with $ROOT filled in and the project's own includes inlined."""
+    path = Path(path)
+    if path in seen:
+        raise SimulationError(f"{path} includes itself")
+    lines = []
+    for line in path.read_text().replace("$ROOT", str(ROOT)).splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and Path(words[1]).is_relative_to(ROOT):
+            lines.append(inline(words[1], seen + (path,)))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def compose(bench, name, cells=False, replace=None):
+    """Write a runnable copy of a bench deck: its title, the corner's header and netlist, then its body."""
+    folder = run_folder()
+    title, _, body = inline(bench).partition("\n")
+    if replace:
+        lines = body.splitlines()
+        for start, new in replace.items():
+            found = [number for number, line in enumerate(lines) if line.startswith(start)]
+            if len(found) != 1:
+                raise SimulationError(f"{bench}: expected one line starting {start!r}, found {len(found)}")
+            lines[found[0]] = new
+        body = "\n".join(lines)
+    includes = [f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
+    if cells:
+        includes.append(f".include {standard_cells()}")
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join([title, *includes, body]) + "\n")
+    return deck
+
+
+def simulate(deck):
+    """Run ngspice on a deck in its own folder and return what it printed."""
+    folder = deck.parent
+    write_spiceinit(folder)
+    print(f"model: simulating {deck.name}", flush=True)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{deck.stem}.log").write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"{deck.name}: ngspice exited with {result.returncode}")
+    errors = [line for line in log.splitlines() if line.lower().startswith("error")]
+    if errors:
+        raise SimulationError(f"{deck.name}: {errors[0]}")
+    return log
+
+
+def figures(log, names, source):
+    """The named figures of a log, each printed once as a finite number."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1).lower() in names:
+            key = match.group(1).lower()
+            if key in found:
+                raise SimulationError(f"{source}: {key} printed twice")
+            try:
+                found[key] = float(match.group(2))
+            except ValueError:
+                raise SimulationError(f"{source}: {key} is not a number: {match.group(2)!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"{source}: no {', '.join(missing)}")
+    bad = [name for name, value in found.items() if not math.isfinite(value)]
+    if bad:
+        raise SimulationError(f"{source}: {', '.join(bad)} not finite")
+    return found
+
+
+def wire_loads(path=ROOT / "spice/sar_core.spice"):
+    """Estimated top-plate wiring of sar_core (F, p side and n side)."""
+    loads = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].lower() in ("cw_topp", "cw_topn"):
+            loads[words[0].lower()] = spice_number(words[3])
+    if set(loads) != {"cw_topp", "cw_topn"}:
+        raise SimulationError(f"{path}: no cw_topp and cw_topn")
+    return loads["cw_topp"], loads["cw_topn"]
+
+
+def spice_number(text):
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)", text.lower())
+    if not match:
+        raise SimulationError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * scales.get(match.group(2), 1.0)
+
+
+def capacitances():
+    """(caps_p, caps_n, loads_p, loads_n) in farads from the arrays' ac run.
+
+    The loads are each top plate's cells (open top switch, comparator in
+    reset) beyond its array, and the estimated wiring.
+    """
+    names = [f"cap_{side}{group}_ff" for side in "pn" for group in GROUPS] + ["top_p_ff", "top_n_ff"]
+    values = figures(simulate(compose(ROOT / "benches/model/caps.sp", "caps")), names, "caps")
+    caps_p = np.array([values[f"cap_p{group}_ff"] for group in GROUPS]) * 1e-15
+    caps_n = np.array([values[f"cap_n{group}_ff"] for group in GROUPS]) * 1e-15
+    wire_p, wire_n = wire_loads()
+    loads_p = values["top_p_ff"] * 1e-15 - caps_p.sum() + wire_p
+    loads_n = values["top_n_ff"] * 1e-15 - caps_n.sum() + wire_n
+    if loads_p < 0 or loads_n < 0:
+        raise SimulationError(f"a top plate reads less than its array ({loads_p:.3g} F, {loads_n:.3g} F)")
+    return caps_p, caps_n, loads_p, loads_n
+
+
+def offset():
+    """Comparator offset by the successive search of the offset bench (V)."""
+    log = simulate(compose(ROOT / "benches/comparator_offset.sp", "offset", cells=True))
+    if "did not confirm" in log:
+        raise SimulationError("offset: the search did not confirm")
+    return figures(log, ["offset_mv"], "offset")["offset_mv"] * 1e-3
+
+
+def input_pair(netlist):
+    """A subcircuit of the comparator's input devices, copied from the netlist."""
+    nodes = {"fp": "DP", "fn": "DN", "inp": "GP", "inn": "GN", "tail": "S", "vss": "B"}
+    devices = []
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "comparator"
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside and words[0][0] in "xXmM" and len(words) > 5 and words[2].lower() in ("inp", "inn"):
+            pins = [nodes.get(pin.lower()) for pin in words[1:5]]
+            if None in pins:
+                raise SimulationError(f"{netlist}: input device on unexpected nodes: {line.strip()}")
+            devices.append(" ".join([words[0], *pins, *words[5:]]))
+    gates = [device.split()[2] for device in devices]
+    if not devices or gates.count("GP") != gates.count("GN"):
+        raise SimulationError(f"{netlist}: no balanced input pair in the comparator")
+    return "\n".join([".subckt input_pair DP DN GP GN S B", *devices, ".ends input_pair"]) + "\n"
+
+
+def integrated_noise(frequency, density, window):
+    """rms of an input-referred density (V/sqrt(Hz)) seen by an integration of the given window.
+
+    The integration weights the spectrum by sinc squared, so its noise
+    bandwidth is 1 / (2 window) for white noise. Flicker slower than one
+    record of the SNDR bench looks like offset and is left out.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size < 2 or frequency.shape != density.shape or np.any(np.diff(frequency) <= 0):
+        raise SimulationError("the noise spectrum is empty or not in order")
+    if not np.all(np.isfinite(density)) or np.any(density <= 0):
+        raise SimulationError("the noise spectrum has a value that is not finite and positive")
+    if window <= 0:
+        raise SimulationError(f"integration window of {window} s")
+    if frequency[0] > 1 / RECORD_SECONDS or frequency[-1] < 10 / window:
+        raise SimulationError("the noise spectrum does not span the integration's band")
+    kept = frequency >= 1 / RECORD_SECONDS
+    weighted = density[kept] ** 2 * np.sinc(frequency[kept] * window) ** 2
+    return math.sqrt(np.trapezoid(weighted, frequency[kept]))
+
+
+def noise():
+    """(input-referred rms in V, integration window in s) of the comparator, an estimate from .noise."""
+    folder = run_folder()
+    (folder / "pair.spice").write_text(input_pair(environment("SIGNOFF_NETLIST")))
+    names = ["integration_s", "tail_mid_v", "pair_inoise_total_v2", "resistor_onoise_v", "resistor_ohm"]
+    values = figures(simulate(compose(ROOT / "benches/model/noise.sp", "noise", cells=True)), names, "noise")
+
+    # Check that the poly resistor makes its thermal noise
+    kelvin = float(environment("SIGNOFF_TEMP")) + 273.15
+    expected = math.sqrt(4 * 1.380649e-23 * kelvin * values["resistor_ohm"])
+    ratio = values["resistor_onoise_v"] / expected
+    print(f"model: rhigh noise {values['resistor_onoise_v']:.3e} V/sqrt(Hz), {ratio:.3f} of 4kTR", flush=True)
+    if not 0.8 < ratio < 1.25:
+        raise SimulationError(f"noise: the rhigh resistor makes {ratio:.3f} of its thermal noise")
+
+    # Integrate the pair's input-referred density over the window
+    table = np.loadtxt(folder / "pair_noise.txt", skiprows=1, ndmin=2)
+    if table.shape[1] < 2:
+        raise SimulationError("pair_noise.txt: expected frequency and input-referred density")
+    window = values["integration_s"]
+    if not 0 < window < 100e-9:
+        raise SimulationError(f"noise: integration window of {window} s")
+    return integrated_noise(table[:, 0], table[:, 1], window), window
+
+
+def parameters():
+    """Model parameters at the corner and sample that signoff set."""
+    caps_p, caps_n, loads_p, loads_n = capacitances()
+    comparator_offset = offset()
+    comparator_noise, window = noise()
+    params = Parameters(caps_p, caps_n, loads_p, loads_n, comparator_offset, comparator_noise,
+                        float(environment("SIGNOFF_TEMP")), float(environment("SIGNOFF_VREF")))
+    print(f"model: arrays {caps_p.sum() * 1e15:.2f} fF and {caps_n.sum() * 1e15:.2f} fF,"
+          f" top-plate loads {loads_p * 1e15:.1f} fF and {loads_n * 1e15:.1f} fF", flush=True)
+    print(f"model: offset {comparator_offset * 1e3:.3f} mV, comparator noise {comparator_noise * 1e3:.3f} mV rms"
+          f" (estimate from .noise over a {window * 1e9:.2f} ns integration),"
+          f" kT/C {params.ktc(params.total_p) * 1e3:.3f} mV rms a side", flush=True)
+    return params
+
+
+def fail(error):
+    print(f"model failed: {error}", file=sys.stderr)
+    sys.exit(2)

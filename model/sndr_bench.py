@@ -1,0 +1,31 @@
+"""SNDR of the model at one corner and sample."""
+
+import os
+
+import numpy as np
+
+from . import blocks
+from .spectrum import CYCLES, RECORD, MeasureError, sndr_db, sine_codes
+
+# Noise draws are seeded from the mismatch sample, so every run repeats.
+NOISE_SEED = 9001
+
+
+def main():
+    params = blocks.parameters()
+    sample = int(os.environ.get("SIGNOFF_SEED", "0"))
+    rng = np.random.default_rng([NOISE_SEED, sample])
+    codes = sine_codes(params, rng)
+    quiet = sndr_db(sine_codes(params), CYCLES)
+    print(f"model: {RECORD} samples of a -1 dBFS sine, {CYCLES} cycles, codes {codes.min()} to {codes.max()}")
+    print(f"model: SNDR without noise draws {quiet:.2f} dB")
+    print(f"offset_mv = {params.offset * 1e3:.4f}")
+    print(f"comparator_noise_mv = {params.comparator_noise * 1e3:.4f}")
+    print(f"sndr_db = {sndr_db(codes, CYCLES):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (blocks.SimulationError, MeasureError, ValueError, OSError) as error:
+        blocks.fail(error)
