@@ -22,7 +22,7 @@ module sar_ctrl (
 );
 
     localparam logic [3:0] LAST_CYCLE = 4'd11;
-    // Five extra cycles of sampling after a wake-up, so six in all
+    // Cycle 1 lasts four cycles longer after a wake-up, so six of sampling in all
     localparam logic [2:0] WAKE_HOLD = 3'd4;
 
     logic       pd_set, pd_meta, pd_sync;
