@@ -172,6 +172,27 @@ def offset():
     return figures(log, ["offset_mv"], "offset")["offset_mv"] * 1e-3
 
 
+def leakage(points=5):
+    """(plate offsets in V, charge a cycle on the p plate, on the n plate in C) from the leakage deck.
+
+    The deck moves the p plate up by each offset and the n plate down by
+    the same amount, so the n side's offsets are the negated ones.
+    """
+    names = [f"leak_{kind}_{index}" for index in range(points) for kind in ("offset", "p", "n")]
+    values = figures(simulate(compose(ROOT / "benches/model/leakage.sp", "leakage", cells=True)), names, "leakage")
+    return leakage_curves(values, points)
+
+
+def leakage_curves(values, points):
+    """Each plate's charge a cycle against its own offset from Vcm, from the leakage deck's figures."""
+    offsets = np.array([values[f"leak_offset_{index}"] for index in range(points)])
+    charge_p = np.array([values[f"leak_p_{index}"] for index in range(points)])
+    charge_n = np.array([values[f"leak_n_{index}"] for index in range(points)])
+    if np.any(np.diff(offsets) <= 0) or not np.allclose(offsets, -offsets[::-1]):
+        raise SimulationError(f"leakage: offsets {offsets} do not rise symmetrically about zero")
+    return offsets, charge_p, charge_n[::-1]
+
+
 def input_pair(netlist):
     """A subcircuit of the comparator's input devices, copied from the netlist."""
     nodes = {"fp": "DP", "fn": "DN", "inp": "GP", "inn": "GN", "tail": "S", "vss": "B"}
@@ -250,13 +271,18 @@ def parameters():
     caps_p, caps_n, loads_p, loads_n = capacitances()
     comparator_offset = offset()
     comparator_noise, window = noise()
+    offsets, leak_p, leak_n = leakage()
     params = Parameters(caps_p, caps_n, loads_p, loads_n, comparator_offset, comparator_noise,
-                        float(environment("SIGNOFF_TEMP")), float(environment("SIGNOFF_VREF")))
+                        float(environment("SIGNOFF_TEMP")), float(environment("SIGNOFF_VREF")),
+                        offsets, leak_p, leak_n)
     print(f"model: arrays {caps_p.sum() * 1e15:.2f} fF and {caps_n.sum() * 1e15:.2f} fF,"
           f" top-plate loads {loads_p * 1e15:.1f} fF and {loads_n * 1e15:.1f} fF", flush=True)
     print(f"model: offset {comparator_offset * 1e3:.3f} mV, comparator noise {comparator_noise * 1e3:.3f} mV rms"
           f" (estimate from .noise over a {window * 1e9:.2f} ns integration),"
           f" kT/C {params.ktc(params.total_p) * 1e3:.3f} mV rms a side", flush=True)
+    print(f"model: top-plate charge a cycle at {offsets[0]:+.2f} V from Vcm {leak_p[0] * 1e15:.3f} fC and"
+          f" {leak_n[0] * 1e15:.3f} fC, at {offsets[-1]:+.2f} V {leak_p[-1] * 1e15:.3f} fC and"
+          f" {leak_n[-1] * 1e15:.3f} fC", flush=True)
     return params
 
 

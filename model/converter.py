@@ -27,6 +27,11 @@ class Parameters:
     comparator_noise: float
     temp_c: float
     vref: float = 1.0
+    # Charge that reaches each top plate in one cycle of the comparator's
+    # clock, at top-plate voltages less Vcm of leak_offsets (C, V)
+    leak_offsets: np.ndarray = dataclasses.field(default_factory=lambda: np.array([-1.0, 1.0]))
+    leak_p: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(2))
+    leak_n: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(2))
 
     def __post_init__(self):
         for name in ("caps_p", "caps_n"):
@@ -40,6 +45,15 @@ class Parameters:
                 raise ValueError(f"{name} must be finite and not negative, got {value!r}")
         if not np.isfinite(self.offset):
             raise ValueError(f"offset must be finite, got {self.offset!r}")
+        offsets = np.asarray(self.leak_offsets, dtype=float)
+        if offsets.ndim != 1 or offsets.size < 2 or np.any(np.diff(offsets) <= 0):
+            raise ValueError(f"leak_offsets must rise, got {offsets!r}")
+        object.__setattr__(self, "leak_offsets", offsets)
+        for name in ("leak_p", "leak_n"):
+            charges = np.asarray(getattr(self, name), dtype=float)
+            if charges.shape != offsets.shape or not np.all(np.isfinite(charges)):
+                raise ValueError(f"{name} needs one finite charge for each offset, got {charges!r}")
+            object.__setattr__(self, name, charges)
 
     @property
     def total_p(self):
@@ -52,6 +66,12 @@ class Parameters:
     def ktc(self, total):
         """rms of the kT/C sampled on a top plate of this total capacitance."""
         return np.sqrt(BOLTZMANN * (self.temp_c + 273.15) / total)
+
+    def drift(self, top_p, top_n, cycles):
+        """Voltage that each top plate gains in the given cycles at these voltages less Vcm."""
+        gain_p = np.interp(top_p, self.leak_offsets, self.leak_p) * cycles / self.total_p
+        gain_n = np.interp(top_n, self.leak_offsets, self.leak_n) * cycles / self.total_n
+        return gain_p, gain_n
 
 
 def ideal(temp_c=27.0, unit=2.14e-15, vref=1.0):
@@ -96,15 +116,23 @@ def convert(params, vinp, vinn, rng=None):
         sampled_p = rng.normal(0.0, params.ktc(params.total_p), count)
         sampled_n = rng.normal(0.0, params.ktc(params.total_n), count)
 
+    # Leak for the cycle before the drivers take the plates, at Vcm
+    lost_p, lost_n = params.drift(sampled_p, sampled_n, 1.0)
+
     # Search from bit 8 down, bit 0 decided like the others
+    # Each trial stands for a cycle, and the comparator decides halfway.
     trial_bits = np.zeros((count, BITS))
     for position in range(BITS):
         trial_bits[:, position] = 1
         top_p, top_n = top_plates(params, trial_bits, vinp, vinn)
-        difference = (top_n + sampled_n) - (top_p + sampled_p)
+        top_p = top_p + sampled_p + lost_p
+        top_n = top_n + sampled_n + lost_n
+        gain_p, gain_n = params.drift(top_p, top_n, 0.5)
+        difference = (top_n + gain_n) - (top_p + gain_p)
         if rng is not None and params.comparator_noise > 0:
             difference = difference + rng.normal(0.0, params.comparator_noise, count)
         trial_bits[:, position] = difference > params.offset
+        lost_p, lost_n = lost_p + 2 * gain_p, lost_n + 2 * gain_n
 
     weights = 2 ** np.arange(BITS - 1, -1, -1)
     return (trial_bits @ weights).astype(int)

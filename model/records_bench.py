@@ -19,7 +19,7 @@ NOISE_SWEEP = [0.4e-3, 0.7e-3, 1.0e-3]
 def main():
     folder = blocks.run_folder()
     params = blocks.parameters()
-    sample = int(os.environ.get("SIGNOFF_SEED", "0"))
+    sample = int(os.environ.get("SIGNOFF_SEED") or 0)
 
     # Write DNL and INL of every code
     dnl, inl = linearity(code_edges(params))

@@ -13,7 +13,7 @@ NOISE_SEED = 9001
 
 def main():
     params = blocks.parameters()
-    sample = int(os.environ.get("SIGNOFF_SEED", "0"))
+    sample = int(os.environ.get("SIGNOFF_SEED") or 0)
     rng = np.random.default_rng([NOISE_SEED, sample])
     codes = sine_codes(params, rng)
     quiet = sndr_db(sine_codes(params), CYCLES)

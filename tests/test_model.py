@@ -203,3 +203,38 @@ def test_compare_in_both_orders(monkeypatch):
     assert compare(inputs, [248, 265], [245, 265]) == 3
     with pytest.raises(MeasureError):
         compare(inputs, [245], [245, 265])
+
+
+def test_leakage_pulls_the_end_codes_inward():
+    # A plate held below Vcm gains charge, so the high end reads low and the low end high
+    base = ideal()
+    offsets = np.array([-0.5, 0.0, 0.5])
+    charge = np.array([2e-15, 0.0, 0.0])
+    leaky = with_changes(base, leak_offsets=offsets, leak_p=charge, leak_n=charge)
+    edges = (code_edges(leaky) - code_edges(base)) / LSB
+    assert edges[509] > 0.2
+    assert edges[1] < -0.2
+    assert abs(edges[255]) < 0.01
+    assert list(codes_at(leaky, [249.9, -249.9])) == [504, 6]
+    assert list(codes_at(base, [249.9, -249.9])) == [505, 5]
+
+
+def test_leakage_curves_mirror_the_n_side():
+    values = {"leak_offset_0": -0.5, "leak_offset_1": 0.0, "leak_offset_2": 0.5,
+              "leak_p_0": 3.0, "leak_p_1": 2.0, "leak_p_2": 1.0,
+              "leak_n_0": 6.0, "leak_n_1": 5.0, "leak_n_2": 4.0}
+    offsets, charge_p, charge_n = blocks.leakage_curves(values, 3)
+    assert list(offsets) == [-0.5, 0.0, 0.5]
+    assert list(charge_p) == [3.0, 2.0, 1.0]
+    # the n plate sat at -0.5 V when the p plate sat at +0.5 V
+    assert list(charge_n) == [4.0, 5.0, 6.0]
+    values["leak_offset_2"] = 0.4
+    with pytest.raises(blocks.SimulationError):
+        blocks.leakage_curves(values, 3)
+
+
+def test_bad_leakage_fails():
+    with pytest.raises(ValueError):
+        with_changes(ideal(), leak_offsets=np.array([0.5, -0.5]))
+    with pytest.raises(ValueError):
+        with_changes(ideal(), leak_p=np.array([0.0, float("nan")]))
