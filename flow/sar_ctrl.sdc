@@ -81,14 +81,20 @@ set_input_delay -clock clk -min 0.0 [get_ports {rst_n pd}]
 
 # Analog controls
 # Every control must switch within 40 ns of its clock edge, a tenth of the
-# half cycle in which the switches and the array settle. bp_en follows the
-# falling edge too, so its 40 ns count from there. The analog core holds no
-# control in a register, so no hold time is asked of them.
+# half cycle in which the switches and the array settle. The analog core
+# holds no control in a register, so no hold time is asked of them.
 set controls [get_ports {top_en top_en_b drv_en drv_en_b drv_p[*] drv_n[*] vcm_pd vcm_pd_b}]
-set bottom_switches [get_ports {bp_en bp_en_b}]
 set_output_delay -clock clk -max [expr {$clk_period - 40.0}] $controls
-set_output_delay -clock clk -max [expr {$clk_period / 2 - 40.0}] $bottom_switches
-set_output_delay -clock clk -min 0.0 [concat $controls $bottom_switches]
+set_output_delay -clock clk -min 0.0 $controls
+
+# Bottom switches
+# bp_en is launched by the falling edge after the sampling instant and by
+# rising edges at cycle 0 and in power-down, so the 40 ns bound is put on
+# the paths themselves. An output delay counts from one edge only and gave
+# the rising-edge launches 457 ns.
+set bottom_switches [get_ports {bp_en bp_en_b}]
+set_max_delay 40.0 -to $bottom_switches
+set_min_delay 0.0 -to $bottom_switches
 
 # Result
 # The chip's logic takes DOUT and VALID at the next rising edge, and half the

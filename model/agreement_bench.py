@@ -12,9 +12,11 @@ from .converter import convert, differential
 from .spectrum import MeasureError
 
 # Inputs in LSB, each a quarter LSB from a code edge (edges lie at half
-# integers), alternately above and below one, on both sides of mid-scale
-# and near both ends. A missing gain, offset or leakage term flips codes here.
-POINTS = [-250.25, -149.75, -76.25, -11.75, 4.25, 63.75, 128.25, 249.75]
+# integers), alternately below and above one, on both sides of mid-scale.
+# The two near the ends sit outside their edges, where charge lost during a
+# conversion pulls the code inward. A missing gain, offset or leakage term of
+# more than a quarter LSB flips codes here.
+POINTS = [-249.75, -149.25, -76.75, -11.25, 4.25, 63.75, 128.25, 249.75]
 
 
 def transistor_codes():
@@ -40,14 +42,15 @@ def transistor_codes():
 
 
 def compare(inputs, model, transistor):
-    """Print both codes of each point and return the worst difference (LSB)."""
+    """Print both codes of each point and return (the worst difference in LSB, the points that differ)."""
     if not (len(inputs) == len(model) == len(transistor)) or not len(inputs):
         raise MeasureError("the model and the transistors gave different numbers of codes")
     lsb = 2 * float(blocks.environment("SIGNOFF_VREF")) / 512
     print(" input (LSB)   model  transistors  difference")
     for volts, model_code, transistor_code in zip(inputs, model, transistor):
         print(f"{volts / lsb:12.2f}  {model_code:6d}  {transistor_code:11d}  {model_code - transistor_code:10d}")
-    return int(np.max(np.abs(np.asarray(model) - np.asarray(transistor))))
+    differences = np.abs(np.asarray(model) - np.asarray(transistor))
+    return int(differences.max()), int(np.count_nonzero(differences))
 
 
 def main():
@@ -56,7 +59,9 @@ def main():
     vinp, vinn = differential(inputs)
     model = convert(params, vinp, vinn)
     print(f"model: corner {os.environ.get('SIGNOFF_CORNER', '?')}, model without noise draws")
-    print(f"max_code_diff_lsb = {compare(inputs, model, transistor)}")
+    worst, differing = compare(inputs, model, transistor)
+    print(f"max_code_diff_lsb = {worst}")
+    print(f"points_differ = {differing}")
 
 
 if __name__ == "__main__":

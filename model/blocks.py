@@ -15,6 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 GROUPS = [str(bit) for bit in range(BITS - 1, -1, -1)] + ["d"]
 # Slowest wander that one record of the SNDR bench can see
 RECORD_SECONDS = 4096 / 100e3
+# Times in the integration window at which the pair's noise is read
+NOISE_POINTS = 5
 FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
@@ -245,7 +247,7 @@ def noise():
     """(input-referred rms in V, integration window in s) of the comparator, an estimate from .noise."""
     folder = run_folder()
     (folder / "pair.spice").write_text(input_pair(environment("SIGNOFF_NETLIST")))
-    names = ["integration_s", "tail_mid_v", "pair_inoise_total_v2", "resistor_onoise_v", "resistor_ohm"]
+    names = ["integration_s", "resistor_onoise_v", "resistor_ohm"]
     values = figures(simulate(compose(ROOT / "benches/model/noise.sp", "noise", cells=True)), names, "noise")
 
     # Check that the poly resistor makes its thermal noise
@@ -257,13 +259,38 @@ def noise():
         raise SimulationError(f"noise: the rhigh resistor makes {ratio:.3f} of its thermal noise")
 
     # Integrate the pair's input-referred density over the window
-    table = np.loadtxt(folder / "pair_noise.txt", skiprows=1, ndmin=2)
-    if table.shape[1] < 2:
-        raise SimulationError("pair_noise.txt: expected frequency and input-referred density")
     window = values["integration_s"]
     if not 0 < window < 100e-9:
         raise SimulationError(f"noise: integration window of {window} s")
-    return integrated_noise(table[:, 0], table[:, 1], window), window
+    frequency, density = window_density([folder / f"pair_noise_{point}.txt" for point in range(1, NOISE_POINTS + 1)])
+    return integrated_noise(frequency, density, window), window
+
+
+def window_density(paths):
+    """(frequency, input-referred density) of the pair averaged over its integration window.
+
+    Each file holds the output noise and the input-referred noise of one
+    time in the window. The output noise power and the gain are averaged
+    over the times first, as the integration sums both, and only then is
+    the noise referred to the input.
+    """
+    tables = []
+    for path in paths:
+        if not Path(path).is_file():
+            raise SimulationError(f"{path}: no such file")
+        try:
+            table = np.loadtxt(path, skiprows=1, ndmin=2)
+        except ValueError as error:
+            raise SimulationError(f"{path}: {error}") from None
+        if table.shape[1] != 3 or not np.all(np.isfinite(table)) or np.any(table[:, 1:] <= 0):
+            raise SimulationError(f"{path}: expected finite positive frequency, output and input noise")
+        tables.append(table)
+    if not tables or any(table.shape != tables[0].shape or np.any(table[:, 0] != tables[0][:, 0])
+                         for table in tables):
+        raise SimulationError("the pair's noise tables differ in their frequencies")
+    output_power = np.mean([table[:, 1] ** 2 for table in tables], axis=0)
+    gain = np.mean([table[:, 1] / table[:, 2] for table in tables], axis=0)
+    return tables[0][:, 0], np.sqrt(output_power) / gain
 
 
 def parameters():
@@ -278,7 +305,7 @@ def parameters():
     print(f"model: arrays {caps_p.sum() * 1e15:.2f} fF and {caps_n.sum() * 1e15:.2f} fF,"
           f" top-plate loads {loads_p * 1e15:.1f} fF and {loads_n * 1e15:.1f} fF", flush=True)
     print(f"model: offset {comparator_offset * 1e3:.3f} mV, comparator noise {comparator_noise * 1e3:.3f} mV rms"
-          f" (estimate from .noise over a {window * 1e9:.2f} ns integration),"
+          f" (estimate from .noise on the input pair over a {window * 1e9:.2f} ns integration, latch phase left out),"
           f" kT/C {params.ktc(params.total_p) * 1e3:.3f} mV rms a side", flush=True)
     print(f"model: top-plate charge a cycle at {offsets[0]:+.2f} V from Vcm {leak_p[0] * 1e15:.3f} fC and"
           f" {leak_n[0] * 1e15:.3f} fC, at {offsets[-1]:+.2f} V {leak_p[-1] * 1e15:.3f} fC and"

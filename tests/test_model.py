@@ -198,9 +198,11 @@ def test_figures_are_read_strictly():
 def test_compare_in_both_orders(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VREF", "1.0")
     inputs = np.array([-10.0, 10.0]) * LSB
-    assert compare(inputs, [245, 268], [245, 265]) == 3
-    assert compare(inputs, [245, 265], [245, 268]) == 3
-    assert compare(inputs, [248, 265], [245, 265]) == 3
+    assert compare(inputs, [245, 268], [245, 265]) == (3, 1)
+    assert compare(inputs, [245, 265], [245, 268]) == (3, 1)
+    assert compare(inputs, [248, 265], [245, 265]) == (3, 1)
+    assert compare(inputs, [246, 264], [245, 265]) == (1, 2)
+    assert compare(inputs, [245, 265], [245, 265]) == (0, 0)
     with pytest.raises(MeasureError):
         compare(inputs, [245], [245, 265])
 
@@ -238,3 +240,106 @@ def test_bad_leakage_fails():
         with_changes(ideal(), leak_offsets=np.array([0.5, -0.5]))
     with pytest.raises(ValueError):
         with_changes(ideal(), leak_p=np.array([0.0, float("nan")]))
+
+
+def test_agreement_points_sit_a_quarter_lsb_from_edges():
+    from model.agreement_bench import POINTS
+    distances = [point - (math.floor(point + 0.5) - 0.5) for point in POINTS]
+    # 0.25 above the edge below, or 0.75 above it, which is 0.25 below the next
+    assert all(min(abs(distance - 0.25), abs(distance - 0.75)) < 1e-9 for distance in distances)
+    sides = ["above" if abs(distance - 0.25) < 1e-9 else "below" for distance in distances]
+    assert sides == ["below", "above"] * 4
+    assert POINTS[0] < -240 and POINTS[-1] > 240
+
+
+def write_noise_table(path, gain, output):
+    frequency = np.logspace(1, 11, 50)
+    rows = np.column_stack([frequency, np.full(50, output), np.full(50, output / gain)])
+    np.savetxt(path, rows, header="frequency onoise_spectrum inoise_spectrum", comments="")
+    return path
+
+
+def test_window_density_averages_before_referring(tmp_path):
+    low = write_noise_table(tmp_path / "a.txt", 2.0, 2e-9)
+    high = write_noise_table(tmp_path / "b.txt", 4.0, 4e-9)
+    # sqrt of the mean output power (1e-17) over the mean gain (3)
+    for paths in ([low, high], [high, low]):
+        frequency, density = blocks.window_density(paths)
+        assert density == pytest.approx(np.full(50, math.sqrt(1e-17) / 3), rel=1e-6)
+    assert blocks.window_density([low])[1] == pytest.approx(np.full(50, 1e-9), rel=1e-6)
+
+
+def test_window_density_refuses_bad_tables(tmp_path):
+    good = write_noise_table(tmp_path / "a.txt", 2.0, 2e-9)
+    with pytest.raises(blocks.SimulationError):
+        blocks.window_density([good, tmp_path / "missing.txt"])
+    (tmp_path / "bad.txt").write_text("frequency onoise_spectrum inoise_spectrum\n1 2 x\n")
+    with pytest.raises(blocks.SimulationError):
+        blocks.window_density([good, tmp_path / "bad.txt"])
+    (tmp_path / "short.txt").write_text("frequency onoise_spectrum inoise_spectrum\n1 2 3\n2 2 3\n")
+    with pytest.raises(blocks.SimulationError):
+        blocks.window_density([good, tmp_path / "short.txt"])
+
+
+def test_msb_weight_of_each_side():
+    # With complementary switching a heavy bit 8 on either side moves the mid edge up,
+    # so a heavy p side and a light n side cancel, and only a model that reads each
+    # side's own array sees that
+    base = ideal()
+    heavy, light = base.caps_p.copy(), base.caps_n.copy()
+    heavy[0] *= 257 / 256
+    light[0] *= 255 / 256
+
+    def mid_shift(params):
+        return (code_edges(params)[255] - code_edges(base)[255]) / LSB
+
+    assert mid_shift(with_changes(base, caps_p=heavy)) == pytest.approx(0.25, abs=0.01)
+    assert mid_shift(with_changes(base, caps_n=heavy)) == pytest.approx(0.25, abs=0.01)
+    assert mid_shift(with_changes(base, caps_n=light)) == pytest.approx(-0.25, abs=0.01)
+    assert mid_shift(with_changes(base, caps_p=heavy, caps_n=light)) == pytest.approx(0.0, abs=0.01)
+
+
+def test_ktc_spreads_codes():
+    # 1 fF plates: kT/C of 2 mV a side, 2.9 mV differential, 0.74 LSB at unity array gain
+    base = ideal()
+    params = with_changes(base, parasitic_p=0.0, parasitic_n=0.0,
+                          caps_p=base.caps_p * 1e-15 / base.caps_p.sum(),
+                          caps_n=base.caps_n * 1e-15 / base.caps_n.sum())
+    vinp, vinn = differential(np.full(20000, 0.0))
+    codes = convert(params, vinp, vinn, np.random.default_rng(2))
+    expected = math.sqrt(2 * params.ktc(1e-15) ** 2) / LSB
+    assert codes.std() == pytest.approx(math.sqrt(expected ** 2 + 1 / 12), rel=0.1)
+
+
+def test_comparator_noise_size():
+    # Bit 8 decides at 0.5 LSB, so at 1 LSB the code reaches 256 with probability Phi(0.5 LSB / sigma)
+    vinp, vinn = differential(np.full(20000, 1.0 * LSB))
+    for sigma, probability in ((0.25, 0.977), (0.5, 0.841), (1.0, 0.691)):
+        params = with_changes(ideal(), comparator_noise=sigma * LSB)
+        codes = convert(params, vinp, vinn, np.random.default_rng(3))
+        assert np.mean(codes >= 256) == pytest.approx(probability, abs=0.02)
+
+
+def test_sndr_counts_harmonics():
+    # A third harmonic 40 dB down dominates the quantisation noise of 9 bits
+    phase = 2 * np.pi * CYCLES * np.arange(RECORD) / RECORD + 0.1
+    amplitude = 0.891 * 256
+    exact = amplitude * np.sin(phase) + amplitude * 0.01 * np.sin(3 * phase) + 255.5
+    codes = np.floor(exact).astype(int)
+    distortion = (amplitude * 0.01) ** 2 / 2
+    expected = 10 * np.log10((amplitude ** 2 / 2) / (distortion + 1 / 12))
+    assert sndr_db(codes, CYCLES) == pytest.approx(expected, abs=0.3)
+
+
+def test_leakage_counts_each_cycle():
+    # Charge q a cycle for 9.5 cycles before bit 0's decision, which sets the edge of code 257
+    base = ideal()
+    charge = 0.2 * LSB * base.caps_n.sum() / 9.5
+    offsets = np.array([-1.0, 1.0])
+    for side, sign in (("leak_n", -1), ("leak_p", 1)):
+        params = with_changes(base, leak_offsets=offsets, **{side: np.full(2, charge)})
+        shift = (code_edges(params)[256] - code_edges(base)[256]) / LSB
+        assert shift == pytest.approx(sign * 0.2, abs=0.01)
+        # Bit 8 decides after 1.5 cycles
+        shift = (code_edges(params)[255] - code_edges(base)[255]) / LSB
+        assert shift == pytest.approx(sign * 0.2 * 1.5 / 9.5, abs=0.005)

@@ -47,30 +47,32 @@ let drop = v(avdd)[0] - 0.4
 meas tran t_start when v(xdut.clki)=$&half rise=1
 meas tran t_end when v(xdut.fp)=$&drop fall=1
 let t_int = t_end - t_start
-let t_mid = (t_start + t_end) / 2
-meas tran v_fp find v(xdut.fp) at=$&t_mid
-meas tran v_fn find v(xdut.fn) at=$&t_mid
-meas tran v_tail find v(xdut.tail) at=$&t_mid
 echo "integration_s = $&t_int"
-echo "fp_mid_v = $&v_fp"
-echo "fn_mid_v = $&v_fn"
-echo "tail_mid_v = $&v_tail"
 
-* Input-referred noise of the pair at that point
-alter vdp dc = $&v_fp
-alter vdn dc = $&v_fn
-alter vts dc = $&v_tail
-noise v(outp,outn) vgp dec 20 10 100g
-setplot noise1
-set wr_singlescale
-set wr_vecnames
-wrdata pair_noise.txt inoise_spectrum onoise_spectrum
-setplot noise2
-echo "pair_inoise_total_v2 = $&inoise_total"
+* Noise of the pair at five times across the window
+* The pair's gain and noise change while the tail pulls down, so both are
+* averaged over the window before the noise is referred to the input.
+foreach point 1 2 3 4 5
+  setplot tran1
+  let t_at = t_start + (2 * $point - 1) / 10 * t_int
+  meas tran v_fp find v(xdut.fp) at=$&t_at
+  meas tran v_fn find v(xdut.fn) at=$&t_at
+  meas tran v_tail find v(xdut.tail) at=$&t_at
+  echo "point $point at $&t_at s: fp $&v_fp V, fn $&v_fn V, tail $&v_tail V"
+  alter vdp dc = $&v_fp
+  alter vdn dc = $&v_fn
+  alter vts dc = $&v_tail
+  noise v(outp,outn) vgp dec 20 10 100g
+  let spectrum = 2 * $point - 1
+  setplot noise$&spectrum
+  set wr_singlescale
+  set wr_vecnames
+  wrdata pair_noise_{$point}.txt onoise_spectrum inoise_spectrum
+end
 
 * Noise of the poly resistor at 1 kHz
 noise v(rnode) iprobe lin 1 1k 1k
-setplot noise3
+setplot noise11
 let r_ohm = onoise_spectrum / inoise_spectrum
 echo "resistor_onoise_v = $&onoise_spectrum"
 echo "resistor_ohm = $&r_ohm"
