@@ -296,6 +296,205 @@ the differential. A fixed delay costs no SNDR. The differential spread of
 3.3 ns at slow is about 0.03 LSB at the steepest point of a -1 dBFS
 6.25 kHz sine (an estimate, not a run).
 
+Error and noise model
+---------------------
+
+The model in ``model/`` converts with the charge equations of the two
+arrays and the controller's search, bit 0 included. Each run of a model
+bench takes its parameters from three block decks that it runs itself
+through signoff's header and netlist, at the corner, temperature and
+mismatch sample that signoff sets:
+
+* ``benches/model/caps.sp`` drives every bit group of both arrays from its
+  own ac source with the top plates at ac ground, so each unit keeps its
+  own mismatch draw. A second ac run reads each top plate's whole load with
+  the open top switch and the comparator in reset. The loads beyond the
+  arrays (about 50 fF a side) and the estimated top-plate wiring of
+  ``sar_core`` (40 fF) form the parasitic.
+* ``benches/comparator_offset.sp``, the offset row's own search, gives the
+  offset of the same sample.
+* ``benches/model/noise.sp`` gives the comparator noise. This is an
+  estimate, since ngspice has no periodic noise analysis.
+* ``benches/model/leakage.sp`` holds two 1 pF plates with the open top
+  switches and the clocked comparator at 0, ±0.25 and ±0.5 V from Vcm in
+  opposite directions, lets them float, and reads the charge that each
+  gains a cycle from its drift over two whole cycles. The model adds that
+  charge, interpolated at each trial's top-plate voltage, for every cycle
+  from the sampling instant to the last decision.
+
+kT/C is drawn on each top plate from its total capacitance at the run's
+temperature, once a conversion, and the comparator noise once a decision.
+The draws are seeded from the mismatch sample.
+
+The comparator cannot be run through ``.noise`` whole. With CLK high its
+operating point resolves to the reset state, because the self-timed reset
+clears RUN as soon as either side has decided. The noise deck therefore
+first runs one decision at Vcm in a transient and takes the integration
+window, from the tail's clock edge until the drains have fallen by 0.4 V,
+where the latch's nmos take over. It then copies the input devices from
+the netlist (the extracted fingers, or the schematic pair) into a
+subcircuit, holds their gates, sources and drains at the transient's values
+at five times across the window, and runs ``.noise`` at each with the drain
+currents read through noiseless transresistances. The pair's output noise
+power and its gain are averaged over the five times, as the integration
+sums both, and only then referred to the input. The first cut took one
+time, halfway through the window, and read about 17 % low in rms at slow,
+70 C, because the pair is off for the first 40 % of the window and its gain
+rises through it (M3 of the review table). The input-referred density is
+weighted with sinc squared of the window, the response of an integrator
+that runs for that window, so the noise bandwidth is one over twice the
+window for white noise. Flicker slower than one 4096-sample
+record (24 Hz) looks like offset within a record and is left out. The
+latch's own noise comes after the pair's gain of about ten and is not
+included. The same deck checks that the kit's poly resistors make noise. A
+10 um rhigh fed by an ac current must show its 4kTR, and every run so far
+read 1.000 of it.
+
+At slow, 70 C, mismatch sample 1, the model read arrays of 1196.57 fF and
+1196.76 fF, loads of 90.4 fF and 90.1 fF, an offset of -0.447 mV, a
+comparator noise of 0.154 mV rms over a 1.56 ns window and kT/C of
+0.061 mV rms a side (``make model-records``). At typical without mismatch
+the window is 0.94 ns and the noise 0.142 mV rms. The plan's budget is
+0.4 mV.
+
+.. list-table:: SNDR of the model, -1 dBFS, 4096 samples, 257 cycles
+   :header-rows: 1
+
+   * - Run
+     - Samples
+     - SNDR
+   * - slow, 70 C (row ``sndr``)
+     - 20
+     - 54.30 dB to 54.89 dB
+   * - typical, 27 C (row ``sndr_typical``)
+     - 20
+     - TYPICAL_SNDR
+
+Both come from ``make plots``, which runs
+``signoff sim signoff/sar_adc.toml model_sndr --corner slow --at temp=70
+--samples 20`` and the same at typical. The worst sample at slow is 4.3 dB
+above the 50 dB limit. Without the noise draws the same parameters give
+about 55.0 dB, and an ideal 9-bit converter gives 54.94 dB at -1 dBFS, so
+the capacitor mismatch costs a few tenths of a dB and the noise about
+0.1 dB.
+
+The make target ``model-records`` writes the records that CI does not run.
+At slow, 70 C, the largest DNL was 0.080 LSB on mismatch sample 1 and
+0.159 LSB on sample 2, and the largest INL 0.083 LSB and 0.098 LSB. On sample 1 the SNDR
+stayed between 54.85 dB and 54.89 dB from 0.56 kHz to 49.8 kHz. That
+flatness is a property of the model, which has no tracking, aperture or
+settling terms; the transistor runs of Aperture delay cover those. With the
+comparator noise raised to 0.4 mV, 0.7 mV and 1.0 mV rms the SNDR read
+54.36 dB, 53.28 dB and 52.06 dB on sample 1, so the 50 dB row holds even at 2.5 times the plan's noise
+budget.
+
+The model fault ``cdac_bit6_short`` takes four units out of bit 6's group
+on both sides. The model reads the short group from the netlist and gave
+38.47 dB at typical without mismatch, against 55.04 dB for the intact array
+(the model's own run on a copy of the netlist).
+
+Model against the transistors
+-----------------------------
+
+The model_agreement bench runs the converter deck on transistors with its
+eight inputs moved to a quarter LSB from a code edge, alternately below and
+above one, at -249.75, -149.25, -76.75, -11.25, 4.25, 63.75, 128.25 and
+249.75 LSB, and the model without its noise draws on the inputs that the
+transistor run sampled. The two points near the ends sit outside their
+edges, where charge lost during a conversion pulls the code inward. The
+locked row allows 1 LSB, which an ideal quantiser also meets (M1 of the
+review table), so the project's own row ``agreement_points`` counts the
+points whose codes differ.
+
+.. list-table:: Codes of the model and the transistors
+   :header-rows: 1
+
+   * - Corner
+     - Worst difference
+     - Points that differ
+   * - typical
+     - 0 LSB
+     - 0
+   * - slow
+     - 0 LSB
+     - 0
+   * - fast
+     - 1 LSB
+     - 2: 5 in the model and 6 on transistors at -249.75 LSB, 505 and 504
+       at 249.75 LSB
+
+(``signoff sim signoff/sar_adc.toml model_agreement --corner CORNER``,
+about 11 min of CPU a corner.)
+
+The transistors at fast move both end edges inward by more than a quarter
+LSB. The residue bench reads 0.20 LSB at -231 LSB on the same corner.
+``agreement_points`` therefore stays open at fast, after three attempts:
+
+1. The model's first cut had no leakage term. On the first set of points,
+   which had the low-end point inside its edge, the code at 249.75 LSB
+   differed at fast (505 against 504), and typical and slow agreed.
+2. The leakage deck (above) was added. At fast it reads 0.295 fC a cycle on
+   a plate 0.5 V below Vcm and 0.029 fC at Vcm, ten times less at typical
+   and 27 times less at slow, 70 C. It moves the model's end edges inward
+   by 0.09 to 0.10 LSB at fast, about half of what the transistors show,
+   and both end points still differ.
+3. A copy of the leakage deck that steps the plates through a 1 pF
+   coupling capacitor while they float, as the array does, read the same
+   0.16 fC a cycle at 0.41 V from Vcm as the held plates (a hand run of
+   the copy at fast, with the corner's header and netlist from a
+   model_agreement run). So a loss that comes with the plates' steps is not
+   in the comparator and top switches alone.
+
+The residue bench shows 0.126 LSB in the cycle after bit 8 and 0.08 LSB in
+the next, where the leakage deck predicts about 0.05 LSB and 0.01 LSB, so
+the missing part falls mostly in the first two cycles of a conversion at
+large top-plate swings. Its source is not found. The difference stays
+within the locked row's 1 LSB.
+
+Controller bench and flow
+-------------------------
+
+The logic bench (``benches/logic``) runs the controller in Icarus around a
+behavioural core: the input held by charge when top_en falls, binary
+weights with the dummy, and a comparator with an offset that decides 20 ns
+after each rising cmp_clk and holds until the next decision. It compares
+every output a quarter cycle after each clock edge with the state that it
+works out from the pins it drives, and it checks 168 conversions at code
+edges (0.05 and 0.3 LSB either side) with offsets of +5.3 mV and -3.7 mV,
+40 seeded random inputs, PD in both halves of each of the 12 cycles and 48
+PD pulses shorter than a cycle. It ran 172,219 checks with no failure in
+about 1.2 s. The reset test checks all 13 output ports for X or Z in and
+after reset, with PD, after PD release and with both asserted, and found
+none.
+
+If the part powers up with PD high and RST_N is never asserted, every
+output but DOUT is known within a quarter cycle and DOUT stays unknown until
+the first conversion loads it. VALID is never high while DOUT is unknown.
+DOUT is reset only by RST_N on purpose, because the last result must stay
+readable while the macro sleeps between samples, so the datasheet asks for
+RST_N at power-up and the reset test does not count this case.
+
+The logic fault ``bottom_switch_edge`` clocks the flop that holds the
+bottom switches on the rising edge. The bench counted 1436 failures on it
+(bp_en and bp_en_b high in the low half of cycle 2, drivers enabled with the
+bottom switches still closed), while the short controller test of
+``make rtl-test`` passed it. Of 16 controller slips tried by hand, 15 failed
+the bench. The one that passed removes the ``!pd_sync`` term of the DOUT
+load, which is redundant because pd_sync holds the cycle counter at 0.
+
+The flow (``flow/run_flow.sh``) runs the stock OpenROAD flow on
+sg13g2_stdcell to a routed database in about a minute with two threads, then
+extracts the wiring with OpenRCX and times the kit's slow (1.08 V, 125 C)
+and fast (1.32 V, -40 C) Liberty, each in its own session, with the 5 %
+early and late derate. It read 0 route violations, setup slack 28.86 ns and
+29.52 ns and hold slack 0.272 ns and 0.095 ns at slow and fast. The block
+has 213 cells (31 flip-flops) on 3202 um2 of cell area. The comparator clock
+stays a gate in logic with a combinational generated clock on its port.
+OpenSTA infers clock-gating checks only where a gated clock reaches a
+register, and this one leaves the block, so the SDC writes the gate's
+checks as data checks. The worst hold at fast is that check: convert_q
+moves 0.195 ns after clk reaches the gate, against a 0.1 ns margin.
+
 Failures and fixes
 ------------------
 

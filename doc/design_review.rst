@@ -6,7 +6,10 @@ the specification and the plan, and again later by a second reading of the
 plan. The first cut was then read as netlists, benches and waveforms and run
 from a clean clone (F1 to F4), and the comparator's self-timed reset, a change
 of topology, was given to a reader who had no part in it to break with
-simulations at the worst corners (C1 and C2). Each finding below holds a failing case that was worked through by
+simulations at the worst corners (C1 and C2). The error and noise model,
+the controller's self-checking bench and its flow constraints were given to
+another reader who had no part in them (M1 to M3, T1 and T2), and M4, L1 and
+L2 were met while they were built. Each finding below holds a failing case that was worked through by
 hand. The table gives the fix that the design carries and the test or run
 that covers it. Where the covering part is not built yet, the finding stays
 on the pending list of the sign-off (``signoff/pending``).
@@ -173,6 +176,84 @@ on the pending list of the sign-off (``signoff/pending``).
      - That pmos is now 0.3 um long (6.39 nA for the comparator alone in
        the reviewer's run).
      - powerdown at every corner.
+   * - M1
+     - Model agreement: eight inputs a quarter LSB from an edge and a 1 LSB
+       tolerance cannot fail until the model is off by about 1.25 LSB. An
+       ideal quantiser fed the transistor codes of the three corners gives
+       0, 0 and 1 LSB, and offsets from -2.9 to +4.8 mV or gain errors from
+       -0.5 to +0.3 % pass everywhere.
+     - medium
+     - The project's own row ``agreement_points`` counts the points whose
+       codes differ, with at most 0. The points alternate below and above
+       an edge, and the two near the ends sit outside theirs, where charge
+       lost in a conversion pulls the code inward.
+     - ``agreement_points`` and ``model_agreement`` at every corner; the
+       once-off agreement with two mismatch samples at typical.
+   * - M2
+     - Model slips that passed every unit test: the n array read from the
+       p array's capacitances (up to 0.9 dB of SNDR at slow, 70 C), kT/C
+       dropped or drawn once for both plates, comparator noise halved or
+       doubled, harmonics left out of the SNDR, leakage counted for half a
+       cycle or the n side read from the p curve.
+     - medium
+     - Tests of each: bit 8 heavy on the p side and light on the n side
+       cancel, kT/C of a 1 fF plate, the flip probability at three noise
+       levels, a third harmonic 40 dB down, and the edge shift of a charge
+       a cycle on either side at bit 8 and bit 0.
+     - ``tests/test_model.py``.
+   * - M3
+     - The comparator noise read at the midpoint of the integration window
+       is about 17 % low in rms at slow, 70 C, because the pair is off
+       for the first 40 % of the window and its gain rises through it.
+     - low
+     - The pair's output noise power and gain are averaged over five times
+       across the window before the noise is referred to the input. The
+       latch phase is still left out, and the printed figure says so.
+     - Every model run prints the estimate. The records' noise sweep gives
+       52.06 dB at 1.0 mV rms, 6.5 times the estimate.
+   * - M4
+     - Fast corner, +249.75 LSB: the transistors give code 504 and the
+       model 505. The model's first cut had no leakage, and the leakage
+       deck of the comparator and open top switches accounts for about half
+       of the 0.20 LSB that the residue bench shows at the ends.
+     - medium
+     - The model has a leakage term from that deck. The rest is not found
+       and stays on the pending list (design notes, Model against the
+       transistors).
+     - ``agreement_points`` at fast.
+   * - L1
+     - At cycle 0 the drivers release and the bottom switches close on the
+       same rising edge, so break-before-make is enforced only when the
+       drivers take the plates.
+     - low
+     - None. The overlap falls 1.67 us before the sampling instant, and the
+       input settles within the sampling phase.
+     - converter and sine on transistors (exact codes).
+   * - L2
+     - Power-up with PD high and RST_N never asserted: DOUT stays unknown
+       until the first conversion loads it, while every other output is
+       defined within a quarter cycle.
+     - low
+     - DOUT is cleared only by RST_N, so the last result stays readable in
+       power-down. The datasheet asks for RST_N at power-up. VALID is never
+       high while DOUT is unknown.
+     - The reset test's power-up case, printed but not counted.
+   * - T1
+     - The bottom switches' output delay counted from the falling edge
+       only, so paths launched by rising edges (cycle 0, power-down) were
+       allowed 457 ns instead of 40 ns.
+     - low
+     - A 40 ns bound on the paths to bp_en and bp_en_b themselves.
+     - ``flow`` (38.5 ns of slack from pd_sync to bp_en at slow).
+   * - T2
+     - cmp_clk is reported as the one unconstrained endpoint, so nothing in
+       the flow bounds its latency or slew.
+     - low
+     - None. It is a generated clock, its gate's enable is timed as a data
+       check on both edges, and it reaches the comparator through an
+       sg13g2_buf_2 in every transistor bench.
+     - ``flow`` (gate hold check, the worst hold at fast); the converter
+       benches.
 
 Cases the reviewer ran against the self-timed comparator that did not fail:
 the decision at 2 mV at slow (3.17 ns); inputs down to 1 nV after a 0.4 V
@@ -184,3 +265,14 @@ held high (no state that never evaluates or evaluates while CLK is low);
 clock pulses of 0.71, 1.71 and 3.21 ns at slow (no false decision, Q kept);
 offset over 30 samples at every corner; and hysteresis after a 0.4 V
 decision of either sign (0 uV at every corner and over 6 samples at slow).
+
+Cases the reader of the model, controller bench and flow ran that did not
+fail: the model's comparator sign and offset sign, which side carries the
+code and which its complement, the dummy at VSS, bit 0 from the comparator,
+kT/C over the whole top-plate capacitance, the parasitic's attenuation and
+the code formula, each against the netlists and the controller; every
+parser of the model with missing, garbled or NaN input; fourteen controller
+slips that change behaviour, each caught by the bench or the reset test,
+and three that do not change behaviour in RTL (no false failure); the
+comparator-clock gate mapped to a nor2b with the checks on the right edges,
+the multicycles and the derate applied, and the flow's reported slacks.

@@ -1,0 +1,385 @@
+sar_adc datasheet
+=================
+
+``sar_adc`` is a 9-bit differential successive-approximation ADC hard
+macro on IHP SG13G2, built from sg13_lv devices and sg13g2_stdcell logic.
+It converts ±1.0 V differential about a 0.5 V common mode at 100 kS/s from a
+1.2 MHz clock, twelve cycles a conversion, and draws 3.4 uW of analog power
+at typical. It is meant for the monitor of an optical-link transceiver
+(laser bias, received power, die temperature). Between samples you can
+power it down with the PD pin, and it wakes up in a fixed number of clock
+cycles.
+
+The figures below come from the project's sign-off runs. Each one says
+whether it comes from the numpy model, from the schematic (every analog
+block as transistors with estimated wire loads, the controller in
+co-simulation) or from the extracted layout of the comparator, the one block
+drawn so far.
+
+Block diagram
+-------------
+
+::
+
+   VINP ──[bp_switch x21]──┐                    ┌──[bp_driver x21]── VREF/VSS
+                           ├─ cdac (p) ─ TOPP ──┤
+                           │               │    └─ top_switch ─┐
+                           │          comparator ─ CMP ─┐      ├── VCM ── vcm_gen ── PD
+                           │               │            │      │
+   VINN ──[bp_switch x21]──┴─ cdac (n) ─ TOPN ── top_switch ───┘
+                                                        │
+   CLK, RST_N, PD ────────────────────────────── sar_ctrl ── DOUT[8:0], VALID
+
+The input is sampled on the bottom plates of two binary-weighted arrays of
+512 cap_cmim units each while both top plates sit at VCM. The top switches
+open first, and the bottom plates move only after that, so the
+signal-dependent charge of the bottom-plate switches never reaches the top
+plates. The bottom-plate drivers then set the trial code on the p side and
+its complement on the n side, and a StrongARM comparator with an SR latch
+decides one bit a cycle. The controller ``sar_ctrl`` drives every analog
+control through an sg13g2_buf_2 and reads the comparator through an
+sg13g2_buf_1.
+
+Transfer function
+-----------------
+
+The output is offset binary:
+
+``DOUT = clip(floor((VINP - VINN) / LSB + 255.5), 0, 511)``, with
+``LSB = 2 VREF / 512`` = 3.906 mV at VREF = 1.0 V.
+
+An input of k LSB sits in the middle of code 255 + k. Code 0 and code 511
+take every input beyond the ends of the range.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 12 64
+
+   * - Port
+     - Direction
+     - Level
+     - Use
+   * - VINP, VINN
+     - analog in
+     - 0 V to 1.0 V
+     - differential input about a 0.5 V common mode
+   * - VREF
+     - supply
+     - 1.0 V
+     - reference, feeds the bottom-plate drivers and the VCM divider
+   * - AVDD
+     - supply
+     - 1.08 V to 1.32 V
+     - comparator and VCM generator
+   * - DVDD
+     - supply
+     - as AVDD
+     - controller and its interface cells
+   * - VSS
+     - ground
+     - 0 V
+     - one ground for the macro
+   * - CLK
+     - in
+     - DVDD
+     - 1.2 MHz conversion clock
+   * - RST_N
+     - in
+     - DVDD
+     - asynchronous reset, active low; clears DOUT and VALID and restarts
+       the wake-up sequence
+   * - PD
+     - in
+     - DVDD
+     - power-down, active high
+   * - DOUT[8:0]
+     - out
+     - DVDD
+     - result, offset binary, loaded at the start of cycle 0
+   * - VALID
+     - out
+     - DVDD
+     - high for one cycle with each new result
+
+Assert RST_N at power-up. DOUT is cleared only by RST_N, so that the last
+result stays readable while the macro is powered down. Without a reset DOUT
+is unknown until the first VALID, while every other output is defined
+within a quarter cycle.
+
+Conversion timing
+-----------------
+
+A conversion takes twelve cycles of CLK, and the sampling instant is the
+rising edge of cycle 2, where the top switches open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 50 38
+
+   * - Cycle
+     - Rising edge
+     - Falling edge
+   * - 0
+     - DOUT takes bits 8 to 1 and the bit-0 decision, VALID rises if a
+       conversion completed; top and bottom switches close, drivers release
+     -
+   * - 1
+     - sampling continues
+     -
+   * - 2
+     - top switches open (sampling instant)
+     - bottom switches open
+   * - 3
+     - drivers take the trial code 100000000
+     - comparator decides bit 8
+   * - 4 to 11
+     - bit k+1 is kept or cleared, bit k is set
+     - comparator decides bit k
+   * - 12 = 0
+     - the bit-0 decision goes straight to DOUT
+     -
+
+::
+
+   cycle   0     1     2     3     4     5     6     7     8     9     10    11    0
+   CLK     ‾‾‾___‾‾‾___‾‾‾___‾‾‾___‾‾‾___‾‾‾___‾‾‾___‾‾‾___‾‾‾___‾‾‾___‾‾‾___‾‾‾___‾‾‾___
+   top_en  ‾‾‾‾‾‾‾‾‾‾‾‾____________________________________________________________‾‾‾‾‾‾
+   bp_en   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾_________________________________________________________‾‾‾‾‾‾
+   drv_en  __________________‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾______
+   cmp_clk _____________________‾‾‾___‾‾‾___‾‾‾___‾‾‾___‾‾‾___‾‾‾___‾‾‾___‾‾‾___‾‾‾______
+   VALID   ________________________________________________________________________‾‾‾‾‾‾
+   DOUT     last result                                                            X new
+
+top_en, bp_en, drv_en and cmp_clk are internal. They are shown so that you
+can see which half cycle the array and the comparator use. DOUT and VALID
+change just after the rising edge of cycle 0 and hold for one cycle, so take
+DOUT at the next rising edge of CLK while VALID is high. The controller's
+flow constrains them to arrive within half a period of the edge.
+
+The input is held by the array from the sampling instant on, so VINP and
+VINN may move freely from the rising edge of cycle 2 until cycle 0. The
+codes follow the input as it was an aperture delay before the sampling
+instant, because the array's charging current flows through the top
+switches. That delay is 16.6 ns at typical, 112.5 ns at slow and 6.3 ns at
+fast, and it varies by at most 3.3 ns over the input range (schematic with
+the extracted comparator, ``signoff sim signoff/sar_adc.toml aperture``).
+A fixed delay costs no SNDR.
+
+Power-down and wake-up
+----------------------
+
+With PD high the VCM generator opens its divider and bias branches and
+pulls VCM to VSS, the comparator sits in reset with no tail current, every
+bottom plate is held at VSS with the drivers' enable pmos off, and every
+switch is open except the top switches. A conversion in progress is
+abandoned and VALID never flags it. DOUT keeps the last result.
+
+PD enters a two-stage synchroniser whose stages are set asynchronously, so
+a PD pulse shorter than a cycle still restarts the whole wake-up sequence.
+Once the synchronised PD falls, the controller samples for six cycles
+instead of two while VCM comes up, then converts as usual.
+
+.. list-table:: Wake-up after PD release (schematic, extracted comparator)
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - release to the first sampling instant
+     - 6.17 us to 6.59 us
+     - 6.17 us to 6.59 us
+     - 6.17 us to 6.59 us
+   * - release to the first VALID
+     - 14.50 us to 14.92 us
+     - 14.50 us to 14.92 us
+     - 14.50 us to 14.92 us
+   * - VCM error at the first sampling instant
+     - -0.29 mV to -0.30 mV
+     - -0.12 mV to -0.13 mV
+     - -0.36 mV to -0.38 mV
+   * - first code less the settled code, inputs at ±250 LSB
+     - 0
+     - 0
+     - 0
+
+The ranges cover four releases, 0.1 and 0.6 of a cycle after a rising edge
+of CLK, from the wake-up bench
+(``signoff sim signoff/sar_adc.toml wakeup``, run by ``make plots``). The
+specification's limit is 10 us from release to the first conversion within
+2 LSB of a settled one. At the first sampling instant VCM is within 0.1 LSB
+of its settled value and the first code equals the settled one at every
+corner, so the six-cycle hold leaves 3.4 us of the limit unused and VCM
+settled well before it ends.
+
+.. image:: wakeup.png
+
+Electrical characteristics
+--------------------------
+
+Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with wcs passives; fast
+is ff, 1.32 V, 70 C with bcs passives. VREF is 1.0 V at every corner. The
+figures come from the run of ``.ci/run`` named in the README unless the row
+names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 11 11 11 19
+
+   * - Parameter
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+     - Source
+   * - SNDR, -1 dBFS, 100 kS/s, worst of 20 mismatch samples
+     - ≥ 50 dB (slow, 70 C), ≥ 53 dB (typical, stretch)
+     - 54.32 dB
+     - 54.30 dB at 70 C
+     -
+     - model, comparator noise an estimate from .noise
+   * - DNL, INL, worst of 2 mismatch samples at slow, 70 C
+     -
+     -
+     - 0.16 LSB, 0.10 LSB
+     -
+     - model (``make model-records``)
+   * - code error, 8 DC inputs in mid-code
+     - ≤ 1 LSB
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+     - schematic, extracted comparator
+   * - code error, 16 conversions of a -1 dBFS 6.25 kHz sine
+     - ≤ 1 LSB
+     - 1 LSB
+     -
+     -
+     - schematic, extracted comparator
+   * - model codes less transistor codes, 8 inputs a quarter LSB from an
+       edge
+     - ≤ 1 LSB
+     - 0 LSB
+     - 0 LSB
+     - 1 LSB (2 of 8 points differ)
+     - model and schematic
+   * - analog power at 100 kS/s, AVDD and VREF
+     - ≤ 10 uW
+     - 3.36 uW
+     -
+     -
+     - schematic, extracted comparator
+   * - power-down current, AVDD and VREF
+     - ≤ 50 nA (≤ 10 nA at typical, stretch)
+     - 0.70 nA
+     - 0.16 nA
+     - 9.96 nA (27.0 nA at 1.08 V)
+     - schematic, extracted comparator
+   * - wake-up, release to the first code within 2 LSB
+     - ≤ 10 us
+     - 6.59 us
+     - 6.59 us
+     - 6.59 us
+     - schematic, extracted comparator
+   * - comparator offset, \|mean\| + 3 sigma of 30 samples
+     - ≤ 12 mV
+     - 3.45 mV
+     - 3.46 mV
+     - 3.46 mV
+     - extracted
+   * - comparator decision for 2 mV
+     - ≤ 20 ns
+     -
+     - 4.88 ns
+     -
+     - extracted
+   * - comparator noise, input-referred
+     -
+     - 0.142 mV rms
+     -
+     - 
+     - model's estimate from .noise (typical), 0.154 mV at slow, 70 C
+   * - VCM loop phase margin, worse load
+     - ≥ 60 deg
+     - 74.8 deg
+     - 77.3 deg
+     - 73.0 deg
+     - schematic
+   * - aperture delay, differential
+     -
+     - 16.6 ns
+     - 112.5 ns
+     - 6.3 ns
+     - schematic, extracted comparator
+   * - comparator area
+     -
+     - 558 um2
+     -
+     -
+     - layout
+
+.. image:: model_sndr_samples.png
+
+.. image:: model_spectrum.png
+
+.. image:: model_linearity.png
+
+The model has no tracking, aperture or settling terms, so its SNDR does not
+change with the input frequency. The aperture delay above bounds what the
+transistors add.
+
+Application notes
+-----------------
+
+Source impedance
+  Each input charges 1.1 pF of array through its bottom-plate switches
+  during the sampling phase, two cycles (1.67 us) in steady conversion. All
+  runs used a 1 kohm source on each input. To settle a full-scale step to
+  a tenth of an LSB the source and switch time constant must stay below
+  about 190 ns, which allows about 150 kohm of source resistance. That is
+  an estimate from the time constant and was not simulated. Keep the source
+  low-impedance at the sampling instant, because a source that still moves
+  then adds its own aperture error.
+
+Reference and supplies
+  The macro holds 10 pF of decoupling on each of VREF, AVDD and DVDD, and
+  every run fed them through 10 ohm and 1 nH. VREF supplies the bottom-plate
+  drivers, and its error at each decision enters the code directly, so keep
+  its source impedance at or below those values and decouple it close to
+  the macro. VREF sets the full scale, 2 VREF differential.
+
+Input beyond full scale
+  Inputs beyond ±VREF differential give code 0 or 511. Keep each pin
+  between VSS and 1.0 V. Inputs beyond the rails forward-bias the
+  switches' junctions, and that was not simulated.
+
+Power-down use
+  Between samples you can hold PD high. A single conversion then needs
+  14.5 us to 14.9 us of PD low from release to the first VALID, and the
+  power-down current at typical is 0.70 nA.
+
+What is not verified
+--------------------
+
+* Only the comparator is drawn and extracted. The arrays, switches,
+  drivers, VCM generator and controller are simulated from their schematics
+  with estimated wire loads, and the macro as a whole has no layout yet.
+* Noise is not simulated in transient. The comparator noise is an estimate
+  from .noise on the input pair at its integration's operating point, and
+  kT/C is added in the model.
+* The SNDR comes from the model. The transistor converter was judged on DC
+  inputs and a slow sine, not on a spectrum.
+* The model has no dynamic terms (tracking, aperture, settling, leakage in
+  a conversion). The charge that a far top plate loses in one conversion
+  was measured on transistors at 0.11 LSB, 0.12 LSB and 0.20 LSB (typical,
+  slow, fast).
+* DVDD current of the controller is not counted in the analog power or the
+  power-down current.
+* The controller is placed and routed by the stock OpenROAD flow and timed
+  at the kit's slow and fast Liberty corners, but its layout is not joined
+  to the analog core.
+* Inputs beyond the rails, clock frequencies other than 1.2 MHz and VREF
+  other than 1.0 V were not simulated.

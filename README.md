@@ -119,7 +119,8 @@ extraction and LVS. Only a run whose last line reads
 `SIGNOFF PASS` is signed off. You also need ngspice 45 with its d_cosim
 code model and `ivlng` library, Icarus Verilog 13, the IHP SG13G2 kit under
 `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`, or the klayout package
-from PyPI), and Python 3 with numpy and pytest.
+from PyPI), OpenROAD-flow-scripts under `$FLOW_HOME` with its OpenROAD and
+Yosys (read_slang built in), and Python 3 with numpy and pytest.
 
 | command | what it does |
 |---|---|
@@ -131,6 +132,10 @@ from PyPI), and Python 3 with numpy and pytest.
 | `make cdac` | writes `spice/cdac.spice` again from `tools/gen_cdac.py` |
 | `make residue` | the residue bench at fast, printing the input implied before each decision |
 | `make crossings`, `make mismatch`, `make latch-terms` | the once-off runs outside CI (crossings, converter mismatch, offset terms) through `tools/corner_runs.py` |
+| `make logic` | the controller's self-checking bench and reset test in Icarus |
+| `make flow` | the controller through the stock OpenROAD flow, with its route violations and slack at the slow and fast Liberty corners |
+| `make model-records` | the model's DNL and INL over every code, SNDR over input frequency and one spectrum, at slow and 70 °C |
+| `make plots` | the datasheet's curves (needs matplotlib): the records above, both SNDR rows' 20 samples and the wake-up bench at each corner |
 | `signoff sim signoff/sar_adc.toml BENCH --corner typical` | one bench at one corner while you design |
 
 `.ci/run` installs what CI needs (Debian's make, patch and python3-venv,
@@ -145,9 +150,11 @@ numpy, pytest and klayout from PyPI into `build/venv`) and calls
 | `spice/` | one subcircuit a block: `comparator` (with its self-timed reset), `vcm_gen`, `cdac` (written by `tools/gen_cdac.py`), `bp_switch`, `bp_driver`, `top_switch`, and `sar_core`, which wires both sides, the interface cells, decoupling and wire loads |
 | `rtl/` | the controller `sar_ctrl` |
 | `layout/` | the comparator's layout script, its picture writer and the project's own rule check (LU.b and wide-metal spacing) |
-| `benches/` | ngspice testbenches, one for each row of the specification on transistors, and the blocks' own checks |
+| `benches/` | ngspice testbenches, one for each row of the specification on transistors, and the blocks' own checks; `benches/model` holds the model's block decks and `benches/logic` the controller's bench |
+| `model/` | the numpy model of errors and noise, with its SNDR, agreement and records benches |
+| `flow/` | the controller's stock OpenROAD flow: configuration, constraints and the script that reports violations and slack |
 | `measure/` | the scripts that turn the benches' waveforms into figures |
 | `signoff/` | the converter's and the comparator's configurations, the locked limits and the list of open items |
-| `tests/` | pytest and Icarus tests, and the planted faults (a circuit fault and a layout fault) |
-| `tools/` | the capacitor array's netlist writer and the once-off corner runs |
-| `doc/` | design review table and design notes |
+| `tests/` | pytest and Icarus tests, and the planted faults (two circuit faults, a layout fault and a logic fault) |
+| `tools/` | the capacitor array's netlist writer, the once-off corner runs and the datasheet's plot script |
+| `doc/` | the datasheet, the design review table and the design notes |
