@@ -69,7 +69,7 @@ repeat $&runs
   let minus = 0.5 - probe / 2
   alter vinp dc = $&plus
   alter vinn dc = $&minus
-  tran 0.02n 30n
+  tran 0.1n 30n
   let points = length(time)
   let verdict = v(q)[points-1] gt v(qb)[points-1]
   set verdict_text = "$&verdict"

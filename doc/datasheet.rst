@@ -207,23 +207,27 @@ instead of two while VCM comes up, then converts as usual.
      - 0
 
 The ranges cover four releases, 0.1 and 0.6 of a cycle after a rising edge
-of CLK, from the wake-up bench
-(``signoff sim signoff/sar_adc.toml wakeup``, run by ``make plots``). The
+of CLK, in the wake-up bench of the clean-clone CI run of commit ``CIREF``. The
+waveform below is the first release of the same run. The
 specification's limit is 10 us from release to the first conversion within
 2 LSB of a settled one. At the first sampling instant VCM is within 0.1 LSB
 of its settled value and the first code equals the settled one at every
 corner, so the six-cycle hold leaves 3.4 us of the limit unused and VCM
 settled well before it ends.
 
-.. image:: wakeup.png
+.. figure:: wakeup.png
+
+   VCM, top_en (solid) and VALID (dashed) after the first PD release at each
+   corner, traces set apart by 1.5 V (schematic with the extracted
+   comparator, wake-up bench of the CI run).
 
 Electrical characteristics
 --------------------------
 
 Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with wcs passives; fast
 is ff, 1.32 V, 70 C with bcs passives. VREF is 1.0 V at every corner. The
-figures come from the run of ``.ci/run`` named in the README unless the row
-names another run.
+figures come from the run of ``.ci/run`` on a clean clone of commit
+``CIREF`` unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -237,8 +241,8 @@ names another run.
      - Source
    * - SNDR, -1 dBFS, 100 kS/s, worst of 20 mismatch samples
      - ≥ 50 dB (slow, 70 C), ≥ 53 dB (typical, stretch)
-     - 54.32 dB
-     - 54.30 dB at 70 C
+     - 54.28 dB
+     - 54.26 dB at 70 C
      -
      - model, comparator noise an estimate from .noise
    * - DNL, INL, worst of 2 mismatch samples at slow, 70 C
@@ -298,10 +302,10 @@ names another run.
      - extracted
    * - comparator noise, input-referred
      -
-     - 0.142 mV rms
-     -
-     - 
-     - model's estimate from .noise (typical), 0.154 mV at slow, 70 C
+     - 0.16 mV to 0.17 mV rms
+     - 0.14 mV rms (0.17 mV to 0.18 mV at 70 C)
+     - 0.20 mV rms
+     - model's estimate from .noise on the input pair, latch phase left out
    * - VCM loop phase margin, worse load
      - ≥ 60 deg
      - 74.8 deg
@@ -321,15 +325,36 @@ names another run.
      -
      - layout
 
-.. image:: model_sndr_samples.png
+.. figure:: model_sndr_samples.png
 
-.. image:: model_spectrum.png
+   SNDR of each mismatch sample of the two SNDR rows (model, CI run).
 
-.. image:: model_linearity.png
+.. figure:: model_spectrum.png
+
+   Spectrum of mismatch sample 1 at slow, 70 C, and its SNDR over the input
+   frequency (model, ``make model-records``).
+
+.. figure:: model_linearity.png
+
+   DNL and INL of mismatch sample 1 at slow, 70 C, without noise draws
+   (model, ``make model-records``).
 
 The model has no tracking, aperture or settling terms, so its SNDR does not
 change with the input frequency. The aperture delay above bounds what the
 transistors add.
+
+Layout
+------
+
+The comparator is the one block drawn so far, 27.1 um by 20.6 um (558 um2),
+with its input pair interdigitated ABBA, edge dummies, matched FP and FN
+routing and a substrate tie ring. It is clean in the kit's DRC and matches
+its schematic in LVS, and every converter bench simulates its extracted
+netlist.
+
+.. figure:: comparator_layout.png
+
+   The comparator's layout (``make layout-png``).
 
 Application notes
 -----------------

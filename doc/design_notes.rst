@@ -66,6 +66,18 @@ table below, which counts runs, corners and samples.
      - once
      - under 1 min
      - 1
+   * - model_sndr
+     - 20 samples at slow, 70 C, 20 at typical, 20 for the model fault
+     - 30 s
+     - 30
+   * - model_agreement
+     - 3 corners
+     - 9 min to 10 min
+     - 28
+   * - logic, flow
+     - once each
+     - 2 s, 1 min
+     - 1
 
 With the extracted comparator a converter run takes about 10 min of CPU.
 The clean-clone run of ``.ci/run`` at commit ``edbe786`` took 28 min 54 s
@@ -73,6 +85,18 @@ of wall time and 157 min of CPU on 8 cores, while up to four other
 simulations shared the machine, against 18.6 min before the comparator was
 drawn. The aperture bench (1.7 to 2.5 min a corner) has no row, so signoff
 does not run it in CI.
+
+With the model, the controller bench and the flow, the clean-clone run at
+commit ``3fc0007`` took 37 min 8 s, over CI's 30-minute aim. Under eight
+parallel runs a wakeup run took 21.6 min of CPU and a sine run 21.3 min,
+about 1.8 times their time alone. signoff starts the runs in the order of
+the rows, the locked rows first, so the 90 offset runs and the 40 model
+runs came ahead of model_agreement, whose three converter runs started at
+22 min and ended at 32 min, and the planted faults took 4.6 min after
+that. The offset search now steps its transients with a 0.1 ns maximum in
+place of 0.02 ns. On four samples of that CI run (slow 5 and 23, fast 17,
+typical 2) it found the same offsets to the last digit in a third of the
+time, and the model's own offset search gains as much.
 
 Comparator offset over 300 samples
 ----------------------------------
@@ -343,8 +367,8 @@ time, halfway through the window, and read about 17 % low in rms at slow,
 rises through it (M3 of the review table). The input-referred density is
 weighted with sinc squared of the window, the response of an integrator
 that runs for that window, so the noise bandwidth is one over twice the
-window for white noise. Flicker slower than one 4096-sample
-record (24 Hz) looks like offset within a record and is left out. The
+window for white noise. Flicker slower than one 4096-sample record (24 Hz)
+looks like offset within a record and is left out. The
 latch's own noise comes after the pair's gain of about ten and is not
 included. The same deck checks that the kit's poly resistors make noise. A
 10 um rhigh fed by an ac current must show its 4kTR, and every run so far
@@ -352,10 +376,10 @@ read 1.000 of it.
 
 At slow, 70 C, mismatch sample 1, the model read arrays of 1196.57 fF and
 1196.76 fF, loads of 90.4 fF and 90.1 fF, an offset of -0.447 mV, a
-comparator noise of 0.154 mV rms over a 1.56 ns window and kT/C of
-0.061 mV rms a side (``make model-records``). At typical without mismatch
-the window is 0.94 ns and the noise 0.142 mV rms. The plan's budget is
-0.4 mV.
+comparator noise of 0.174 mV rms over a 1.56 ns window and kT/C of
+0.061 mV rms a side (``make model-records``). Without mismatch the window
+is 0.94 ns at typical, 1.59 ns at slow and 0.65 ns at fast, and the noise
+0.168 mV, 0.140 mV and 0.204 mV rms. The plan's budget is 0.4 mV.
 
 .. list-table:: SNDR of the model, -1 dBFS, 4096 samples, 257 cycles
    :header-rows: 1
@@ -365,33 +389,31 @@ the window is 0.94 ns and the noise 0.142 mV rms. The plan's budget is
      - SNDR
    * - slow, 70 C (row ``sndr``)
      - 20
-     - 54.30 dB to 54.89 dB
+     - 54.26 dB to 54.87 dB
    * - typical, 27 C (row ``sndr_typical``)
      - 20
-     - TYPICAL_SNDR
+     - 54.28 dB to 54.87 dB
 
-Both come from ``make plots``, which runs
-``signoff sim signoff/sar_adc.toml model_sndr --corner slow --at temp=70
---samples 20`` and the same at typical. The worst sample at slow is 4.3 dB
-above the 50 dB limit. Without the noise draws the same parameters give
-about 55.0 dB, and an ideal 9-bit converter gives 54.94 dB at -1 dBFS, so
-the capacitor mismatch costs a few tenths of a dB and the noise about
-0.1 dB.
+Both come from the clean-clone CI run at commit ``CIREF``. The worst sample at
+slow is 4.3 dB above the 50 dB limit. Without the noise draws the same
+parameters gave 54.41 dB to 55.01 dB at slow, 70 C, and an ideal 9-bit
+converter gives 54.94 dB at -1 dBFS, so the capacitor mismatch costs up to
+about half a dB on the worst sample and the noise about 0.15 dB.
 
 The make target ``model-records`` writes the records that CI does not run.
 At slow, 70 C, the largest DNL was 0.080 LSB on mismatch sample 1 and
-0.159 LSB on sample 2, and the largest INL 0.083 LSB and 0.098 LSB. On sample 1 the SNDR
-stayed between 54.85 dB and 54.89 dB from 0.56 kHz to 49.8 kHz. That
+0.159 LSB on sample 2, and the largest INL 0.083 LSB and 0.098 LSB. On
+sample 1 the SNDR stayed between 54.82 dB and 54.86 dB from 0.56 kHz to 49.8 kHz. That
 flatness is a property of the model, which has no tracking, aperture or
 settling terms; the transistor runs of Aperture delay cover those. With the
 comparator noise raised to 0.4 mV, 0.7 mV and 1.0 mV rms the SNDR read
-54.36 dB, 53.28 dB and 52.06 dB on sample 1, so the 50 dB row holds even at 2.5 times the plan's noise
-budget.
+54.36 dB, 53.28 dB and 52.06 dB on sample 1, so the 50 dB row holds even
+at 2.5 times the plan's noise budget.
 
 The model fault ``cdac_bit6_short`` takes four units out of bit 6's group
-on both sides. The model reads the short group from the netlist and gave
-38.47 dB at typical without mismatch, against 55.04 dB for the intact array
-(the model's own run on a copy of the netlist).
+on both sides. The model reads the short group from the netlist, and in the
+CI run the fault's 20 samples at slow, 70 C gave 38.23 dB to 38.59 dB, so
+the sndr row failed as it must.
 
 Model against the transistors
 -----------------------------
@@ -444,6 +466,22 @@ LSB. The residue bench reads 0.20 LSB at -231 LSB on the same corner.
    the copy at fast, with the corner's header and netlist from a
    model_agreement run). So a loss that comes with the plates' steps is not
    in the comparator and top switches alone.
+
+With mismatch the model cannot be held to the transistors point by point.
+ngspice draws the kit's mismatch values in the order in which it reads the
+devices, so a block deck and the converter deck with the same seed give the
+same comparator different offsets. Two extra devices ahead of the
+comparator in the offset deck moved sample 1's offset at typical from
+-0.403 mV to -0.300 mV (a hand run of two copies of the deck). The model's
+samples are therefore draws of the same distributions as the converter's,
+not the converter's own, which is what the SNDR rows need. A once-off run
+with two samples at typical (``signoff sim signoff/sar_adc.toml
+model_agreement --corner typical --samples 2``, sample 1 with the first set
+of points and sample 2 with the present one) gave 1 LSB on both, each at
+249.75 LSB. On sample 1 the model's edge there had moved 0.12 LSB down and
+the transistors' more than 0.25 LSB up. The comparator's offset alone has
+a sigma of about 1.1 mV, 0.3 LSB at the input, so two independent draws
+commonly differ by a few tenths of an LSB.
 
 The residue bench shows 0.126 LSB in the cycle after bit 8 and 0.08 LSB in
 the next, where the leakage deck predicts about 0.05 LSB and 0.01 LSB, so

@@ -70,14 +70,15 @@ def spectrum(records, out):
 
 
 # Run folders of the two SNDR rows, with their labels
-SNDR_ROWS = {"slow_temp_70.0": "slow, 70 C (row sndr)", "typical": "typical, 27 C (row sndr_typical)"}
+# signoff run names the hot runs slow_temp_70, signoff sim slow_temp_70.0.
+SNDR_ROWS = {"slow_temp_70": "slow, 70 C (row sndr)", "typical": "typical, 27 C (row sndr_typical)"}
 
 
 def sndr_samples(runs, out):
     """SNDR of every mismatch sample of the two rows, read from each model_sndr run's log."""
     groups = {where: [] for where in SNDR_ROWS}
     for log in sorted(Path(runs).glob("*/command.log")):
-        match = re.fullmatch(r"(.+)_sample_(\d+)", log.parent.name)
+        match = re.fullmatch(r"(.+?)(?:\.0)?_sample_(\d+)", log.parent.name)
         if not match or match.group(1) not in groups:
             continue
         values = re.findall(r"^sndr_db = (\S+)$", log.read_text(), re.MULTILINE)
@@ -87,10 +88,12 @@ def sndr_samples(runs, out):
     if not all(groups.values()):
         sys.exit(f"datasheet_plots: {runs} lacks the runs of {', '.join(w for w, p in groups.items() if not p)}")
     figure, axis = plt.subplots(figsize=SIZE)
+    # Set the two rows slightly apart, since one sample's values lie close together
     for number, (where, points) in enumerate(groups.items()):
         points.sort()
-        axis.plot([sample for sample, _ in points], [value for _, value in points], "o",
+        axis.plot([sample + 0.15 * (2 * number - 1) for sample, _ in points], [value for _, value in points], "o",
                   color=f"C{number}", label=SNDR_ROWS[where])
+    axis.set_xticks(range(1, 1 + max(len(points) for points in groups.values())))
     axis.axhline(50, color="C3", ls="--", lw=0.8, label="50 dB, slow at 70 C")
     axis.axhline(53, color="C2", ls=":", lw=0.8, label="53 dB stretch, typical")
     axis.set_xlabel("mismatch sample")

@@ -36,7 +36,7 @@ controller running in d_cosim under Icarus. The limits are the
 specification's, except the rows marked as the project's own.
 
 The figures come from one run of `.ci/run` on a clean clone of commit
-`edbe786`, whose `signoff run signoff/sar_adc.toml` and
+`CIREF`, whose `signoff run signoff/sar_adc.toml` and
 `signoff run signoff/comparator.toml` simulated each bench at each corner
 (typical: tt, 1.2 V, 27 °C; slow: ss, 1.08 V, 0 °C, wcs passives; fast: ff,
 1.32 V, 70 °C, bcs passives). The comparator's configuration ended
@@ -58,7 +58,12 @@ The figures come from one run of `.ci/run` on a clean clone of commit
 | charge lost from a far top plate, one conversion at -231 LSB (`residue`, own row) | ± 0.25 LSB | 0.11 LSB | 0.12 LSB | 0.20 LSB | schematic, extracted comparator |
 | PD pulse in cycle 1 and PD mid-conversion: bad flagged codes (`pd_pulse`, own row) | 0 | 0 | | | schematic, extracted comparator |
 | LU.b and wide-metal spacing violations (`rule_check`, own rows) | 0 | 0 and 0 | | | layout |
-| SNDR, -1 dBFS sine (model) | ≥ 50 dB at slow, 70 °C | | not built | | model |
+| SNDR, -1 dBFS 6.27 kHz sine, worst of 20 mismatch samples (`model_sndr`) | ≥ 50 dB at slow, 70 °C (stretch ≥ 53 dB at typical) | 54.28 dB | 54.26 dB at 70 °C | | model, comparator noise an estimate from .noise |
+| model code less transistor code, 8 inputs a quarter LSB from an edge (`model_agreement`) | ≤ 1 LSB | 0 LSB | 0 LSB | 1 LSB | model and schematic, extracted comparator |
+| points of those 8 whose codes differ (`model_agreement`, own row) | 0 | 0 | 0 | 2 (open) | model and schematic, extracted comparator |
+| controller bench failures and unknown outputs after reset (`logic`) | 0 and 0 | 0 and 0 | | | RTL in Icarus |
+| controller route violations, derate (`flow`) | 0, ≥ 5 % | 0, 5 % | | | stock OpenROAD flow |
+| controller setup and hold slack, slow and fast Liberty (`flow`) | ≥ 0 ns | | 28.87 ns, 0.271 ns | 29.53 ns, 0.114 ns | routed, OpenRCX wiring |
 
 A code error counts whole codes at mid-code inputs, so 1 means the input
 moved more than half an LSB. The sine's four misses lie within 0.17 LSB of a
@@ -87,9 +92,21 @@ mismatch on the extracted netlist: runs on other seeds put the offset sigma
 near 1.45 mV, about 20 % above the row's 1.08 mV to 1.10 mV (design notes,
 Offset of the extracted comparator).
 
-The numpy model, the controller's self-checking bench and its OpenROAD flow
-are not built yet. The rows that are not met or not built yet are listed in
-`signoff/pending`, which CI prints.
+The numpy model (`model/`) converts with the charge equations of both
+arrays and takes each bit group's capacitance, the top-plate loads, the
+comparator's offset, its noise and the top plates' leakage from block
+simulations at the corner and mismatch sample of each run. Its comparator
+noise, 0.16 mV to 0.18 mV rms, is an estimate from .noise on the input pair
+over its integration window, since ngspice has no periodic noise analysis.
+At fast the transistors pull both end codes inward by more than a quarter
+LSB, about twice what the model's leakage term gives, so two of the eight
+agreement points differ there. That row is the one open item in
+`signoff/pending`, which CI prints, with three recorded attempts in the
+design notes.
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide to
+the macro: ports, timing, power-down and wake-up, the electrical table and
+application notes.
 
 ## Ports
 
@@ -140,8 +157,9 @@ Yosys (read_slang built in), and Python 3 with numpy and pytest.
 
 `.ci/run` installs what CI needs (Debian's make, patch and python3-venv,
 numpy, pytest and klayout from PyPI into `build/venv`) and calls
-`make test`. A whole run on a clean clone took 29 minutes of wall time on
-8 cores, while other simulations shared the machine.
+`make test`. It checks that OpenROAD, Yosys and `$FLOW_HOME` are there but
+does not install them. A whole run on a clean clone took CITIME of wall time
+on 8 cores.
 
 ## Files
 
