@@ -207,7 +207,7 @@ instead of two while VCM comes up, then converts as usual.
      - 0
 
 The ranges cover four releases, 0.1 and 0.6 of a cycle after a rising edge
-of CLK, in the wake-up bench of the clean-clone CI run of commit ``CIREF``. The
+of CLK, in the wake-up bench of the clean-clone CI run of commit ``d483a1d``. The
 waveform below is the first release of the same run. The
 specification's limit is 10 us from release to the first conversion within
 2 LSB of a settled one. At the first sampling instant VCM is within 0.1 LSB
@@ -227,7 +227,7 @@ Electrical characteristics
 Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with wcs passives; fast
 is ff, 1.32 V, 70 C with bcs passives. VREF is 1.0 V at every corner. The
 figures come from the run of ``.ci/run`` on a clean clone of commit
-``CIREF`` unless the row names another run.
+``d483a1d`` unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -241,7 +241,7 @@ figures come from the run of ``.ci/run`` on a clean clone of commit
      - Source
    * - SNDR, -1 dBFS, 100 kS/s, worst of 20 mismatch samples
      - ≥ 50 dB (slow, 70 C), ≥ 53 dB (typical, stretch)
-     - 54.28 dB
+     - 54.26 dB
      - 54.26 dB at 70 C
      -
      - model, comparator noise an estimate from .noise

@@ -96,7 +96,15 @@ runs came ahead of model_agreement, whose three converter runs started at
 that. The offset search now steps its transients with a 0.1 ns maximum in
 place of 0.02 ns. On four samples of that CI run (slow 5 and 23, fast 17,
 typical 2) it found the same offsets to the last digit in a third of the
-time, and the model's own offset search gains as much.
+time, and the model's own offset search gains as much. Over all 90 runs a
+few samples moved by one step of the search, and the offset row read
+3.449, 3.457 and 3.459 mV at typical, slow and fast against 3.453, 3.457
+and 3.463 mV before.
+
+The clean-clone run of ``.ci/run`` at commit ``d483a1d`` then took 25 min
+5 s of wall time on 8 cores with nothing else running: 21.9 min for the
+converter's rows, 2.6 min for its three planted faults, and the rest for
+the installs, the tests and the comparator's configuration.
 
 Comparator offset over 300 samples
 ----------------------------------
@@ -392,9 +400,9 @@ is 0.94 ns at typical, 1.59 ns at slow and 0.65 ns at fast, and the noise
      - 54.26 dB to 54.87 dB
    * - typical, 27 C (row ``sndr_typical``)
      - 20
-     - 54.28 dB to 54.87 dB
+     - 54.26 dB to 54.87 dB
 
-Both come from the clean-clone CI run at commit ``CIREF``. The worst sample at
+Both come from the clean-clone CI run at commit ``d483a1d``. The worst sample at
 slow is 4.3 dB above the 50 dB limit. Without the noise draws the same
 parameters gave 54.41 dB to 55.01 dB at slow, 70 C, and an ideal 9-bit
 converter gives 54.94 dB at -1 dBFS, so the capacitor mismatch costs up to

@@ -210,7 +210,7 @@ on the pending list of the sign-off (``signoff/pending``).
        across the window before the noise is referred to the input. The
        latch phase is still left out, and the printed figure says so.
      - Every model run prints the estimate. The records' noise sweep gives
-       52.06 dB at 1.0 mV rms, 6.5 times the estimate.
+       52.06 dB at 1.0 mV rms, about six times the estimate.
    * - M4
      - Fast corner, +249.75 LSB: the transistors give code 504 and the
        model 505. The model's first cut had no leakage, and the leakage

@@ -36,7 +36,7 @@ controller running in d_cosim under Icarus. The limits are the
 specification's, except the rows marked as the project's own.
 
 The figures come from one run of `.ci/run` on a clean clone of commit
-`CIREF`, whose `signoff run signoff/sar_adc.toml` and
+`d483a1d`, whose `signoff run signoff/sar_adc.toml` and
 `signoff run signoff/comparator.toml` simulated each bench at each corner
 (typical: tt, 1.2 V, 27 °C; slow: ss, 1.08 V, 0 °C, wcs passives; fast: ff,
 1.32 V, 70 °C, bcs passives). The comparator's configuration ended
@@ -58,7 +58,7 @@ The figures come from one run of `.ci/run` on a clean clone of commit
 | charge lost from a far top plate, one conversion at -231 LSB (`residue`, own row) | ± 0.25 LSB | 0.11 LSB | 0.12 LSB | 0.20 LSB | schematic, extracted comparator |
 | PD pulse in cycle 1 and PD mid-conversion: bad flagged codes (`pd_pulse`, own row) | 0 | 0 | | | schematic, extracted comparator |
 | LU.b and wide-metal spacing violations (`rule_check`, own rows) | 0 | 0 and 0 | | | layout |
-| SNDR, -1 dBFS 6.27 kHz sine, worst of 20 mismatch samples (`model_sndr`) | ≥ 50 dB at slow, 70 °C (stretch ≥ 53 dB at typical) | 54.28 dB | 54.26 dB at 70 °C | | model, comparator noise an estimate from .noise |
+| SNDR, -1 dBFS 6.27 kHz sine, worst of 20 mismatch samples (`model_sndr`) | ≥ 50 dB at slow, 70 °C (stretch ≥ 53 dB at typical) | 54.26 dB | 54.26 dB at 70 °C | | model, comparator noise an estimate from .noise |
 | model code less transistor code, 8 inputs a quarter LSB from an edge (`model_agreement`) | ≤ 1 LSB | 0 LSB | 0 LSB | 1 LSB | model and schematic, extracted comparator |
 | points of those 8 whose codes differ (`model_agreement`, own row) | 0 | 0 | 0 | 2 (open) | model and schematic, extracted comparator |
 | controller bench failures and unknown outputs after reset (`logic`) | 0 and 0 | 0 and 0 | | | RTL in Icarus |
@@ -158,7 +158,7 @@ Yosys (read_slang built in), and Python 3 with numpy and pytest.
 `.ci/run` installs what CI needs (Debian's make, patch and python3-venv,
 numpy, pytest and klayout from PyPI into `build/venv`) and calls
 `make test`. It checks that OpenROAD, Yosys and `$FLOW_HOME` are there but
-does not install them. A whole run on a clean clone took CITIME of wall time
+does not install them. A whole run on a clean clone took 25 min 5 s of wall time
 on 8 cores.
 
 ## Files
