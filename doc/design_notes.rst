@@ -494,8 +494,14 @@ commonly differ by a few tenths of an LSB.
 The residue bench shows 0.126 LSB in the cycle after bit 8 and 0.08 LSB in
 the next, where the leakage deck predicts about 0.05 LSB and 0.01 LSB, so
 the missing part falls mostly in the first two cycles of a conversion at
-large top-plate swings. Its source is not found. The difference stays
-within the locked row's 1 LSB.
+large top-plate swings. The top-plate waveforms of the residue bench at
+fast in the CI run at ``d483a1d`` show it inside the bit-8 cycle, with the
+plates at ±0.41 V from Vcm: the difference of the plates moves by 0.11 mV
+in the 330 ns before the comparator's clock edge, by 0.14 mV across the
+decision, and by another 0.11 mV after it, about 0.35 mV in all against
+0.15 mV a cycle for the held plates of the leakage deck. The step across
+the decision does not come back within the cycle. Its source is not found.
+The difference stays within the locked row's 1 LSB.
 
 Controller bench and flow
 -------------------------
