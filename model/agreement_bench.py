@@ -4,8 +4,8 @@ import os
 
 import numpy as np
 
-from measure.codes import conversions
-from measure.waveform import WaveformError, read_table
+from measure.codes import conversions, lsb_of
+from measure.waveform import read_table
 
 from . import blocks
 from .converter import convert, differential
@@ -33,7 +33,7 @@ def transistor_codes():
     if len(found) != len(POINTS) + 1:
         raise blocks.SimulationError(f"converter: {len(found)} conversions, expected {len(POINTS) + 1}")
     judged = found[1:]
-    lsb = 2 * vref / 512
+    lsb = lsb_of(vref)
     inputs = np.array([conversion.input_lsb * lsb for conversion in judged])
     expected = np.array(POINTS) * lsb
     if np.any(np.abs(inputs - expected) > 0.01 * lsb):
@@ -45,7 +45,7 @@ def compare(inputs, model, transistor):
     """Print both codes of each point and return (the worst difference in LSB, the points that differ)."""
     if not (len(inputs) == len(model) == len(transistor)) or not len(inputs):
         raise MeasureError("the model and the transistors gave different numbers of codes")
-    lsb = 2 * float(blocks.environment("SIGNOFF_VREF")) / 512
+    lsb = lsb_of(float(blocks.environment("SIGNOFF_VREF")))
     print(" input (LSB)   model  transistors  difference")
     for volts, model_code, transistor_code in zip(inputs, model, transistor):
         print(f"{volts / lsb:12.2f}  {model_code:6d}  {transistor_code:11d}  {model_code - transistor_code:10d}")
@@ -65,7 +65,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (blocks.SimulationError, MeasureError, WaveformError, ValueError, OSError) as error:
-        blocks.fail(error)
+    blocks.run(main)

@@ -9,7 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-from .converter import BITS, Parameters
+from measure.waveform import WaveformError
+
+from .converter import BITS, BOLTZMANN, Parameters
+from .spectrum import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 GROUPS = [str(bit) for bit in range(BITS - 1, -1, -1)] + ["d"]
@@ -252,7 +255,7 @@ def noise():
 
     # Check that the poly resistor makes its thermal noise
     kelvin = float(environment("SIGNOFF_TEMP")) + 273.15
-    expected = math.sqrt(4 * 1.380649e-23 * kelvin * values["resistor_ohm"])
+    expected = math.sqrt(4 * BOLTZMANN * kelvin * values["resistor_ohm"])
     ratio = values["resistor_onoise_v"] / expected
     print(f"model: rhigh noise {values['resistor_onoise_v']:.3e} V/sqrt(Hz), {ratio:.3f} of 4kTR", flush=True)
     if not 0.8 < ratio < 1.25:
@@ -313,6 +316,10 @@ def parameters():
     return params
 
 
-def fail(error):
-    print(f"model failed: {error}", file=sys.stderr)
-    sys.exit(2)
+def run(main):
+    """Run a model bench's main, turning a failed simulation or a bad input into a non-zero exit."""
+    try:
+        main()
+    except (SimulationError, MeasureError, WaveformError, ValueError, OSError) as error:
+        print(f"model failed: {error}", file=sys.stderr)
+        sys.exit(2)

@@ -8,7 +8,7 @@ import numpy as np
 from . import blocks
 from .converter import BITS
 from .sndr_bench import NOISE_SEED
-from .spectrum import CYCLES, RECORD, SAMPLE_RATE, MeasureError, code_edges, linearity, sine_codes, sndr_db
+from .spectrum import CYCLES, RECORD, SAMPLE_RATE, code_edges, linearity, power_spectrum, sine_codes, sndr_db
 
 # Prime cycle counts of the 4096-sample record, from 0.6 kHz to near Nyquist
 SWEEP_CYCLES = [23, 101, 257, 509, 1021, 1531, 2039]
@@ -46,7 +46,7 @@ def main():
 
     # Write one spectrum of the SNDR bench's sine
     codes_sine = sine_codes(params, np.random.default_rng([NOISE_SEED, sample]))
-    power = np.abs(np.fft.rfft(codes_sine - codes_sine.mean())) ** 2
+    power = power_spectrum(codes_sine)
     dbfs = 10 * np.log10(np.maximum(power, 1e-30) / power[CYCLES]) - 1.0
     frequency = np.arange(power.size) * SAMPLE_RATE / RECORD
     np.savetxt(folder / "spectrum.csv", np.column_stack([frequency, dbfs]), delimiter=",",
@@ -58,7 +58,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (blocks.SimulationError, MeasureError, ValueError, OSError) as error:
-        blocks.fail(error)
+    blocks.run(main)

@@ -5,7 +5,7 @@ import os
 import numpy as np
 
 from . import blocks
-from .spectrum import CYCLES, RECORD, MeasureError, sndr_db, sine_codes
+from .spectrum import CYCLES, RECORD, sndr_db, sine_codes
 
 # Noise draws are seeded from the mismatch sample, so every run repeats.
 NOISE_SEED = 9001
@@ -25,7 +25,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (blocks.SimulationError, MeasureError, ValueError, OSError) as error:
-        blocks.fail(error)
+    blocks.run(main)

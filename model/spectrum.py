@@ -36,7 +36,7 @@ def sndr_db(codes, cycles):
         raise MeasureError("a code is not finite or lies outside 0 to 511")
     if not 0 < cycles < codes.size / 2:
         raise MeasureError(f"{cycles} cycles does not fit a record of {codes.size}")
-    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    power = power_spectrum(codes)
     if int(np.argmax(power[1:])) + 1 != cycles:
         raise MeasureError(f"the largest bin is {int(np.argmax(power[1:])) + 1}, not the signal's {cycles}")
     signal = power[cycles]
@@ -44,6 +44,12 @@ def sndr_db(codes, cycles):
     if rest <= 0:
         raise MeasureError("the record has no noise or distortion at all")
     return 10 * np.log10(signal / rest)
+
+
+def power_spectrum(codes):
+    """Power of each FFT bin of a record of codes, its mean removed."""
+    codes = np.asarray(codes, dtype=float)
+    return np.abs(np.fft.rfft(codes - codes.mean())) ** 2
 
 
 def sine_codes(params, rng=None, cycles=CYCLES, record=RECORD):
