@@ -52,21 +52,12 @@ module sar_core_model #(
         return vcm_pd === 1'b1 ? 0.0 : VCM;
     endfunction
 
-    function automatic real top_p();
-        real sum = charge_p;
+    function automatic real top_plate(bit n_side);
+        real sum = n_side ? charge_n : charge_p;
         if (top_en !== 1'b0)
             return top_bias();
         for (int i = 0; i < 10; i++)
-            sum += weight[i] * plate_p[i];
-        return sum / 512.0;
-    endfunction
-
-    function automatic real top_n();
-        real sum = charge_n;
-        if (top_en !== 1'b0)
-            return top_bias();
-        for (int i = 0; i < 10; i++)
-            sum += weight[i] * plate_n[i];
+            sum += weight[i] * (n_side ? plate_n[i] : plate_p[i]);
         return sum / 512.0;
     endfunction
 
@@ -127,7 +118,7 @@ module sar_core_model #(
                 fault("comparator clocked in power-down");
             if (top_en !== 1'b0 || drv_en !== 1'b1)
                 fault("comparator clocked while the array is not driven");
-            decision = (top_n() - top_p()) > offset;
+            decision = (top_plate(1'b1) - top_plate(1'b0)) > offset;
             cmp <= #(DECISION_DELAY) decision;
         end
     end
