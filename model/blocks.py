@@ -20,6 +20,11 @@ GROUPS = [str(bit) for bit in range(BITS - 1, -1, -1)] + ["d"]
 RECORD_SECONDS = 4096 / 100e3
 # Times in the integration window at which the pair's noise is read
 NOISE_POINTS = 5
+# Nets of sar_core that the leakage deck also has, for its wire loads
+LEAKAGE_NETS = ["topp", "topn", "vcm", "top_en", "top_en_b", "cmp_clk"] + [
+    f"b{side}{group}" for side in "pn" for group in GROUPS]
+# Largest gap between the mirrored n-plate offsets and the p plate's, as a fraction of their span
+MIRROR_TOLERANCE = 0.05
 FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
@@ -143,6 +148,22 @@ def wire_loads(path=ROOT / "spice/sar_core.spice"):
     return loads["cw_topp"], loads["cw_topn"]
 
 
+def wire_lines(nets, path=ROOT / "spice/sar_core.spice"):
+    """Lines of sar_core's estimated wire loads on the given nets, copied as they stand."""
+    lines = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].lower().startswith("cw_") and words[1].lower() in nets:
+            if words[1].lower() in lines:
+                raise SimulationError(f"{path}: two wire loads on {words[1]}")
+            spice_number(words[3])
+            lines[words[1].lower()] = line.strip()
+    missing = [net for net in nets if net not in lines]
+    if missing:
+        raise SimulationError(f"{path}: no wire load on {', '.join(missing)}")
+    return "\n".join(lines[net] for net in nets) + "\n"
+
+
 def spice_number(text):
     scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
     match = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)", text.lower())
@@ -177,25 +198,46 @@ def offset():
     return figures(log, ["offset_mv"], "offset")["offset_mv"] * 1e-3
 
 
-def leakage(points=5):
+def leakage(total_p, total_n, points=5):
     """(plate offsets in V, charge a cycle on the p plate, on the n plate in C) from the leakage deck.
 
-    The deck moves the p plate up by each offset and the n plate down by
-    the same amount, so the n side's offsets are the negated ones.
+    The deck lands the p plate above Vcm by each offset and the n plate below
+    it by about as much, and prints each plate's drift in volts a cycle. The
+    drift times the plate's total capacitance is the charge that the model
+    applies, so the model's plates drift exactly as the deck's did. The step
+    at the first decision of a conversion is printed in the deck's log but
+    not applied, because it depends on the conversion before.
     """
-    names = [f"leak_{kind}_{index}" for index in range(points) for kind in ("offset", "p", "n")]
+    folder = run_folder()
+    (folder / "wires.spice").write_text(wire_lines(LEAKAGE_NETS))
+    names = [f"{kind}_{index}" for index in range(points)
+             for kind in ("leak_offset_p", "leak_offset_n", "drift_p", "drift_n")]
+    names += ["stopped_offset_p", "stopped_offset_n", "stopped_p", "stopped_n"]
     values = figures(simulate(compose(ROOT / "benches/model/leakage.sp", "leakage", cells=True)), names, "leakage")
-    return leakage_curves(values, points)
+    print(f"model: clock held, plates at {values['stopped_offset_p'] * 1e3:+.1f} mV and"
+          f" {values['stopped_offset_n'] * 1e3:+.1f} mV from Vcm gain {values['stopped_p'] * total_p * 1e15:.3f} fC"
+          f" and {values['stopped_n'] * total_n * 1e15:.3f} fC a microsecond", flush=True)
+    return leakage_curves(values, points, total_p, total_n)
 
 
-def leakage_curves(values, points):
-    """Each plate's charge a cycle against its own offset from Vcm, from the leakage deck's figures."""
-    offsets = np.array([values[f"leak_offset_{index}"] for index in range(points)])
-    charge_p = np.array([values[f"leak_p_{index}"] for index in range(points)])
-    charge_n = np.array([values[f"leak_n_{index}"] for index in range(points)])
-    if np.any(np.diff(offsets) <= 0) or not np.allclose(offsets, -offsets[::-1]):
-        raise SimulationError(f"leakage: offsets {offsets} do not rise symmetrically about zero")
-    return offsets, charge_p, charge_n[::-1]
+def leakage_curves(values, points, total_p, total_n):
+    """Each plate's charge a cycle against its offset from Vcm, on the p plate's offsets.
+
+    The n plate sat below Vcm when the p plate sat above it, so its points
+    are reversed and then read at the p plate's offsets.
+    """
+    offsets_p = np.array([values[f"leak_offset_p_{index}"] for index in range(points)])
+    offsets_n = np.array([values[f"leak_offset_n_{index}"] for index in range(points)])[::-1]
+    charge_p = np.array([values[f"drift_p_{index}"] for index in range(points)]) * total_p
+    charge_n = np.array([values[f"drift_n_{index}"] for index in range(points)])[::-1] * total_n
+    if np.any(np.diff(offsets_p) <= 0) or np.any(np.diff(offsets_n) <= 0):
+        raise SimulationError(f"leakage: offsets {offsets_p} and {offsets_n[::-1]} do not move in opposite directions")
+    span = offsets_p[-1] - offsets_p[0]
+    if np.max(np.abs(offsets_n - offsets_p)) > MIRROR_TOLERANCE * span:
+        raise SimulationError(f"leakage: the n plate's offsets {offsets_n[::-1]} do not mirror {offsets_p}")
+    if not (total_p > 0 and total_n > 0):
+        raise SimulationError(f"leakage: top-plate totals of {total_p} F and {total_n} F")
+    return offsets_p, charge_p, np.interp(offsets_p, offsets_n, charge_n)
 
 
 def input_pair(netlist):
@@ -301,7 +343,7 @@ def parameters():
     caps_p, caps_n, loads_p, loads_n = capacitances()
     comparator_offset = offset()
     comparator_noise, window = noise()
-    offsets, leak_p, leak_n = leakage()
+    offsets, leak_p, leak_n = leakage(caps_p.sum() + loads_p, caps_n.sum() + loads_n)
     params = Parameters(caps_p, caps_n, loads_p, loads_n, comparator_offset, comparator_noise,
                         float(environment("SIGNOFF_TEMP")), float(environment("SIGNOFF_VREF")),
                         offsets, leak_p, leak_n)

@@ -182,6 +182,26 @@ def test_wire_loads():
         blocks.wire_loads(f"{CASES}/model_pair.spice")
 
 
+def test_wire_lines_are_copied():
+    print("model: wire-load lines copied from a core")
+    lines = blocks.wire_lines(["vcm", "topp"], f"{CASES}/model_core_loads.spice")
+    assert lines == "cw_vcm VCM VSS 30f\ncw_topp TOPP VSS 40f\n"
+    with pytest.raises(blocks.SimulationError):
+        blocks.wire_lines(["topp", "bp8"], f"{CASES}/model_core_loads.spice")
+    with pytest.raises(blocks.SimulationError):
+        blocks.wire_lines(["topp"], f"{CASES}/model_core_twice.spice")
+
+
+def test_leakage_deck_nets_are_in_the_core():
+    # Every net that takes a load from sar_core is a net of the deck
+    lines = blocks.wire_lines(blocks.LEAKAGE_NETS)
+    deck = (blocks.ROOT / "benches/model/leakage.sp").read_text().lower()
+    assert len(lines.splitlines()) == len(blocks.LEAKAGE_NETS) == 26
+    assert ".include wires.spice" in deck
+    for net in blocks.LEAKAGE_NETS:
+        assert f" {net} " in deck
+
+
 def test_figures_are_read_strictly():
     log = "noise: start\nalpha = 1.5e-3\nbeta = 2\n"
     assert blocks.figures(log, ["alpha", "beta"], "deck") == {"alpha": 1.5e-3, "beta": 2.0}
@@ -221,18 +241,51 @@ def test_leakage_pulls_the_end_codes_inward():
     assert list(codes_at(base, [249.9, -249.9])) == [505, 5]
 
 
+def leakage_values(offsets_p, offsets_n, drift_p, drift_n):
+    values = {}
+    for index in range(len(offsets_p)):
+        values[f"leak_offset_p_{index}"] = offsets_p[index]
+        values[f"leak_offset_n_{index}"] = offsets_n[index]
+        values[f"drift_p_{index}"] = drift_p[index]
+        values[f"drift_n_{index}"] = drift_n[index]
+    return values
+
+
 def test_leakage_curves_mirror_the_n_side():
-    values = {"leak_offset_0": -0.5, "leak_offset_1": 0.0, "leak_offset_2": 0.5,
-              "leak_p_0": 3.0, "leak_p_1": 2.0, "leak_p_2": 1.0,
-              "leak_n_0": 6.0, "leak_n_1": 5.0, "leak_n_2": 4.0}
-    offsets, charge_p, charge_n = blocks.leakage_curves(values, 3)
-    assert list(offsets) == [-0.5, 0.0, 0.5]
-    assert list(charge_p) == [3.0, 2.0, 1.0]
-    # the n plate sat at -0.5 V when the p plate sat at +0.5 V
-    assert list(charge_n) == [4.0, 5.0, 6.0]
-    values["leak_offset_2"] = 0.4
+    print("model: leakage curves from the deck's drifts")
+    values = leakage_values([-0.5, 0.0, 0.5], [0.5, 0.0, -0.5], [3e-3, 2e-3, 1e-3], [6e-3, 5e-3, 4e-3])
+    offsets, charge_p, charge_n = blocks.leakage_curves(values, 3, 1e-12, 2e-12)
+    assert offsets == pytest.approx([-0.5, 0.0, 0.5])
+    # Each drift counts at its own plate's total
+    assert charge_p == pytest.approx([3e-15, 2e-15, 1e-15])
+    # The n plate sat at -0.5 V when the p plate sat at +0.5 V
+    assert charge_n == pytest.approx([8e-15, 10e-15, 12e-15])
+
+
+def test_leakage_curves_read_the_n_side_at_the_p_offsets():
+    # The n plate landed 20 mV short of the p plate on both ends
+    values = leakage_values([-0.5, 0.0, 0.5], [0.48, 0.0, -0.48], [0.0, 0.0, 0.0], [2e-3, 1e-3, 0.0])
+    offsets, charge_p, charge_n = blocks.leakage_curves(values, 3, 1e-12, 1e-12)
+    assert charge_n == pytest.approx([0.0, 1e-15, 2e-15])
+    values = leakage_values([-0.48, 0.0, 0.48], [0.5, 0.0, -0.5], [0.0, 0.0, 0.0], [2e-3, 1e-3, 0.0])
+    offsets, charge_p, charge_n = blocks.leakage_curves(values, 3, 1e-12, 1e-12)
+    assert offsets == pytest.approx([-0.48, 0.0, 0.48])
+    assert charge_n == pytest.approx([0.04e-15, 1e-15, 1.96e-15])
+
+
+def test_bad_leakage_curves_fail():
+    good = ([-0.5, 0.0, 0.5], [0.5, 0.0, -0.5], [0.0, 0.0, 0.0], [0.0, 0.0, 0.0])
+    blocks.leakage_curves(leakage_values(*good), 3, 1e-12, 1e-12)
+    # p offsets that fall, n offsets that rise, n offsets that do not mirror
+    for offsets_p, offsets_n in (([0.5, 0.0, -0.5], [0.5, 0.0, -0.5]),
+                                 ([-0.5, 0.0, 0.5], [-0.5, 0.0, 0.5]),
+                                 ([-0.5, 0.0, 0.5], [0.5, 0.2, -0.5])):
+        with pytest.raises(blocks.SimulationError):
+            blocks.leakage_curves(leakage_values(offsets_p, offsets_n, *good[2:]), 3, 1e-12, 1e-12)
     with pytest.raises(blocks.SimulationError):
-        blocks.leakage_curves(values, 3)
+        blocks.leakage_curves(leakage_values(*good), 3, 0.0, 1e-12)
+    with pytest.raises(KeyError):
+        blocks.leakage_curves(leakage_values(*good), 4, 1e-12, 1e-12)
 
 
 def test_bad_leakage_fails():
