@@ -8,12 +8,46 @@ VVP ?= vvp
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl cdac layout layout-png rtl-test pytest test signoff converter crossings mismatch latch-terms residue logic flow model-records plots clean
+.PHONY: all example rtl cdac layout layout-png rtl-test pytest test signoff converter crossings mismatch latch-terms residue logic flow model-records plots clean
+
+# Report a long run once a minute while it runs
+# ngspice holds back its progress until it exits, so only the time is shown.
+define minutes
+	@echo "make: $(1), about $(2) min"
+	@start=$$SECONDS; next=60; $(3) & job=$$!; \
+	while kill -0 $$job 2> /dev/null; do \
+	  sleep 2; \
+	  if (( SECONDS - start >= next )); then echo "make: $(1), $$(( next / 60 )) min so far"; (( next += 60 )); fi; \
+	done; \
+	wait $$job
+endef
 
 # Run the converter at typical and print its codes
+CONVERTER_RUN := converter DC sweep at typical (tt, 1.2 V, 27 C) on transistors
+
 all: rtl layout
-	signoff sim $(CONFIG) converter --corner typical
+	$(call minutes,$(CONVERTER_RUN),10,signoff sim $(CONFIG) converter --corner typical)
 	@cat $(BUILD)/signoff/sar_adc.sim.converter/spec/converter/typical/post.log
+
+# Convert three DC points with the example deck in plain ngspice
+# ngspice reads no title line in an included file, so a block netlist's
+# leading title becomes a comment in the gathered copy. ngspice hands
+# sim_args to Icarus in lower case and with $ROOT unexpanded, so a link
+# named $root in the run folder leads to the project.
+EXAMPLE := $(BUILD)/example
+EXAMPLE_BLOCKS := comparator vcm_gen cdac bp_switch bp_driver top_switch
+EXAMPLE_RUN := example deck, three DC points at typical (tt, 1.2 V, 27 C) in plain ngspice
+
+example: rtl
+	mkdir -p $(EXAMPLE)
+	for block in $(EXAMPLE_BLOCKS); do sed '1{/^[*.]/!s/^/* /}' spice/$$block.spice; done > $(EXAMPLE)/blocks.spice
+	{ echo "set num_threads=1"; for model in $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $$model"; done; } > $(EXAMPLE)/.spiceinit
+	ln -sfn $(CURDIR) '$(EXAMPLE)/$$root'
+	rm -f $(EXAMPLE)/example.txt
+	$(call minutes,$(EXAMPLE_RUN),5,\
+	  cd $(EXAMPLE) && ROOT=$(CURDIR) SPICE_USERINIT_DIR=. ngspice -b $(CURDIR)/examples/sar_adc_example.sp > ngspice.log 2>&1)
+	@! grep -iE "error|unable to open|mismatched|too small" $(EXAMPLE)/ngspice.log
+	$(PYTHON) -m examples.example_post $(EXAMPLE)/example.txt
 
 # Build the controller for co-simulation
 rtl: $(BUILD)/rtl/sar_ctrl.vvp
@@ -73,6 +107,18 @@ latch-terms:
 residue: rtl layout
 	signoff sim $(CONFIG) residue --corner fast
 	@cat $(BUILD)/signoff/sar_adc.sim.residue/spec/residue/fast/post.log
+
+# Code after a clock stop in cycle 5 and with a slow clock, at fast
+.PHONY: clock-stop
+# signoff sim exits 1 once a long stop misses the row, so a run that read no
+# code is caught by the loop instead.
+clock-stop: rtl layout
+	signoff sim $(CONFIG) clock_stop --corner fast --at stop=30u,50u,100u,200u,300u -j 3 --out $(BUILD)/clockstop/sweep || true
+	signoff sim $(CONFIG) clock_stop --corner fast --at period=5u --at stop=0 --out $(BUILD)/clockstop/slow || true
+	@for run in $$(printf '%s\n' $(BUILD)/clockstop/sweep/spec/clock_stop/* | sort -V) $(BUILD)/clockstop/slow/spec/clock_stop/*; do \
+		grep -qs "clock_stop_error_lsb" $$run/post.log || { echo "$$run: no code was read"; exit 1; }; \
+		echo "$$(basename $$run): $$(grep -h '^clock period\|^input\|clock_stop_' $$run/post.log | paste -sd ' ')"; \
+	done
 
 # Controller bench and reset test in Icarus
 logic:

@@ -98,7 +98,8 @@ Ports
    * - DOUT[8:0]
      - out
      - DVDD
-     - result, offset binary, loaded at the start of cycle 0
+     - result, offset binary, loaded at the start of cycle 0 (DOUT8 to
+       DOUT0 in the netlist)
    * - VALID
      - out
      - DVDD
@@ -210,7 +211,10 @@ The ranges cover four releases, 0.1 and 0.6 of a cycle after a rising edge
 of CLK, in the wake-up bench of the clean-clone CI run of commit ``d483a1d``. The
 waveform below is the first release of the same run. The
 specification's limit is 10 us from release to the first conversion within
-2 LSB of a settled one. At the first sampling instant VCM is within 0.1 LSB
+2 LSB of a settled one. The wake-up row under Electrical characteristics
+counts to that conversion's sampling instant, and its code reaches DOUT
+with the first VALID ten cycles (8.33 us) later. At the first sampling
+instant VCM is within 0.1 LSB
 of its settled value and the first code equals the settled one at every
 corner, so the six-cycle hold leaves 3.4 us of the limit unused and VCM
 settled well before it ends.
@@ -282,7 +286,8 @@ figures come from the run of ``.ci/run`` on a clean clone of commit
      - 0.16 nA
      - 9.96 nA (27.0 nA at 1.08 V)
      - schematic, extracted comparator
-   * - wake-up, release to the first code within 2 LSB
+   * - wake-up, release to the first sampling instant whose code is
+       within 2 LSB
      - ≤ 10 us
      - 6.59 us
      - 6.59 us
@@ -385,6 +390,195 @@ Power-down use
   Between samples you can hold PD high. A single conversion then needs
   14.5 us to 14.9 us of PD low from release to the first VALID, and the
   power-down current at typical is 0.70 nA.
+
+Stopped or slow clock
+  The top plates float from the sampling instant until the bit-0 decision,
+  and at fast (ff, 1.32 V, 70 C) leakage makes their difference decay with
+  a time constant of about 1.7 ms. A clock that stops or slows inside a
+  conversion therefore moves the code toward the trial that the arrays hold
+  while it waits. With CLK held high in cycle 5 of a conversion at
+  -231 LSB, a stop of 30 us left the code 1 LSB high at fast and 50 us left
+  it 2 LSB high. A steady 200 kHz clock kept the same input within 1 LSB.
+  These figures come from the schematic with the extracted comparator
+  (``make clock-stop``). The drift grows with the residue held during the
+  wait, which is largest in cycle 3 and near full scale. For any input and
+  cycle, keep a stop inside a conversion below about 4.5 us and a steady
+  clock at or above about 270 kHz (estimates scaled from the runs by the
+  residues, not simulated). If you must stop CLK for longer, stop it in
+  cycle 0 or 1, while the top plates are held at VCM.
+
+Integration
+-----------
+
+The macro's netlist is the subcircuit ``sar_adc`` in
+``benches/include/sar_adc.spice``. That file includes the analog core
+(``spice/sar_core.spice``) and runs the controller in Icarus through
+ngspice's d_cosim, so the macro simulates in ngspice 45 with its XSPICE
+code models. The ports are in this order:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Position
+     - Ports
+   * - 1 to 6
+     - VINP, VINN, VREF, AVDD, DVDD, VSS
+   * - 7 to 9
+     - CLK, RST_N, PD
+   * - 10 to 18
+     - DOUT8, DOUT7, DOUT6, DOUT5, DOUT4, DOUT3, DOUT2, DOUT1, DOUT0
+   * - 19
+     - VALID
+
+The benches connect the ports by position and keep net names of their own
+(d8 to d0 for DOUT8 to DOUT0).
+
+Files and parameters
+~~~~~~~~~~~~~~~~~~~~
+
+A deck that instantiates the macro needs the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Item
+     - Where
+     - Use
+   * - controller
+     - ``build/rtl/sar_ctrl.vvp``
+     - written by ``make rtl`` (Icarus Verilog 13) from ``rtl/sar_ctrl.sv``,
+       loaded by d_cosim with ngspice's ``ivlng`` library
+   * - block netlists
+     - ``spice/comparator.spice``, ``vcm_gen.spice``, ``cdac.spice``,
+       ``bp_switch.spice``, ``bp_driver.spice``, ``top_switch.spice``
+     - instantiated by ``sar_core`` but not included by it
+   * - standard cells
+     - ``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice``
+     - sg13g2_buf_1 and sg13g2_buf_2
+   * - device models
+     - ``cornerMOSlv.lib``, ``cornerRES.lib`` and ``cornerCAP.lib`` in
+       ``$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models``
+     - sections mos_tt, res_typ and cap_typ at typical, mos_ss, res_wcs and
+       cap_wcs at slow, mos_ff, res_bcs and cap_bcs at fast
+   * - OSDI models
+     - ``$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi``
+     - loaded by ngspice's ``osdi`` command in a ``.spiceinit``, before the
+       deck is read
+   * - ``$ROOT``
+     - environment
+     - the project's root, used in the include lines and the controller's path
+   * - ``vdd``
+     - ``.param``
+     - logic level of the bridges, equal to DVDD
+   * - ``vref``
+     - ``.param``
+     - the benches' reference source (``benches/include/supplies.spice``)
+       at 1.0 V, not read by the macro itself
+   * - options
+     - ``.options method=gear reltol=1e-4 rshunt=1e13``
+     - the sign-off's settings, with one ngspice thread a run
+   * - ``.nodeset``
+     - ``v(xadc.xcore.cmp_q)=0 v(xadc.xcore.cmp_qb)={vdd}``
+     - starts the comparator's SR latch low, as ``benches/include/controls.spice``
+       does, so the operating point does not sit on the latch's metastable
+       middle (name the instance for your own deck)
+
+ngspice expands ``$ROOT`` from the environment in an include line, but it
+hands the d_cosim model's ``sim_args`` to Icarus unexpanded and in lower
+case. The sign-off replaces that path itself. In a deck of your own, either
+write the absolute path of ``sar_ctrl.vvp`` there in lower case, or run
+ngspice from a folder that holds a link named ``$root`` to the project, as
+``make example`` does. ngspice also reads no title line in an included
+file, and ``spice/comparator.spice`` begins with one, so ``make example``
+gathers the six block netlists into ``build/example/blocks.spice`` with that
+line turned into a comment.
+
+Pins in simulation
+~~~~~~~~~~~~~~~~~~
+
+The logic pins are not transistors at the pin. CLK, RST_N and PD are read
+by an XSPICE adc_bridge with its threshold at vdd/2 and its default 1 ns of
+delay, each pin loaded by 5 fF, and the controller then runs in Icarus.
+The controller's outputs come back through dac_bridge outputs that switch
+between 0 V and the vdd parameter in 0.2 ns. An sg13g2_buf_2 on DVDD then
+drives every analog control inside ``sar_core`` and every result pin
+(DOUT8 to DOUT0 and VALID) in ``sar_adc``. The result pins therefore have a
+kit cell's drive and DVDD's level, while the input thresholds and the
+buffers' input levels follow vdd, so keep vdd equal to DVDD. The
+comparator's decision reaches the controller through an sg13g2_buf_1 on
+DVDD. The controller's own logic draws no current in simulation.
+
+The benches drive the pins as follows.
+
+.. list-table:: Pin conditions in the benches
+   :header-rows: 1
+   :widths: 18 32 12 20 18
+
+   * - Pin
+     - Source
+     - Edges
+     - Load
+     - Taken from
+   * - VINP, VINN
+     - ideal source through 1 kohm each
+     - 1 ns steps
+     - the macro's own
+     - ``inputs.spice``, ``converter.sp``
+   * - VREF, AVDD, DVDD
+     - ideal source through 10 ohm and 1 nH
+     - DC
+     - the macro's 10 pF of decoupling on each
+     - ``supplies.spice``, ``sar_core.spice``
+   * - CLK
+     - 1.2 MHz pulse from 0 V to vdd through 50 ohm
+     - 1 ns
+     - 5 fF
+     - ``controls.spice``, ``sar_adc.spice``
+   * - RST_N, PD
+     - PWL source from 0 V to vdd through 50 ohm
+     - 1 ns
+     - 5 fF
+     - ``controls.spice``, each bench
+   * - DOUT8 to DOUT0, VALID
+     - sg13g2_buf_2 on DVDD
+     - the cell's own
+     - none in the benches, 10 fF each in the example deck
+     - ``outputs.spice``
+
+The 10 fF of the example deck is the load that the controller's flow puts on
+each of its own outputs.
+
+Hold RST_N low for at least 0.5 us. That is the shortest pulse in the
+benches, applied from time zero in the power-down and wake-up benches,
+while the others hold it for 1.2 us. No shorter pulse was simulated on
+transistors. The controller's reset flip-flops are sg13g2_dfrbpq_1, and the
+kit's Liberty asks a low pulse on their RESET_B of at least 0.17 ns in its
+slow library (1.08 V, 125 C), 0.11 ns in its typical one (1.20 V, 25 C) and
+0.08 ns in its fast one (1.32 V, -40 C) for an 18.6 ps input transition,
+and 0.85 ns for a 0.52 ns transition. The adc_bridge passes any pulse that
+crosses vdd/2, so a simulation will not catch a pulse shorter than these.
+
+Example deck
+~~~~~~~~~~~~
+
+``examples/sar_adc_example.sp`` is a deck to start from. It loads the kit's
+typical models and cells, includes the macro and the benches' supply,
+input, control and output-load files, and converts three DC inputs of
+-187, 6 and 174 LSB, each in the middle of a code. Run it with
+``make example``, which builds the controller, gathers the block netlists,
+writes a ``.spiceinit`` that loads the OSDI models and sets one thread, and
+runs the deck in ``build/example``. It prints each code with its ideal
+value and fails unless all three are exact. The deck lives in
+``examples/`` rather than ``benches/`` because it loads the kit itself and
+runs in plain ngspice, while the sign-off supplies the models and cells of
+every deck in ``benches/``.
+
+In the run of ``make example`` made for this section (schematic, with the
+comparator's schematic rather than its extracted netlist, tt, 1.2 V, 27 C),
+the codes were 68, 261 and 429, each equal to the ideal code, in 4.7 min
+of CPU.
 
 What is not verified
 --------------------

@@ -347,12 +347,23 @@ mismatch sample that signoff sets:
   offset of the same sample.
 * ``benches/model/noise.sp`` gives the comparator noise. This is an
   estimate, since ngspice has no periodic noise analysis.
-* ``benches/model/leakage.sp`` holds two 1 pF plates with the open top
-  switches and the clocked comparator at 0, ±0.25 and ±0.5 V from Vcm in
-  opposite directions, lets them float, and reads the charge that each
-  gains a cycle from its drift over two whole cycles. The model adds that
-  charge, interpolated at each trial's top-plate voltage, for every cycle
-  from the sampling instant to the last decision.
+* ``benches/model/leakage.sp`` runs the converter's own top-plate netlist:
+  both arrays, both top switches, the comparator and sar_core's wire loads
+  on those nets, which ``model/blocks.py`` copies from sar_core into the
+  run folder. Bench sources stand for the drivers (about 1.2 kohm each).
+  Six conversion frames of 12 cycles run in one transient, so the
+  comparator's tail carries each frame's level into the next as in the
+  converter. The plates are sampled, the top switches open, and the
+  bottom plates take a bit-8 trial that lands the p plate at 0, ±0.23 and
+  ±0.46 V from Vcm and the n plate opposite. The trial is held while the
+  comparator decides nine times, and each plate's drift between the
+  decisions of cycles 4 and 11, times its total capacitance, is its charge
+  a cycle. The model adds that charge, interpolated at each trial's
+  top-plate voltage, for every cycle from the sampling instant to the last
+  decision. A sixth frame holds the comparator clock and prints the charge
+  a microsecond. The step at a conversion's first decision depends on the
+  conversion before, is common to both plates within 0.12 mV, and is
+  printed but not applied.
 
 kT/C is drawn on each top plate from its total capacitance at the run's
 temperature, once a conversion, and the comparator noise once a decision.
@@ -423,6 +434,228 @@ on both sides. The model reads the short group from the netlist, and in the
 CI run the fault's 20 samples at slow, 70 C gave 38.23 dB to 38.59 dB, so
 the sndr row failed as it must.
 
+Simulator setting and the top plates' charge
+--------------------------------------------
+
+Every figure that rests on a fraction of an LSB of charge (the residue, the
+DC sweep's and the agreement bench's codes, the model's leakage deck and
+the clock-stop code) is taken at ``method=gear reltol=1e-4 rshunt=1e13``,
+the ``[spice]`` options of both configurations. The runs below chose it.
+Each is a hand run of a copy of the deck that ``signoff sim
+signoff/sar_adc.toml residue --corner fast`` wrote (ff, 1.32 V, 70 C, a
+wake-up conversion and one at -231 LSB), with only the options changed,
+unless a signoff command is named. CPU times are for one thread on a loaded
+machine.
+
+Tolerance
+  With the shunt at 1e12, the extracted comparator's residue did not move
+  with the tolerance, while the schematic comparator's did at 1e-6, as the
+  review found (G1).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Options (gear)
+       - Extracted comparator
+       - CPU
+       - Schematic comparator
+     * - reltol=1e-4 rshunt=1e12
+       - 0.198 LSB
+       - 179 s
+       - 0.216 LSB
+     * - reltol=1e-5 rshunt=1e12
+       - 0.198 LSB
+       - 412 s
+       - 0.219 LSB
+     * - reltol=1e-6 rshunt=1e12
+       - 0.197 LSB
+       - 702 s
+       - 0.350 LSB (code 25)
+     * - reltol=1e-4 chgtol=1e-16, and chgtol=1e-18
+       - 0.198 LSB and 0.197 LSB
+       - 342 s and 554 s
+       -
+     * - reltol=1e-4 trtol=1
+       - 0.198 LSB
+       - 183 s
+       -
+
+  The schematic comparator's extra loss at 1e-6 falls in the bit-8 and
+  bit-7 cycles (implied input -230.79 LSB at bit 7 against -230.87 LSB at
+  1e-5). The sign-off simulates the extracted netlist, whose figure stayed
+  within 0.001 LSB from 1e-4 to 1e-6.
+
+Operating point
+  At reltol = 1e-5 the converter deck with the extracted comparator found
+  no operating point: gmin and source stepping failed, the transient
+  fallback ran 42 times, and ngspice stopped with "Too many
+  analog/event-driven solution alternations" after 768 s. The comparator's
+  SR latch solves near its metastable middle (0.68 V on both outputs at the
+  operating point), so the decision that the controller reads flips
+  between the analog and logic solutions. ``benches/include/controls.spice``
+  and the clock-stop deck now start the latch low with a ``.nodeset``. With
+  it the operating point converged at 1e-5 and 1e-6 with the 1e12 shunt,
+  and at the chosen setting in every run below. At reltol = 1e-5 with a
+  1e13 or 1e14 shunt it still fell back to the transient operating point,
+  so those pairs were not used.
+
+Where the charge goes
+  A copy of sar_core split each top plate into four branches with 0 V
+  sources (the comparator's gate, the top switch, the array and the wire
+  load), and the currents were integrated over the bit-8 cycle and over a
+  10 us clock stop held low in cycle 5. The table gives the currents into
+  each branch from the plate, in nA, late in the bit-8 cycle (18.20 us to
+  18.25 us, plates at 913.6 mV and 90.4 mV, comparator in reset, tail
+  rising from 931 mV to 936 mV) and during the stop (29 us to 30 us).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Case, shunt
+       - Plate
+       - Comparator
+       - Top switch
+       - Array
+       - Wire (40 fF)
+     * - bit 8, 1e12
+       - p (high)
+       - -1.37
+       - 0.022
+       - 1.31
+       - 0.036
+     * - bit 8, 1e13
+       - p (high)
+       - -1.34
+       - 0.022
+       - 1.27
+       - 0.052
+     * - bit 8, 1e12
+       - n (low)
+       - -1.42
+       - -0.014
+       - 1.38
+       - 0.054
+     * - stop, 1e12
+       - p
+       - -0.077
+       - -0.005
+       - 0.087
+       - -0.006
+     * - stop, 1e13
+       - p
+       - -0.071
+       - -0.005
+       - 0.073
+       - 0.003
+
+  The comparator's branch feeds about 1.4 nA into both plates alike late
+  in the bit-8 cycle. That is its gates' charge following the floating
+  tail as it rises, and it returns when the tail falls at the next
+  evaluation. The array's branch should take 27 times the wire's share of
+  any change, as its capacitance does, and it does with the 1e13 shunt
+  (1.27 nA against 0.052 nA). With the 1e12 shunt it takes 0.44 nA more on
+  the high plate and 0.22 nA more on both plates during the stop. That
+  current leaves through the shunt itself. The kit's cap_cmim puts 55 mohm
+  in series with its plate, so each of the 512 units of a side adds an
+  inner node and ``rshunt`` gives each of them its own 1 Tohm to ground:
+  1.95 Gohm on every top plate, 0.47 nA at 0.918 V and 0.26 nA at 0.5 V.
+  That is the 0.5 nA of G2 and the 0.15 mV/us to 0.23 mV/us of its
+  stopped clock, and no block deck saw it because their plates were bench
+  capacitors without inner nodes. With 1.95 Gohm on about 1.1 pF the
+  plates' difference decays with a time constant near 2 ms, the 1.7 ms of
+  G4.
+
+  One run for each suspect, at reltol = 1e-5 with the 1e12 shunt unless
+  noted, read the residue drift:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Variant (diagnostic copies only)
+       - Drift
+     * - as designed, plates split
+       - 0.200 LSB
+     * - gate current off (``swigate = 0`` in a scratch copy of the kit's
+         model folder, every model path of the deck pointed at it)
+       - 0.141 LSB
+     * - comparator reading the plates through ideal buffers
+       - 0.150 LSB
+     * - ideal top switches, 1e16 ohm off
+       - 0.192 LSB
+     * - ideal buffers and ideal top switches
+       - 0.140 LSB
+     * - tail held at AVDD in reset by an added pmos
+       - 0.238 LSB
+     * - no shunt, reltol=1e-4 and 1e-5
+       - 0.0548 LSB and 0.0547 LSB
+     * - 1e13 shunt, reltol=1e-4 (the chosen setting)
+       - 0.061 LSB
+     * - 1e13 shunt, gate current off
+       - 0.002 LSB
+     * - 1e13 shunt, tail held at AVDD in reset
+       - 0.100 LSB
+
+  The shunt carried 0.14 LSB of the 0.198 LSB at fast, the input pair's
+  gate current 0.06 LSB, and the top switches 0.006 LSB. Once the shunt
+  is out of the way, the gate current is nearly all that is left.
+
+The mend
+  The shunt stays, because without one the power-down bench at slow found
+  no operating point (gmin and source stepping failed and the transient
+  fallback ran), and it is raised from 1e12 to 1e13. That still converged
+  directly at slow, while 1e14 and 1e15 needed the transient fallback
+  (``signoff sim signoff/sar_adc.toml powerdown --corner slow``, hand
+  copies). At 1e13 each plate sees 19.5 Gohm, a tenth of the loss above.
+
+  The comparator's tail stays floating in reset (G3). It rises towards the
+  higher gate less a threshold (936 mV before the bit-8 decision, 613 mV
+  by the last), and holding it at AVDD in reset made the drift worse at
+  both shunts (0.238 LSB against 0.198 LSB, and 0.100 LSB against
+  0.061 LSB). The pair keeps its gate area, since its gate current costs
+  0.06 LSB at fast against the row's 0.25 LSB.
+
+Converged figures
+  One tighter setting, ``method=gear reltol=1e-4`` with no shunt, moved
+  each figure at fast by less than a tenth of its margin:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure at fast
+       - Chosen setting
+       - No shunt
+       - A tenth of the margin
+     * - residue drift at -231 LSB (``residue``)
+       - 0.061 LSB, 215 s CPU
+       - 0.055 LSB, 251 s CPU
+       - 0.019 LSB
+     * - DC sweep codes, 8 mid-code points (``converter``)
+       - every code exact
+       - every code exact
+       - 0.05 LSB of input
+     * - agreement, points whose codes differ (``model_agreement``)
+       - 0 of 8
+       - 0 of 8
+       - every code the same
+     * - leakage deck, charge a cycle at -0.45 V and +0.46 V from Vcm
+       - 0.206 fC and -0.058 fC
+       - 0.209 fC and -0.011 fC
+       - shown by the agreement codes
+
+  The residues are the hand copies above. The other figures come from
+  ``signoff sim signoff/sar_adc.toml BENCH --corner fast`` and from the
+  same command on a scratch copy of the configuration without the shunt,
+  whose CPU time was not recorded. The leakage deck's figure on the high
+  plate moved by the 1e13 shunt's own 0.047 fC a cycle, which left every
+  model code unchanged. A tighter tolerance without the shunt could not be
+  used, because the converter deck then needed the transient operating
+  point, but the tolerance alone moved the residue by less than 0.001 LSB
+  above.
+
+  The clock-stop code is the one figure that the chosen setting does not
+  settle. Its deck drops the shunt, and its drift over a long stop still
+  depends on the time step (Stopped clock, below).
+
 Model against the transistors
 -----------------------------
 
@@ -436,29 +669,30 @@ locked row allows 1 LSB, which an ideal quantiser also meets (M1 of the
 review table), so the project's own row ``agreement_points`` counts the
 points whose codes differ.
 
-.. list-table:: Codes of the model and the transistors
+.. list-table:: Codes of the model and the transistors at the chosen setting
    :header-rows: 1
 
    * - Corner
      - Worst difference
      - Points that differ
    * - typical
-     - 0 LSB
-     - 0
+     - AGREE_T
    * - slow
-     - 0 LSB
-     - 0
+     - AGREE_S
    * - fast
-     - 1 LSB
-     - 2: 5 in the model and 6 on transistors at -249.75 LSB, 505 and 504
-       at 249.75 LSB
+     - 0 LSB
+     - 0 (5 and 505 at the ends, in both)
 
-(``signoff sim signoff/sar_adc.toml model_agreement --corner CORNER``,
-about 11 min of CPU a corner.)
+(``signoff sim signoff/sar_adc.toml model_agreement --corner CORNER``.)
+The row is judged without mismatch. Under mismatch the kit draws each
+device's values in the order in which ngspice reads the netlist, so the
+block decks and the converter deck draw different values from one seed,
+and the model's samples are draws of the same distributions rather than
+the converter's own (G7, and below).
 
-The transistors at fast move both end edges inward by more than a quarter
-LSB. The residue bench reads 0.20 LSB at -231 LSB on the same corner.
-``agreement_points`` therefore stays open at fast, after three attempts:
+Before the shunt was raised, the transistors at fast moved both end
+edges inward by more than a quarter LSB, and the row stayed open after
+the three attempts below. The fourth closed it.
 
 1. The model's first cut had no leakage term. On the first set of points,
    which had the low-end point inside its edge, the code at 249.75 LSB
@@ -474,6 +708,11 @@ LSB. The residue bench reads 0.20 LSB at -231 LSB on the same corner.
    the copy at fast, with the corner's header and netlist from a
    model_agreement run). So a loss that comes with the plates' steps is not
    in the comparator and top switches alone.
+4. The plates' loss was traced to the simulator's node shunt (Simulator
+   setting and the top plates' charge, above), the shunt was raised to
+   1e13, and the leakage deck was rebuilt from the converter's own
+   top-plate netlist. At fast the deck now reads 0.206 fC a cycle at
+   -0.45 V from Vcm and -0.058 fC at +0.46 V, and all eight points agree.
 
 With mismatch the model cannot be held to the transistors point by point.
 ngspice draws the kit's mismatch values in the order in which it reads the
@@ -491,17 +730,13 @@ the transistors' more than 0.25 LSB up. The comparator's offset alone has
 a sigma of about 1.1 mV, 0.3 LSB at the input, so two independent draws
 commonly differ by a few tenths of an LSB.
 
-The residue bench shows 0.126 LSB in the cycle after bit 8 and 0.08 LSB in
-the next, where the leakage deck predicts about 0.05 LSB and 0.01 LSB, so
-the missing part falls mostly in the first two cycles of a conversion at
-large top-plate swings. The top-plate waveforms of the residue bench at
-fast in the CI run at ``d483a1d`` show it inside the bit-8 cycle, with the
-plates at ±0.41 V from Vcm: the difference of the plates moves by 0.11 mV
-in the 330 ns before the comparator's clock edge, by 0.14 mV across the
-decision, and by another 0.11 mV after it, about 0.35 mV in all against
-0.15 mV a cycle for the held plates of the leakage deck. The step across
-the decision does not come back within the cycle. Its source is not found.
-The difference stays within the locked row's 1 LSB.
+The residue bench's extra loss in the bit-8 cycle, which earlier runs
+could not place, was the shunt's 0.47 nA on the high plate. With the
+shunt at 1e13 the implied input at fast moves by 0.06 LSB over the first
+two decisions and then stays within 0.005 LSB, and the input pair's gate
+current is nearly all of it.
+
+G7_NOTE
 
 Controller bench and flow
 -------------------------
@@ -535,17 +770,129 @@ the bench. The one that passed removes the ``!pd_sync`` term of the DOUT
 load, which is redundant because pd_sync holds the cycle counter at 0.
 
 The flow (``flow/run_flow.sh``) runs the stock OpenROAD flow on
-sg13g2_stdcell to a routed database in about a minute with two threads, then
-extracts the wiring with OpenRCX and times the kit's slow (1.08 V, 125 C)
-and fast (1.32 V, -40 C) Liberty, each in its own session, with the 5 %
-early and late derate. It read 0 route violations, setup slack 28.86 ns and
-29.52 ns and hold slack 0.272 ns and 0.095 ns at slow and fast. The block
-has 213 cells (31 flip-flops) on 3202 um2 of cell area. The comparator clock
-stays a gate in logic with a combinational generated clock on its port.
-OpenSTA infers clock-gating checks only where a gated clock reaches a
-register, and this one leaves the block, so the SDC writes the gate's
-checks as data checks. The worst hold at fast is that check: convert_q
-moves 0.195 ns after clk reaches the gate, against a 0.1 ns margin.
+sg13g2_stdcell to a routed database in about a minute and a half with two
+threads, then extracts the wiring with OpenRCX and times the kit's slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, each in its own session,
+with the 5 % early and late derate. The comparator clock stays a gate in
+logic with a combinational generated clock on its port. OpenSTA infers
+clock-gating checks only where a gated clock reaches a register, and this
+one leaves the block, so the SDC writes the gate's checks as data checks.
+
+The routed figures below come from one run of ``make flow`` on the working
+tree of commit ``964ab6d``, which took 84 s. The gate's checks are not
+among the flow's printed figures. They were read from the same routed
+database and extracted wiring with OpenSTA's ``report_checks`` to the
+gate's enable pin, at each Liberty corner.
+
+.. list-table:: Routed controller
+   :header-rows: 1
+
+   * - Figure
+     - Slow Liberty
+     - Fast Liberty
+   * - setup slack
+     - 28.87 ns
+     - 29.53 ns
+   * - worst hold slack (pd_meta to pd_sync)
+     - 0.271 ns
+     - 0.114 ns
+   * - comparator clock gate, hold check on the enable
+     - 0.923 ns
+     - 0.336 ns
+   * - comparator clock gate, setup check on the enable
+     - 414.4 ns
+     - 415.1 ns
+
+There were 0 route violations. The block has 220 cells (31 flip-flops) on
+3262 um2 of cell area, and 418 fill cells. The resizer's hold repair put an
+sg13g2_dlygate4sd3_1 between convert_q and the gate's enable (0.24 ns at
+fast), so the gate's hold check, with its 0.1 ns margin, is no longer the
+worst hold. The worst is now the PD synchroniser's second stage, where
+pd_meta reaches pd_sync through no logic at all.
+
+Stopped clock
+-------------
+
+The top plates float from the sampling instant to the bit-0 decision, so
+while the clock waits inside a conversion, leakage moves the charge that
+the remaining decisions read. The clock-stop bench
+(``benches/clock_stop.sp``) runs the residue bench's sequence, a wake-up
+conversion and then one conversion at -231 LSB, with a clock of its own.
+Three pulse sources in series behind the usual 50 ohm hold CLK high for
+the deck's ``stop`` after the rising edge of cycle 5 of the judged
+conversion (bit 7 decided, the bit-6 trial on the arrays), and the clock
+then resumes at 1.2 MHz. The post script maps every clock cycle onto the
+nominal period before the shared decoder reads the codes, and it takes the
+drift of the input implied by the residues before each decision as the
+residue bench does.
+
+``make clock-stop`` runs the sweep and one slow-clock point at fast, on the
+schematic with the extracted comparator at reltol = 1e-4. Each run took 4
+to 5 min of wall time with two at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Code (ideal 24)
+     - Code less ideal
+     - Implied input drift
+   * - 1 us stop
+     - 24
+     - 0
+     - 0.223 LSB
+   * - 3 us stop
+     - 24
+     - 0
+     - 0.271 LSB
+   * - 10 us stop
+     - 25
+     - +1
+     - 0.440 LSB
+   * - 30 us stop
+     - 25
+     - +1
+     - 0.916 LSB
+   * - 50 us stop
+     - 26
+     - +2
+     - 1.385 LSB
+   * - 100 us stop
+     - 27
+     - +3
+     - 2.544 LSB
+   * - 200 kHz, no stop
+     - 25
+     - +1
+     - 1.186 LSB
+
+The drift grows by 0.0234 LSB a microsecond of stop, on top of the
+0.20 LSB that the residue bench reads without one. Cycle 5 holds a residue
+of 39.5 LSB at this input, so the plates' difference decays with a time
+constant of 1.69 ms. The code stepped at less drift than the 0.5 LSB and
+1.5 LSB that a mid-code input needs (0.44 LSB gave +1 and 1.38 LSB gave
++2), while 1.19 LSB at 200 kHz still gave +1. Taken as one fixed excess,
+the decisions see 0.12 LSB to 0.31 LSB more than the residue drift. The
+longest stop within 1 LSB is 30 us, and the ``clock_stop_code`` row runs
+the deck at that stop.
+
+The bench holds the clock high. A 100 us stop held high moved the implied
+input by 2.543 LSB and one held low by 2.542 LSB, both to code 27
+(``signoff sim signoff/sar_adc.toml clock_stop --corner fast --at stop=100u
+--at high=1``, and ``high=0``). The comparator sits in reset in either half
+once it has decided, so the plates leak alike, but only a high stop also
+reaches the bit-6 decision.
+
+A slow clock stretches every cycle from 3 to 11, and each leaks in
+proportion to its own residue. The residues at -231 LSB add up to
+378.5 LSB, so the stop results predict 1.13 LSB of drift at 200 kHz, and
+the run read 1.19 LSB. An input at full scale holds residues that add up to
+511 LSB, and reaches the same drift at about 270 kHz. A stop in cycle 3
+near full scale holds up to 256 LSB, 6.5 times the tested residue, so the
+30 us of the row scales to about 4.6 us there. These two figures are
+estimates from the runs, not simulations. All of these figures rest on the
+present leakage paths and tolerance, so rerun ``make clock-stop`` after a
+change to either.
 
 Failures and fixes
 ------------------
@@ -711,6 +1058,16 @@ Operating point lost at slow in power-down
   ``rshunt=1e12``, a 1 Tohm shunt on every node. It changes the power-down
   current by about 1 pA a supply node: the same bench gave 0.163 nA with
   the shunt and 0.154 nA with ``uic`` and no shunt.
+
+Top plates drained by the simulator's shunt
+  The 1 Tohm shunt on every node also reached the inner node of each
+  cap_cmim unit, 512 on each top plate, so each plate had 1.95 Gohm to
+  ground. It drew 0.47 nA from a plate at 0.918 V, carried 0.14 LSB of the
+  0.198 LSB residue at fast and made the plates decay with a time constant
+  near 2 ms while the clock was stopped. The shunt is now 1e13, the
+  smallest that still gives the power-down bench an operating point at
+  slow, and the residue at fast fell to 0.061 LSB (Simulator setting and
+  the top plates' charge, above).
 
 Transmission-gate dead zone in the sampling switch
   At slow, 0 C and 1.08 V both devices of a 1u/1u gate are near threshold

@@ -252,8 +252,10 @@ on the pending list of the sign-off (``signoff/pending``).
      - None. It is a generated clock, its gate's enable is timed as a data
        check on both edges, and it reaches the comparator through an
        sg13g2_buf_2 in every transistor bench.
-     - ``flow`` (gate hold check, the worst hold at fast); the converter
-       benches.
+     - ``flow``, whose routed result puts the gate's hold check at 0.336 ns
+       at fast behind the resizer's hold buffer, while the worst hold at
+       fast is pd_meta to pd_sync (0.114 ns), as in the design notes (G6);
+       the converter benches.
 
 Cases the reviewer ran against the self-timed comparator that did not fail:
 the decision at 2 mV at slow (3.17 ns); inputs down to 1 nV after a 0.4 V
@@ -276,3 +278,101 @@ slips that change behaviour, each caught by the bench or the reset test,
 and three that do not change behaviour in RTL (no false failure); the
 comparator-clock gate mapped to a nor2b with the checks on the right edges,
 the multicycles and the derate applied, and the flow's reported slacks.
+
+Review of the drawn comparator, the model, the flow and the datasheet
+---------------------------------------------------------------------
+
+The converter was read again once the comparator was drawn, together with
+the model, the controller's flow and the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - The residue at -231 LSB at fast moved from 0.216 LSB at reltol =
+       1e-4 to 0.35 LSB at tighter settings with the schematic comparator,
+       and the converter deck with the extracted comparator found no
+       operating point at 1e-5.
+     - high
+     - The extracted comparator's residue was run at 1e-4, 1e-5 and 1e-6
+       and stayed within 0.001 LSB. The SR latch is started low with a
+       ``.nodeset``, so the operating point converges at 1e-5. The shunt
+       was raised to 1e13 (G2), and every figure that rests on a fraction
+       of an LSB was run once more with no shunt.
+     - Design notes, Simulator setting and the top plates' charge: residue,
+       converter and model_agreement at fast at the chosen setting and one
+       tighter.
+   * - G2
+     - About 0.5 nA left the high top plate in the bit-8 cycle, and both
+       plates near Vcm fell 0.15 mV/us to 0.23 mV/us with the clock
+       stopped, in the converter and in no block deck.
+     - high
+     - Found with 0 V sources in series with each branch of the plates:
+       the configuration's ``rshunt=1e12`` put 1 Tohm on the inner node of
+       each of the 512 cap_cmim units of a side, 1.95 Gohm on each plate.
+       The shunt is now 1e13, the smallest that keeps the power-down
+       bench's operating point at slow. The model's leakage deck now runs
+       the converter's own top-plate netlist, stepped as in a conversion.
+     - Branch currents at fast, recorded; ``residue`` (end_code_charge) and
+       ``model_agreement`` (agreement_points) at every corner in CI.
+   * - G3
+     - The comparator's tail floats in reset and carries the previous
+       cycle's level, so the pair's gate charge differs before and after a
+       decision.
+     - medium
+     - None. Holding the tail at AVDD in reset made the residue worse at
+       the chosen setting (0.100 LSB against 0.061 LSB at fast), so the
+       tail stays floating. Its level is printed with the branch currents.
+     - Residue at fast with the tail held and as designed, design notes.
+   * - G4
+     - A 100 us clock stop in cycle 5 at -231 LSB moved the code by +3 LSB
+       at fast, and the datasheet said nothing of a stopped or slow clock.
+     - medium
+     - The datasheet states the longest clock stop and the lowest clock
+       rate that kept the code within 1 LSB at fast.
+     - ``clock_stop_code``, a row of the project's own at fast, and
+       ``make clock-stop``.
+   * - G5
+     - An integrator could not instantiate the macro from the datasheet and
+       README alone. Neither named the netlist, its port order, the
+       controller's build step, the parameters or the kit's files, nor the
+       pins' sources, edges, loads or the shortest RST_N pulse. The pins
+       were D8 to D0 in the netlist and DOUT[8:0] in the documents. DOUT
+       and VALID were ideal bridge outputs at the vdd parameter's level,
+       and the README's wake-up row called the first sampling instant the
+       first code.
+     - medium
+     - The datasheet's Integration section gives the netlist, port order,
+       files, parameters and the pins' conditions in the benches, with an
+       example deck that ``make example`` runs. The netlist's result pins
+       are DOUT8 to DOUT0, each driven by an sg13g2_buf_2 on DVDD, and each
+       wake-up figure names the event it ends at.
+     - ``make example`` (codes 68, 261 and 429, all exact, at typical on
+       the schematic); the converter bench at typical with the output
+       cells (all eight codes exact, 3.36 uW of analog power, schematic
+       with the extracted comparator).
+   * - G6
+     - The design notes' hold figure for the comparator clock's gate at
+       fast (0.195 ns) was stale. The resizer had put a hold buffer on the
+       enable, so that check read 0.336 ns, and the worst hold at fast was
+       pd_meta to pd_sync (0.114 ns).
+     - low
+     - The design notes and T2 give the routed result.
+     - ``make flow`` (gate hold check 0.336 ns at fast and 0.923 ns at
+       slow, worst hold 0.114 ns and 0.271 ns, both pd_meta to pd_sync).
+   * - G7
+     - Under mismatch the model and the transistors differ at 1 or 2 of the
+       8 points in each sample while staying within 1 LSB, because the kit
+       draws mismatch in netlist order and the block decks and the
+       converter deck get different draws from one seed.
+     - low
+     - None. agreement_points is judged without mismatch, and the model's
+       samples are draws of the same distributions. The row's description
+       says so.
+     - G7_RUN

@@ -7,3 +7,9 @@ rclk clk_s clk 50
 * Reset and power-down through 50 ohm
 rrst rst_n_s rst_n 50
 rpd pd_s pd 50
+
+* Start the comparator's SR latch low
+* Its operating point is bistable. Left free, ngspice solves it near the
+* middle, the decision read by the controller flips between the analog and
+* logic solutions, and below reltol = 1e-4 the operating point fails.
+.nodeset v(xadc.xcore.cmp_q)=0 v(xadc.xcore.cmp_qb)={vdd}

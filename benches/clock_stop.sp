@@ -1,0 +1,75 @@
+Converter code after a clock stop in cycle 5
+
+.include $ROOT/benches/include/sar_adc.spice
+.include $ROOT/benches/include/supplies.spice
+
+* Timing
+* The wake-up conversion of a zero input is followed by one conversion of
+* the input under test. Clock pulse 20 is its sampling instant, so pulse 23
+* opens its cycle 5 (bit 7 decided, trial bit 6 on the arrays).
+.param period=833.333n
+.param lsb={2*vref/512}
+.param first={8.5*period}
+.param step={first+1.2*period}
+.param k=-231
+.param held=23
+.param stop=100u
+
+* Hold the clock high, so the stop falls before the bit-6 decision. The
+* comparator sits in reset in either half (cmp_clk low, or its own reset once
+* it has decided), so the plates leak alike: with the earlier 1e12 node shunt
+* a 100 us stop at fast moved the implied input by 2.543 LSB held high and
+* 2.542 LSB held low. Only a high stop lets the drift reach bit 6 as well as
+* bits 5 to 0.
+.param high=1
+
+* Inputs
+vdiff vdiff_s 0 pwl(0 0 {step} 0 {step+1n} {k*lsb})
+rdiff vdiff_s 0 1meg
+.include $ROOT/benches/include/inputs.spice
+
+* Converter
+xadc vinp vinn vref avdd dvdd 0 clk rst_n pd
++ d8 d7 d6 d5 d4 d3 d2 d1 d0 valid sar_adc
+
+* Stop the clock once
+* Three pulse sources in series give the run up to the stop, the stretched
+* pulse, and the clock resumed one stop late.
+vclk_run clk_s clk_a pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period} {held+1-high})
+vclk_hold clk_a clk_b pulse(0 {vdd*high} {period/2+held*period} 1n 1n {period/2-1n+stop} {2*(period+stop)} 1)
+vclk_resume clk_b 0 pulse(0 {vdd} {period/2+(held+1)*period+stop} 1n 1n {period/2-1n} {period})
+rclk clk_s clk 50
+
+* Reset and power-down through 50 ohm
+vrst rst_n_s 0 pwl(0 0 {1.44*period} 0 {1.44*period+1n} {vdd})
+rrst rst_n_s rst_n 50
+vpd pd_s 0 0
+rpd pd_s pd 50
+
+* Start the comparator's SR latch low
+* Its operating point is bistable, and left free ngspice solves it near the
+* middle, where the decision can differ between the analog and logic sides.
+.nodeset v(xadc.xcore.cmp_q)=0 v(xadc.xcore.cmp_qb)={vdd}
+
+* Drop the node shunt of the configuration
+* The plates float through the whole stop, and the 10 Tohm shunt on each
+* cap_cmim unit's inner node, 19.5 Gohm a plate, would decay their difference
+* with a time constant near 20 ms. A 1e20 ohm shunt is no shunt at all, and
+* the operating point at fast needs none.
+.options rshunt=1e20
+
+* Keep the step at 20 ns through the stop
+* Longer steps let the floating plates' difference wander by millivolts over
+* a long stop. The drift still grows as the step shrinks (0.48 LSB at 20 ns
+* and 0.76 LSB at 10 ns for 100 us), so the row judges the code.
+.tran 20n {31.8*period+stop} 0 20n
+
+.control
+save v(vdiff_s) v(clk) v(xadc.xcore.top_en) v(xadc.xcore.cmp_clk) v(xadc.xcore.topp) v(xadc.xcore.topn) v(valid) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata clock_stop.txt v(vdiff_s) v(clk) v(xadc.xcore.top_en) v(xadc.xcore.cmp_clk) v(xadc.xcore.topp) v(xadc.xcore.topn) v(valid) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+.endc
+
+.end

@@ -50,7 +50,7 @@ The figures come from one run of `.ci/run` on a clean clone of commit
 | analog power at 100 kS/s, AVDD and VREF (`converter`) | ≤ 10 µW | 3.36 µW | | | schematic, extracted comparator |
 | power-down current, AVDD and VREF (`powerdown`) | ≤ 50 nA (stretch ≤ 10 nA at typical) | 0.70 nA | 0.16 nA | 9.96 nA | schematic, extracted comparator |
 | power-down current at ff, 70 °C, 1.08 V (`powerdown`, own row) | ≤ 50 nA | | | 27.0 nA | schematic, extracted comparator |
-| wake-up, release to the first code within 2 LSB (`wakeup`) | ≤ 10 µs | 6.59 µs | 6.59 µs | 6.59 µs | schematic, extracted comparator |
+| wake-up, release to the first sampling instant whose code is within 2 LSB (`wakeup`) | ≤ 10 µs | 6.59 µs | 6.59 µs | 6.59 µs | schematic, extracted comparator |
 | VCM error at the first sampling instant after release (`wakeup`) | ± 20 mV (plan) | -0.30 mV | -0.13 mV | -0.38 mV | schematic, extracted comparator |
 | comparator offset, \|mean\| + 3σ of 30 samples (`comparator_offset`) | ≤ 12 mV | 3.45 mV | 3.46 mV | 3.46 mV | extracted |
 | comparator decision at 2 mV (`comparator_delay`) | ≤ 20 ns | | 4.88 ns | | extracted |
@@ -120,13 +120,14 @@ application notes.
 | CLK | in | DVDD | 1.2 MHz |
 | RST_N | in | DVDD | asynchronous reset, restarts the wake-up sequence |
 | PD | in | DVDD | power-down, active high |
-| DOUT[8:0] | out | DVDD | offset binary, loaded at cycle 0 |
+| DOUT[8:0] | out | DVDD | offset binary, loaded at cycle 0 (DOUT8 to DOUT0 in the netlist) |
 | VALID | out | DVDD | high for one cycle with each new result |
 
 After PD falls (or RST_N rises) the controller samples for six cycles, so
 the first sampling instant comes about 6.7 µs after release and the first
-result about 15 µs after it. A conversion in progress when PD rises is
-abandoned, and VALID never flags it.
+VALID, which flags that conversion's code, about 15 µs after it. A
+conversion in progress when PD rises is abandoned, and VALID never flags
+it.
 
 ## Building and testing
 
@@ -141,7 +142,8 @@ Yosys (read_slang built in), and Python 3 with numpy and pytest.
 
 | command | what it does |
 |---|---|
-| `make` | builds the controller and the comparator's layout and runs the converter's DC sweep at typical, printing each code |
+| `make` | builds the controller and the comparator's layout and runs the converter's DC sweep at typical, printing each code (about 10 min, with a line each minute) |
+| `make example` | the example deck in plain ngspice (datasheet, Integration): three DC points at typical, printing each code and its ideal value, in about 5 min |
 | `make test` | the test command of CI: builds the controller and the layout, runs the controller's Icarus test and the pytest tests, then `signoff run` on `signoff/sar_adc.toml` and `signoff/comparator.toml`, and prints `signoff/pending` |
 | `make rtl-test` | the controller test with an ideal comparator |
 | `make layout` | draws the comparator into `build/layout/comparator.gds` |
