@@ -108,16 +108,23 @@ residue: rtl layout
 	signoff sim $(CONFIG) residue --corner fast
 	@cat $(BUILD)/signoff/sar_adc.sim.residue/spec/residue/fast/post.log
 
-# Code after a clock stop in cycle 5 and with a slow clock, at fast
+# Code after a clock stop and with a slow clock, at fast
+# Cycle 5 at -231 LSB and cycle 3 at -250 LSB, each with stops and slow
+# clocks. signoff sim exits 1 once a case misses the row, so a run that read
+# no code is caught by the loop instead.
 .PHONY: clock-stop
-# signoff sim exits 1 once a long stop misses the row, so a run that read no
-# code is caught by the loop instead.
+CLOCK_STOP := $(BUILD)/clockstop
 clock-stop: rtl layout
-	signoff sim $(CONFIG) clock_stop --corner fast --at stop=30u,50u,100u,200u,300u -j 3 --out $(BUILD)/clockstop/sweep || true
-	signoff sim $(CONFIG) clock_stop --corner fast --at period=5u --at stop=0 --out $(BUILD)/clockstop/slow || true
-	@for run in $$(printf '%s\n' $(BUILD)/clockstop/sweep/spec/clock_stop/* | sort -V) $(BUILD)/clockstop/slow/spec/clock_stop/*; do \
-		grep -qs "clock_stop_error_lsb" $$run/post.log || { echo "$$run: no code was read"; exit 1; }; \
-		echo "$$(basename $$run): $$(grep -h '^clock period\|^input\|clock_stop_' $$run/post.log | paste -sd ' ')"; \
+	@echo "clock-stop: 19 converter runs at fast, three at once, about 30 min"
+	signoff sim $(CONFIG) clock_stop --corner fast --at k=-231 --at held=23 --at stop=30u,50u,100u,150u,175u,200u,300u -j 3 --out $(CLOCK_STOP)/mid || true
+	signoff sim $(CONFIG) clock_stop --corner fast --at stop=5u,10u,15u,20u,40u -j 3 --out $(CLOCK_STOP)/full || true
+	signoff sim $(CONFIG) clock_stop --corner fast --at k=-231 --at period=5u,10u,16u,20u --at stop=0 -j 3 --out $(CLOCK_STOP)/mid_slow || true
+	signoff sim $(CONFIG) clock_stop --corner fast --at period=2.5u,5u,10u --at stop=0 -j 3 --out $(CLOCK_STOP)/full_slow || true
+	@for set in mid full mid_slow full_slow; do \
+		for run in $$(printf '%s\n' $(CLOCK_STOP)/$$set/spec/clock_stop/* | sort -V); do \
+			grep -qs "clock_stop_error_lsb" $$run/post.log || { echo "$$run: no code was read"; exit 1; }; \
+			echo "$$(basename $$run): $$(grep -h '^clock period\|^longest\|^input\|clock_stop_' $$run/post.log | paste -sd ' ')"; \
+		done; \
 	done
 
 # Controller bench and reset test in Icarus

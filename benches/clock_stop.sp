@@ -1,26 +1,30 @@
-Converter code after a clock stop in cycle 5
+Converter code after a clock stop in cycle 3 near full scale
 
 .include $ROOT/benches/include/sar_adc.spice
 .include $ROOT/benches/include/supplies.spice
 
 * Timing
 * The wake-up conversion of a zero input is followed by one conversion of
-* the input under test. Clock pulse 20 is its sampling instant, so pulse 23
-* opens its cycle 5 (bit 7 decided, trial bit 6 on the arrays).
+* the input under test. Clock pulse 20 is its sampling instant, so pulse 21
+* opens its cycle 3, the bit-8 trial, and pulse 23 its cycle 5.
+* Stop
+* Cycle 3 at -250 LSB holds a 250 LSB residue on the plates, near the
+* largest a stop can meet (255.5 LSB), and 15 us is the datasheet's longest
+* stop.
 .param period=833.333n
 .param lsb={2*vref/512}
 .param first={8.5*period}
 .param step={first+1.2*period}
-.param k=-231
-.param held=23
-.param stop=100u
+.param k=-250
+.param held=21
+.param stop=15u
 
-* Hold the clock high, so the stop falls before the bit-6 decision. The
-* comparator sits in reset in either half (cmp_clk low, or its own reset once
-* it has decided), so the plates leak alike: with the earlier 1e12 node shunt
-* a 100 us stop at fast moved the implied input by 2.543 LSB held high and
-* 2.542 LSB held low. Only a high stop lets the drift reach bit 6 as well as
-* bits 5 to 0.
+* Hold the clock high, so the stop falls before the held cycle's decision.
+* The comparator sits in reset in either half (cmp_clk low, or its own reset
+* once it has decided), so the plates leak alike: with the earlier 1e12 node
+* shunt a 100 us stop in cycle 5 at fast moved the implied input by
+* 2.543 LSB held high and 2.542 LSB held low. Only a high stop lets the
+* drift reach that cycle's decision as well as the later ones.
 .param high=1
 
 * Inputs
@@ -58,11 +62,11 @@ rpd pd_s pd 50
 * the operating point at fast needs none.
 .options rshunt=1e20
 
-* Keep the step at 20 ns through the stop
-* Longer steps let the floating plates' difference wander by millivolts over
-* a long stop. The drift still grows as the step shrinks (0.48 LSB at 20 ns
-* and 0.76 LSB at 10 ns for 100 us), so the row judges the code.
-.tran 20n {31.8*period+stop} 0 20n
+* Keep the step at 10 ns through the stop
+* The plates' drift over a long stop depends on the step: for 100 us in
+* cycle 5 at -231 LSB it read 0.18, 0.48, 0.76 and 0.69 LSB at 40, 20, 10
+* and 5 ns, with the code 24 at 40 ns and 25 at the others.
+.tran 10n {31.8*period+stop} 0 10n
 
 .control
 save v(vdiff_s) v(clk) v(xadc.xcore.top_en) v(xadc.xcore.cmp_clk) v(xadc.xcore.topp) v(xadc.xcore.topn) v(valid) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)

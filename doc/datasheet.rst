@@ -28,7 +28,7 @@ Block diagram
                            │               │            │      │
    VINN ──[bp_switch x21]──┴─ cdac (n) ─ TOPN ── top_switch ───┘
                                                         │
-   CLK, RST_N, PD ────────────────────────────── sar_ctrl ── DOUT[8:0], VALID
+   CLK, RST_N, PD ────────────────────────────── sar_ctrl ── DOUT8..0, VALID
 
 The input is sampled on the bottom plates of two binary-weighted arrays of
 512 cap_cmim units each while both top plates sit at VCM. The top switches
@@ -95,11 +95,10 @@ Ports
      - in
      - DVDD
      - power-down, active high
-   * - DOUT[8:0]
+   * - DOUT8 to DOUT0
      - out
      - DVDD
-     - result, offset binary, loaded at the start of cycle 0 (DOUT8 to
-       DOUT0 in the netlist)
+     - result, offset binary, DOUT8 the MSB, loaded at the start of cycle 0
    * - VALID
      - out
      - DVDD
@@ -393,19 +392,21 @@ Power-down use
 
 Stopped or slow clock
   The top plates float from the sampling instant until the bit-0 decision,
-  and at fast (ff, 1.32 V, 70 C) leakage makes their difference decay with
-  a time constant of about 1.7 ms. A clock that stops or slows inside a
-  conversion therefore moves the code toward the trial that the arrays hold
-  while it waits. With CLK held high in cycle 5 of a conversion at
-  -231 LSB, a stop of 30 us left the code 1 LSB high at fast and 50 us left
-  it 2 LSB high. A steady 200 kHz clock kept the same input within 1 LSB.
-  These figures come from the schematic with the extracted comparator
-  (``make clock-stop``). The drift grows with the residue held during the
-  wait, which is largest in cycle 3 and near full scale. For any input and
-  cycle, keep a stop inside a conversion below about 4.5 us and a steady
-  clock at or above about 270 kHz (estimates scaled from the runs by the
-  residues, not simulated). If you must stop CLK for longer, stop it in
-  cycle 0 or 1, while the top plates are held at VCM.
+  so a clock that stops or slows inside a conversion lets leakage move the
+  charge that the remaining decisions read, and the code moves toward the
+  trial that the arrays hold while the clock waits. The drift is largest
+  at fast (ff, 1.32 V, 70 C) and grows with the residue on the plates.
+  With CLK held high in cycle 3 at -250 LSB, where the plates hold a
+  250 LSB residue, a stop of 15 us left the code 1 LSB high at fast and
+  20 us left it 2 LSB high. In cycle 5 at -231 LSB (a 39.5 LSB residue),
+  175 us kept the code within 1 LSB and 200 us did not. A steady clock of
+  100 kHz kept both inputs within 1 LSB, and 62.5 kHz moved -231 LSB by
+  2 LSB. So keep any stop inside a conversion at or below 15 us, and the
+  clock at or above 100 kHz. If you must stop CLK for longer, stop it in
+  cycle 0 or 1, while the top plates are held at VCM. These figures come
+  from the schematic with the extracted comparator at fast, with CLK held
+  high and negative inputs only (``make clock-stop``, and the
+  ``clock_stop_code`` row of the CI run for 15 us in cycle 3).
 
 Integration
 -----------
@@ -591,14 +592,15 @@ What is not verified
   kT/C is added in the model.
 * The SNDR comes from the model. The transistor converter was judged on DC
   inputs and a slow sine, not on a spectrum.
-* The model has no dynamic terms (tracking, aperture, settling, leakage in
-  a conversion). The charge that a far top plate loses in one conversion
-  was measured on transistors at 0.11 LSB, 0.12 LSB and 0.20 LSB (typical,
-  slow, fast).
+* The model has no tracking, aperture or settling terms. Its top-plate
+  leakage comes from a deck of the converter's own top-plate netlist. The
+  charge that a far top plate loses in one conversion was measured on
+  transistors at RES_ALL (typical, slow, fast).
 * DVDD current of the controller is not counted in the analog power or the
   power-down current.
 * The controller is placed and routed by the stock OpenROAD flow and timed
   at the kit's slow and fast Liberty corners, but its layout is not joined
   to the analog core.
-* Inputs beyond the rails, clock frequencies other than 1.2 MHz and VREF
-  other than 1.0 V were not simulated.
+* Inputs beyond the rails and VREF other than 1.0 V were not simulated.
+  Clocks other than a steady 1.2 MHz were simulated only at fast, with
+  the cases under Stopped or slow clock.

@@ -499,6 +499,20 @@ Operating point
   1e13 or 1e14 shunt it still fell back to the transient operating point,
   so those pairs were not used.
 
+  At ss, 1.08 V, 70 C, a crossing outside the configuration's corners, the
+  converter deck finds no operating point at the chosen setting, with or
+  without mismatch: gmin and source stepping fail and the transient
+  fallback fails too. With the 1e12 shunt it converges through gmin
+  stepping. Hand runs of a copy of the deck that ``model_agreement`` wrote
+  for mismatch sample 1 there, with an ``op`` alone, failed the same way
+  with ``itl1=1000``, with ``gminsteps=50``, with ``srcsteps=100``, with
+  ``pivtol=1e-18`` (and ``pivrel=1e-6``), with ``abstol=1e-14``, with
+  ``gmin=1e-15``, with a ``.nodeset`` on the top plates and VCM, and with
+  a ``.nodeset`` on all 1350 nodes at the values of the 1e12 solution. So
+  the setting does not serve that crossing, and the project's own row
+  ``converter_op_slow_hot`` in ``signoff/pending`` says so. The runs there
+  (G7, below) used the 1e12 shunt.
+
 Where the charge goes
   A copy of sar_core split each top plate into four branches with 0 V
   sources (the comparator's gate, the top switch, the array and the wire
@@ -652,9 +666,9 @@ Converged figures
   point, but the tolerance alone moved the residue by less than 0.001 LSB
   above.
 
-  The clock-stop code is the one figure that the chosen setting does not
-  settle. Its deck drops the shunt, and its drift over a long stop still
-  depends on the time step (Stopped clock, below).
+  The clock-stop deck drops the shunt and fixes its own step, because the
+  plates' drift over a long stop depends on the step and not on the
+  tolerances (Stopped clock, below).
 
 Model against the transistors
 -----------------------------
@@ -676,9 +690,11 @@ points whose codes differ.
      - Worst difference
      - Points that differ
    * - typical
-     - AGREE_T
+     - 0 LSB
+     - 0 (5 and 505 at the ends, in both)
    * - slow
-     - AGREE_S
+     - 0 LSB
+     - 0 (5 and 505 at the ends, in both)
    * - fast
      - 0 LSB
      - 0 (5 and 505 at the ends, in both)
@@ -736,7 +752,21 @@ shunt at 1e13 the implied input at fast moves by 0.06 LSB over the first
 two decisions and then stays within 0.005 LSB, and the input pair's gate
 current is nearly all of it.
 
-G7_NOTE
+The review's run under mismatch (G7) was repeated: ``signoff sim
+signoff/sar_adc.toml model_agreement --corner slow --samples 3 --at
+temp=70``, on a scratch copy of the configuration with the 1e12 shunt,
+because the converter deck finds no operating point at ss, 1.08 V, 70 C at
+the chosen setting (Simulator setting and the top plates' charge,
+Operating point). Every point of every sample stayed within 1 LSB. Sample
+1 differed at 4.25 LSB (260 against the model's 259), sample 3 at
+249.75 LSB (504 against 505), and sample 2 at all eight points, each
+transistor code one above the model's. The model's offset for sample 2
+was -0.491 mV from the offset deck's draw. Every edge moving alike fits a
+converter draw that puts the comparator's offset more than a quarter LSB
+(0.98 mV at the input) from the model's; the converter's own offset was
+not measured. Without mismatch the same run agreed at all eight points,
+and every operating point of the four runs converged without the
+transient fallback.
 
 Controller bench and flow
 -------------------------
@@ -826,73 +856,187 @@ nominal period before the shared decoder reads the codes, and it takes the
 drift of the input implied by the residues before each decision as the
 residue bench does.
 
-``make clock-stop`` runs the sweep and one slow-clock point at fast, on the
-schematic with the extracted comparator at reltol = 1e-4. Each run took 4
-to 5 min of wall time with two at once.
+The deck drops the configuration's node shunt (``rshunt=1e20``), since at
+1e13 each plate's 19.5 Gohm would decay the plates' difference with a time
+constant near 20 ms, and it fixes the step at 10 ns. The drift over a
+100 us stop in cycle 5 at -231 LSB depended on the step and not on the
+tolerances:
 
 .. list-table::
+   :header-rows: 1
+
+   * - Step, options beyond the configuration's
+     - Code (ideal 24)
+     - Drift
+     - Plates' difference, 40 us to 100 us
+   * - 40 ns
+     - 24
+     - 0.184 LSB
+     - -5.0 uV/us
+   * - 20 ns
+     - 25
+     - 0.480 LSB
+     - -15.2 uV/us
+   * - 20 ns, abstol=1e-15
+     - 25
+     - 0.484 LSB
+     -
+   * - 20 ns, chgtol=1e-16
+     - 25
+     - 0.482 LSB
+     -
+   * - 20 ns, vntol=1e-8 and 1e-9
+     - 25
+     - 0.482 LSB and 0.483 LSB
+     -
+   * - 10 ns
+     - 25
+     - 0.762 LSB
+     - -24.6 uV/us
+   * - 5 ns
+     - 25
+     - 0.688 LSB
+     - -22.1 uV/us
+
+(``signoff sim`` of scratch copies of the configuration and the deck with
+the step as a parameter, at fast; the vntol runs were hand copies.) At
+10 ns and 5 ns the difference decays at 22 uV/us to 25 uV/us, while each
+plate's own rate still moves with the step (11 and 21 uV/us on the p side,
+36 and 43 uV/us on the n side). The code is the same from 20 ns down, and
+10 ns leaves the drift within 0.08 LSB of 5 ns, so the deck uses 10 ns and
+5 ns is its tighter check.
+
+``make clock-stop`` runs two sweeps and their slow clocks at fast, on the
+schematic with the extracted comparator: a stop in cycle 5 at -231 LSB, as
+in the review (G4), and a stop in cycle 3 at -250 LSB, whose 250 LSB
+residue is near the largest that a stop can meet. A run took 2.7 min of wall time
+for a 30 us stop, 4.1 min for 150 us, 5.5 min for 300 us and 6.1 min for
+the 100 kHz clock, with up to eight ngspice runs on the machine.
+
+.. list-table:: Cycle 5 at -231 LSB (residue 39.5 LSB)
    :header-rows: 1
 
    * - Clock
      - Code (ideal 24)
      - Code less ideal
      - Implied input drift
-   * - 1 us stop
-     - 24
-     - 0
-     - 0.223 LSB
-   * - 3 us stop
-     - 24
-     - 0
-     - 0.271 LSB
-   * - 10 us stop
-     - 25
-     - +1
-     - 0.440 LSB
    * - 30 us stop
+     - 24
+     - 0
+     - 0.280 LSB
+   * - 50 us stop
      - 25
      - +1
-     - 0.916 LSB
-   * - 50 us stop
+     - 0.418 LSB
+   * - 100 us stop
+     - 25
+     - +1
+     - 0.762 LSB
+   * - 150 us stop (5 ns step)
+     - 25 (25)
+     - +1
+     - 1.101 LSB (0.991 LSB)
+   * - 175 us stop
+     - 25
+     - +1
+     - 1.269 LSB
+   * - 200 us stop
      - 26
      - +2
-     - 1.385 LSB
-   * - 100 us stop
-     - 27
-     - +3
-     - 2.544 LSB
+     - 1.433 LSB
+   * - 300 us stop
+     - 26
+     - +2
+     - 2.092 LSB
    * - 200 kHz, no stop
      - 25
      - +1
-     - 1.186 LSB
+     - 0.424 LSB
+   * - 100 kHz, no stop
+     - 25
+     - +1
+     - 0.852 LSB
+   * - 62.5 kHz, no stop
+     - 26
+     - +2
+     - 1.356 LSB
+   * - 50 kHz, no stop
+     - 26
+     - +2
+     - 1.695 LSB
 
-The drift grows by 0.0234 LSB a microsecond of stop, on top of the
-0.20 LSB that the residue bench reads without one. Cycle 5 holds a residue
-of 39.5 LSB at this input, so the plates' difference decays with a time
-constant of 1.69 ms. The code stepped at less drift than the 0.5 LSB and
-1.5 LSB that a mid-code input needs (0.44 LSB gave +1 and 1.38 LSB gave
-+2), while 1.19 LSB at 200 kHz still gave +1. Taken as one fixed excess,
-the decisions see 0.12 LSB to 0.31 LSB more than the residue drift. The
-longest stop within 1 LSB is 30 us, and the ``clock_stop_code`` row runs
-the deck at that stop.
+The 5 ns figures here and below come from a scratch copy of the
+configuration and the deck with the step as a parameter. The drift
+grows by 0.0070 LSB a microsecond of stop, on top of the 0.055 LSB that
+the residue bench reads without the shunt. Cycle 5 holds a residue of
+39.5 LSB at this input, so the plates' difference decays with a time
+constant near 5.6 ms, against the 1.7 ms that the 1e12 shunt gave (G4).
+The code steps from 24 to 25 between 0.28 LSB and 0.42 LSB of drift and
+from 25 to 26 between 1.27 LSB and 1.43 LSB, a little before the 0.5 LSB
+and 1.5 LSB that a mid-code input needs. The longest stop within 1 LSB is
+175 us at the 10 ns step. The ``clock_stop_code`` row runs the deck in
+cycle 3 instead (below).
 
-The bench holds the clock high. A 100 us stop held high moved the implied
-input by 2.543 LSB and one held low by 2.542 LSB, both to code 27
-(``signoff sim signoff/sar_adc.toml clock_stop --corner fast --at stop=100u
---at high=1``, and ``high=0``). The comparator sits in reset in either half
-once it has decided, so the plates leak alike, but only a high stop also
-reaches the bit-6 decision.
+Near full scale the plates leak faster than the residue alone predicts.
+Scaled by the residue from cycle 5, cycle 3 at -250 LSB should have
+allowed about 23 us, but 20 us moved the code by 2:
 
-A slow clock stretches every cycle from 3 to 11, and each leaks in
-proportion to its own residue. The residues at -231 LSB add up to
-378.5 LSB, so the stop results predict 1.13 LSB of drift at 200 kHz, and
-the run read 1.19 LSB. An input at full scale holds residues that add up to
-511 LSB, and reaches the same drift at about 270 kHz. A stop in cycle 3
-near full scale holds up to 256 LSB, 6.5 times the tested residue, so the
-30 us of the row scales to about 4.6 us there. These two figures are
-estimates from the runs, not simulations. All of these figures rest on the
-present leakage paths and tolerance, so rerun ``make clock-stop`` after a
-change to either.
+.. list-table:: Cycle 3 at -250 LSB (residue 250 LSB)
+   :header-rows: 1
+
+   * - Clock
+     - Code (ideal 5)
+     - Code less ideal
+     - Implied input drift
+   * - 5 us stop
+     - 6
+     - +1
+     - 0.445 LSB
+   * - 10 us stop
+     - 6
+     - +1
+     - 0.805 LSB
+   * - 15 us stop (5 ns step)
+     - 6 (6)
+     - +1
+     - 1.166 LSB (1.093 LSB)
+   * - 20 us stop
+     - 7
+     - +2
+     - 1.525 LSB
+   * - 40 us stop
+     - 8
+     - +3
+     - 2.933 LSB
+   * - 400 kHz, no stop
+     - 5
+     - 0
+     - 0.273 LSB
+   * - 200 kHz, no stop
+     - 6
+     - +1
+     - 0.548 LSB
+   * - 100 kHz, no stop
+     - 6
+     - +1
+     - 1.103 LSB
+
+The drift grows by 0.072 LSB a microsecond of stop here, ten times the
+rate in cycle 5 for 6.3 times the residue. The longest stop within 1 LSB
+is 15 us, which the 5 ns step also keeps at +1, and the ``clock_stop_code``
+row runs the deck at that case. The datasheet gives 15 us as the longest
+stop. Of the steady clocks run, the lowest that kept both inputs within
+1 LSB is 100 kHz; 62.5 kHz moved -231 LSB by 2 and was not run at
+-250 LSB. Only negative inputs and the clock held high were run at the
+present setting, and a stop in cycle 4 or later near full scale holds a
+smaller residue than cycle 3.
+
+The bench holds the clock high. With the 1e12 shunt, a 100 us stop held
+high moved the implied input by 2.543 LSB and one held low by 2.542 LSB,
+both to code 27 (``--at high=1`` and ``high=0``). The comparator sits in
+reset in either half once it has decided, so the plates leak alike, but
+only a high stop also reaches the bit-6 decision. The held-low case was
+not run again at the present setting.
 
 Failures and fixes
 ------------------

@@ -334,10 +334,13 @@ the model, the controller's flow and the datasheet.
      - A 100 us clock stop in cycle 5 at -231 LSB moved the code by +3 LSB
        at fast, and the datasheet said nothing of a stopped or slow clock.
      - medium
-     - The datasheet states the longest clock stop and the lowest clock
-       rate that kept the code within 1 LSB at fast.
-     - ``clock_stop_code``, a row of the project's own at fast, and
-       ``make clock-stop``.
+     - The cause was the shunt of G2. The datasheet states the longest
+       clock stop that kept the code within 1 LSB at fast, 15 us in cycle 3
+       at -250 LSB (175 us in cycle 5 at -231 LSB), and the lowest steady
+       clock, 100 kHz.
+     - ``clock_stop_code``, a row of the project's own at fast (15 us in
+       cycle 3 at -250 LSB, a 10 ns step, checked once at 5 ns), and
+       ``make clock-stop``, design notes.
    * - G5
      - An integrator could not instantiate the macro from the datasheet and
        README alone. Neither named the netlist, its port order, the
@@ -375,4 +378,6 @@ the model, the controller's flow and the datasheet.
      - None. agreement_points is judged without mismatch, and the model's
        samples are draws of the same distributions. The row's description
        says so.
-     - G7_RUN
+     - ``model_agreement`` with 3 samples at slow, 70 C, at the 1e12 shunt
+       because the chosen setting finds no operating point there (every
+       point within 1 LSB; 1, 8 and 1 points differ), design notes.

@@ -23,7 +23,7 @@ sg13g2_buf_2.
                          │               │            │      │
  VINN ──[bp_switch x21]──┴─ cdac (n) ─ TOPN ── top_switch ───┘
                                                       │
- CLK, RST_N, PD ────────────────────────────── sar_ctrl ── DOUT[8:0], VALID
+ CLK, RST_N, PD ────────────────────────────── sar_ctrl ── DOUT8..0, VALID
 ```
 
 ## Results
@@ -73,10 +73,16 @@ shows at typical.
 
 The comparator has a self-timed reset: it returns to reset a few gate
 delays after each decision, so its input pair no longer sits in inversion
-with a gate on a far top plate. That removed the charge loss that pulled
-the end codes inward at fast in the first cut (0.82 LSB before, 0.20 LSB
-now). The design notes give the diagnostic runs. The drawn comparator is
-27.1 µm × 20.6 µm (558 µm²) with 95.7 fF of wiring in the same CI run.
+with a gate on a far top plate. Every converter bench runs at
+`method=gear reltol=1e-4 rshunt=1e13`. The earlier `rshunt=1e12` put
+1 Tohm on the inner node of each of the 1024 cap_cmim units, 1.95 Gohm on
+each top plate, and that shunt drained 0.5 nA from a high plate and most of
+the charge that the residue bench read at fast. At the present setting the
+input pair's gate current is nearly all of the residue that is left. One
+tighter setting, no shunt at all, moved the residue at fast by 0.006 LSB
+and no code of the DC sweep or the agreement bench (design notes, Simulator
+setting and the top plates' charge). The drawn comparator is 27.1 µm ×
+20.6 µm (558 µm²) with COMP_WIRE of wiring in the same CI run.
 
 ![comparator layout](doc/comparator_layout.png)
 
@@ -95,14 +101,20 @@ Offset of the extracted comparator).
 The numpy model (`model/`) converts with the charge equations of both
 arrays and takes each bit group's capacitance, the top-plate loads, the
 comparator's offset, its noise and the top plates' leakage from block
-simulations at the corner and mismatch sample of each run. Its comparator
-noise, 0.16 mV to 0.18 mV rms, is an estimate from .noise on the input pair
-over its integration window, since ngspice has no periodic noise analysis.
-At fast the transistors pull both end codes inward by more than a quarter
-LSB, about twice what the model's leakage term gives, so two of the eight
-agreement points differ there. That row is the one open item in
-`signoff/pending`, which CI prints, with three recorded attempts in the
-design notes.
+simulations at the corner and mismatch sample of each run. Its leakage deck
+runs the converter's own top-plate netlist, stepped through conversion
+frames. Its comparator noise, 0.14 mV to 0.20 mV rms, is an estimate from
+.noise on the input pair over its integration window, since ngspice has no
+periodic noise analysis. `signoff/pending`, which CI prints, lists what is
+still open: the capacitor arrays are not drawn yet, and at ss, 1.08 V,
+70 °C, outside the configuration's corners, the converter deck finds no
+operating point at the present setting.
+
+A clock that stops inside a conversion lets the floating top plates leak.
+At fast, a 15 µs stop in cycle 3 at -250 LSB, where the plates hold the
+largest residue tested, kept the code within 1 LSB, and the row
+`clock_stop_code` holds that case; a steady clock down to 100 kHz did too
+(datasheet, Stopped or slow clock).
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide to
 the macro: ports, timing, power-down and wake-up, the electrical table and
@@ -120,7 +132,7 @@ application notes.
 | CLK | in | DVDD | 1.2 MHz |
 | RST_N | in | DVDD | asynchronous reset, restarts the wake-up sequence |
 | PD | in | DVDD | power-down, active high |
-| DOUT[8:0] | out | DVDD | offset binary, loaded at cycle 0 (DOUT8 to DOUT0 in the netlist) |
+| DOUT8 to DOUT0 | out | DVDD | offset binary, DOUT8 the MSB, loaded at cycle 0 |
 | VALID | out | DVDD | high for one cycle with each new result |
 
 After PD falls (or RST_N rises) the controller samples for six cycles, so
@@ -128,6 +140,17 @@ the first sampling instant comes about 6.7 µs after release and the first
 VALID, which flags that conversion's code, about 15 µs after it. A
 conversion in progress when PD rises is abandoned, and VALID never flags
 it.
+
+To instantiate the macro in ngspice, include `benches/include/sar_adc.spice`
+and place the subcircuit `sar_adc` with its ports in this order: VINP, VINN,
+VREF, AVDD, DVDD, VSS, CLK, RST_N, PD, DOUT8 to DOUT0, VALID. It needs the
+controller built by `make rtl` (`build/rtl/sar_ctrl.vvp`, run by d_cosim
+under Icarus), the six block netlists of `spice/`, the kit's sg13g2_stdcell
+netlist, MOS, resistor and capacitor models and OSDI files, and the
+parameters `vdd` (equal to DVDD) and `vref`. The datasheet's Integration
+section lists each file, the options and the pins' source impedances,
+edges and loads, and the shortest RST_N pulse, and `examples/` holds a
+deck that `make example` runs.
 
 ## Building and testing
 
@@ -150,6 +173,7 @@ Yosys (read_slang built in), and Python 3 with numpy and pytest.
 | `make layout-png` | writes `doc/comparator_layout.png` from that GDS |
 | `make cdac` | writes `spice/cdac.spice` again from `tools/gen_cdac.py` |
 | `make residue` | the residue bench at fast, printing the input implied before each decision |
+| `make clock-stop` | the clock-stop bench at fast: stops in cycle 5 at -231 LSB and in cycle 3 at -250 LSB, and steady clocks from 400 kHz to 50 kHz, printing each code (19 runs, about 30 min) |
 | `make crossings`, `make mismatch`, `make latch-terms` | the once-off runs outside CI (crossings, converter mismatch, offset terms) through `tools/corner_runs.py` |
 | `make logic` | the controller's self-checking bench and reset test in Icarus |
 | `make flow` | the controller through the stock OpenROAD flow, with its route violations and slack at the slow and fast Liberty corners |
@@ -176,5 +200,6 @@ on 8 cores.
 | `measure/` | the scripts that turn the benches' waveforms into figures |
 | `signoff/` | the converter's and the comparator's configurations, the locked limits and the list of open items |
 | `tests/` | pytest and Icarus tests, and the planted faults (two circuit faults, a layout fault and a logic fault) |
+| `examples/` | a deck that instantiates the macro in plain ngspice, with its post script |
 | `tools/` | the capacitor array's netlist writer, the once-off corner runs and the datasheet's plot script |
 | `doc/` | the datasheet, the design review table and the design notes |
