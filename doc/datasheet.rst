@@ -199,16 +199,18 @@ instead of two while VCM comes up, then converts as usual.
      - 14.50 us to 14.92 us
    * - VCM error at the first sampling instant
      - -0.29 mV to -0.30 mV
-     - -0.12 mV to -0.13 mV
-     - -0.36 mV to -0.38 mV
+     - -0.05 mV to -0.06 mV
+     - -0.32 mV to -0.34 mV
    * - first code less the settled code, inputs at ±250 LSB
      - 0
      - 0
      - 0
 
 The ranges cover four releases, 0.1 and 0.6 of a cycle after a rising edge
-of CLK, in the wake-up bench of the clean-clone CI run of commit ``d483a1d``. The
-waveform below is the first release of the same run. The
+of CLK, in the wake-up bench of the clean-clone CI run of commit
+``4882076``. The waveform below is the first release of the same bench
+on the same circuits, from the decks of ``make plots`` run by hand with
+ngspice (design notes, Wake-up bench at its time-out). The
 specification's limit is 10 us from release to the first conversion within
 2 LSB of a settled one. The wake-up row under Electrical characteristics
 counts to that conversion's sampling instant, and its code reaches DOUT
@@ -222,7 +224,7 @@ settled well before it ends.
 
    VCM, top_en (solid) and VALID (dashed) after the first PD release at each
    corner, traces set apart by 1.5 V (schematic with the extracted
-   comparator, wake-up bench of the CI run).
+   comparator, wake-up bench as run by hand from ``make plots``'s decks).
 
 Electrical characteristics
 --------------------------
@@ -230,7 +232,7 @@ Electrical characteristics
 Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with wcs passives; fast
 is ff, 1.32 V, 70 C with bcs passives. VREF is 1.0 V at every corner. The
 figures come from the run of ``.ci/run`` on a clean clone of commit
-``d483a1d`` unless the row names another run.
+``4882076`` unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -244,8 +246,8 @@ figures come from the run of ``.ci/run`` on a clean clone of commit
      - Source
    * - SNDR, -1 dBFS, 100 kS/s, worst of 20 mismatch samples
      - ≥ 50 dB (slow, 70 C), ≥ 53 dB (typical, stretch)
-     - 54.26 dB
-     - 54.26 dB at 70 C
+     - 54.27 dB
+     - 54.27 dB at 70 C
      -
      - model, comparator noise an estimate from .noise
    * - DNL, INL, worst of 2 mismatch samples at slow, 70 C
@@ -269,10 +271,10 @@ figures come from the run of ``.ci/run`` on a clean clone of commit
    * - model codes less transistor codes, 8 inputs a quarter LSB from an
        edge
      - ≤ 1 LSB
-     - 0 LSB
-     - 0 LSB
-     - 1 LSB (2 of 8 points differ)
-     - model and schematic
+     - 0 LSB (no point differs)
+     - 0 LSB (no point differs)
+     - 0 LSB (no point differs)
+     - model and schematic, extracted comparator, without mismatch
    * - analog power at 100 kS/s, AVDD and VREF
      - ≤ 10 uW
      - 3.36 uW
@@ -281,9 +283,9 @@ figures come from the run of ``.ci/run`` on a clean clone of commit
      - schematic, extracted comparator
    * - power-down current, AVDD and VREF
      - ≤ 50 nA (≤ 10 nA at typical, stretch)
-     - 0.70 nA
-     - 0.16 nA
-     - 9.96 nA (27.0 nA at 1.08 V)
+     - 0.71 nA
+     - 0.087 nA
+     - 9.88 nA (26.9 nA at 1.08 V)
      - schematic, extracted comparator
    * - wake-up, release to the first sampling instant whose code is
        within 2 LSB
@@ -312,7 +314,7 @@ figures come from the run of ``.ci/run`` on a clean clone of commit
      - model's estimate from .noise on the input pair, latch phase left out
    * - VCM loop phase margin, worse load
      - ≥ 60 deg
-     - 74.8 deg
+     - 74.9 deg
      - 77.3 deg
      - 73.0 deg
      - schematic
@@ -331,7 +333,7 @@ figures come from the run of ``.ci/run`` on a clean clone of commit
 
 .. figure:: model_sndr_samples.png
 
-   SNDR of each mismatch sample of the two SNDR rows (model, CI run).
+   SNDR of each mismatch sample of the two SNDR rows (model, ``make plots``).
 
 .. figure:: model_spectrum.png
 
@@ -388,7 +390,7 @@ Input beyond full scale
 Power-down use
   Between samples you can hold PD high. A single conversion then needs
   14.5 us to 14.9 us of PD low from release to the first VALID, and the
-  power-down current at typical is 0.70 nA.
+  power-down current at typical is 0.71 nA.
 
 Stopped or slow clock
   The top plates float from the sampling instant until the bit-0 decision,
@@ -595,7 +597,7 @@ What is not verified
 * The model has no tracking, aperture or settling terms. Its top-plate
   leakage comes from a deck of the converter's own top-plate netlist. The
   charge that a far top plate loses in one conversion was measured on
-  transistors at RES_ALL (typical, slow, fast).
+  transistors at 0.113 LSB, -0.004 LSB and 0.060 LSB (typical, slow, fast).
 * DVDD current of the controller is not counted in the analog power or the
   power-down current.
 * The controller is placed and routed by the stock OpenROAD flow and timed

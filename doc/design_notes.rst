@@ -629,42 +629,69 @@ The mend
   0.06 LSB at fast against the row's 0.25 LSB.
 
 Converged figures
-  One tighter setting, ``method=gear reltol=1e-4`` with no shunt, moved
-  each figure at fast by less than a tenth of its margin:
+  One tighter setting moved each figure by less than a tenth of its margin.
+  At fast that setting is ``method=gear reltol=1e-4`` with no shunt; at
+  typical and slow the residue needed a tighter tolerance instead (below).
+  CPU times are the user time of ``time signoff sim`` on one thread,
+  with other runs on the machine.
 
   .. list-table::
      :header-rows: 1
 
-     * - Figure at fast
+     * - Figure
        - Chosen setting
-       - No shunt
+       - Tighter setting
        - A tenth of the margin
-     * - residue drift at -231 LSB (``residue``)
-       - 0.061 LSB, 215 s CPU
-       - 0.055 LSB, 251 s CPU
+     * - residue drift at -231 LSB, fast (``residue``)
+       - 0.060 LSB
+       - 0.055 LSB without shunt, 251 s CPU; 0.052 LSB at 1e15
        - 0.019 LSB
-     * - DC sweep codes, 8 mid-code points (``converter``)
-       - every code exact
-       - every code exact
+     * - residue drift, typical
+       - 0.113 LSB, 171 s CPU
+       - 0.117 LSB at reltol=1e-5, 287 s CPU
+       - 0.014 LSB
+     * - residue drift, slow
+       - -0.004 LSB, 171 s CPU
+       - -0.002 LSB at reltol=1e-5, 293 s CPU
+       - 0.025 LSB
+     * - DC sweep codes, 8 mid-code points, fast (``converter``)
+       - every code exact, 5.8804 uW, 601 s CPU
+       - every code exact, 5.8805 uW without shunt, 599 s CPU
        - 0.05 LSB of input
-     * - agreement, points whose codes differ (``model_agreement``)
-       - 0 of 8
-       - 0 of 8
+     * - agreement, points whose codes differ, fast (``model_agreement``)
+       - 0 of 8, 630 s CPU
+       - 0 of 8 without shunt, 626 s CPU
        - every code the same
-     * - leakage deck, charge a cycle at -0.45 V and +0.46 V from Vcm
+     * - leakage deck, charge a cycle at -0.45 V and +0.46 V from Vcm, fast
        - 0.206 fC and -0.058 fC
-       - 0.209 fC and -0.011 fC
+       - 0.209 fC and -0.011 fC without shunt
        - shown by the agreement codes
 
-  The residues are the hand copies above. The other figures come from
-  ``signoff sim signoff/sar_adc.toml BENCH --corner fast`` and from the
-  same command on a scratch copy of the configuration without the shunt,
-  whose CPU time was not recorded. The leakage deck's figure on the high
-  plate moved by the 1e13 shunt's own 0.047 fC a cycle, which left every
-  model code unchanged. A tighter tolerance without the shunt could not be
-  used, because the converter deck then needed the transient operating
-  point, but the tolerance alone moved the residue by less than 0.001 LSB
-  above.
+  The chosen setting's residues are the CI run of commit ``4882076``. The
+  tighter residues are hand copies of that run's decks with only the
+  options changed, and ``signoff sim signoff/sar_adc.toml residue`` on a
+  scratch copy of the configuration without the shunt. The other rows are
+  ``signoff sim signoff/sar_adc.toml BENCH --corner fast`` on the
+  configuration and on that scratch copy. The leakage deck's figure on the
+  high plate moved by the 1e13 shunt's own 0.047 fC a cycle, which left
+  every model code unchanged. A tighter tolerance without the shunt could
+  not be used for the converter deck, because it then needed the
+  transient operating point.
+
+  Without the shunt the residue at typical and slow moved by 0.12 LSB, in
+  opposite directions: -0.007 LSB at typical and 0.118 LSB at slow (171 s
+  and 179 s CPU). With any shunt from 1e13 to 1e15 typical read 0.107 LSB
+  to 0.113 LSB (hand copies at 1e14 and 1e15), and at reltol = 1e-5 it read
+  0.117 LSB, so the chosen setting is the settled one and the run without
+  a shunt is the outlier. At typical that run started from an operating
+  point with the SR latch at 0.643 V, which the ``.nodeset`` did not hold,
+  while every run with a shunt started it at 0 V. The tail, plate and
+  latch waveforms of the two typical runs agree to a fraction of a
+  millivolt through the judged conversion, and how that start moves the
+  residue 17 us later was not found. At slow the 1e14 and 1e15 shunts
+  found no operating point. Both values lie inside the row's ±0.25 LSB,
+  and the project's own row ``residue_start`` in ``signoff/pending`` keeps
+  the open question listed.
 
   The clock-stop deck drops the shunt and fixes its own step, because the
   plates' drift over a long stop depends on the step and not on the
@@ -1315,3 +1342,16 @@ Power-down pulse and power-down mid-conversion
   came six cycles after the synchronised release
   (``signoff sim signoff/sar_adc.toml pd_pulse --corner typical``, 4.6 min
   of CPU). The project's own row ``pd_pulse_codes`` holds it.
+
+Wake-up bench at its time-out
+  ``make plots`` at commit ``4882076`` stopped when the wake-up bench hit
+  its 40-minute time-out at typical, with the three corners run at once.
+  The same three decks run by hand with ngspice took 36.5, 38.2 and
+  36.8 min of wall time (2178 s, 2275 s and 2195 s CPU at fast, slow and
+  typical) and gave the CI run's figures to the digit (6.586 us; -0.301,
+  -0.055 and -0.342 mV). The residue bench at typical took 254 s CPU on
+  the same machine against 171 s in the runs of Converged figures, so the
+  machine ran about 1.5 times slower than the one CI used. The
+  converter's configuration now sets ``patience = 2``, which doubles every
+  bench's time-out; no bench or limit changed. The datasheet's wake-up
+  plot comes from those hand runs.

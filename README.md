@@ -36,31 +36,32 @@ controller running in d_cosim under Icarus. The limits are the
 specification's, except the rows marked as the project's own.
 
 The figures come from one run of `.ci/run` on a clean clone of commit
-`d483a1d`, whose `signoff run signoff/sar_adc.toml` and
+`4882076`, whose `signoff run signoff/sar_adc.toml` and
 `signoff run signoff/comparator.toml` simulated each bench at each corner
 (typical: tt, 1.2 V, 27 °C; slow: ss, 1.08 V, 0 °C, wcs passives; fast: ff,
-1.32 V, 70 °C, bcs passives). The comparator's configuration ended
-`SIGNOFF PASS` (DRC clean, LVS match, 41 devices); the converter's ended
-`SIGNOFF OPEN`, with every unmet item in `signoff/pending`.
+1.32 V, 70 °C, bcs passives). Both configurations ended `SIGNOFF PASS`
+(the comparator DRC clean and its LVS a match, 41 devices). `.ci/run`
+took 33 min 52 s of wall time on 8 cores.
 
 | row | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|
 | code error, 8-point DC sweep at mid-code inputs (`converter`) | ≤ 1 LSB | 0 LSB | 0 LSB | 0 LSB | schematic, extracted comparator |
 | code error, 16 conversions of a -1 dBFS 6.25 kHz sine (`sine`) | ≤ 1 LSB | 1 LSB | | | schematic, extracted comparator |
 | analog power at 100 kS/s, AVDD and VREF (`converter`) | ≤ 10 µW | 3.36 µW | | | schematic, extracted comparator |
-| power-down current, AVDD and VREF (`powerdown`) | ≤ 50 nA (stretch ≤ 10 nA at typical) | 0.70 nA | 0.16 nA | 9.96 nA | schematic, extracted comparator |
-| power-down current at ff, 70 °C, 1.08 V (`powerdown`, own row) | ≤ 50 nA | | | 27.0 nA | schematic, extracted comparator |
+| power-down current, AVDD and VREF (`powerdown`) | ≤ 50 nA (stretch ≤ 10 nA at typical) | 0.71 nA | 0.087 nA | 9.88 nA | schematic, extracted comparator |
+| power-down current at ff, 70 °C, 1.08 V (`powerdown`, own row) | ≤ 50 nA | | | 26.9 nA | schematic, extracted comparator |
 | wake-up, release to the first sampling instant whose code is within 2 LSB (`wakeup`) | ≤ 10 µs | 6.59 µs | 6.59 µs | 6.59 µs | schematic, extracted comparator |
-| VCM error at the first sampling instant after release (`wakeup`) | ± 20 mV (plan) | -0.30 mV | -0.13 mV | -0.38 mV | schematic, extracted comparator |
+| VCM error at the first sampling instant after release (`wakeup`) | ± 20 mV (plan) | -0.30 mV | -0.06 mV | -0.34 mV | schematic, extracted comparator |
 | comparator offset, \|mean\| + 3σ of 30 samples (`comparator_offset`) | ≤ 12 mV | 3.45 mV | 3.46 mV | 3.46 mV | extracted |
 | comparator decision at 2 mV (`comparator_delay`) | ≤ 20 ns | | 4.88 ns | | extracted |
-| Vcm loop phase margin, worse load (`vcm_loop`) | ≥ 60° | 74.8° | 77.3° | 73.0° | schematic |
-| charge lost from a far top plate, one conversion at -231 LSB (`residue`, own row) | ± 0.25 LSB | 0.11 LSB | 0.12 LSB | 0.20 LSB | schematic, extracted comparator |
+| Vcm loop phase margin, worse load (`vcm_loop`) | ≥ 60° | 74.9° | 77.3° | 73.0° | schematic |
+| charge lost from a far top plate, one conversion at -231 LSB (`residue`, own row) | ± 0.25 LSB | 0.113 LSB | -0.004 LSB | 0.060 LSB | schematic, extracted comparator |
 | PD pulse in cycle 1 and PD mid-conversion: bad flagged codes (`pd_pulse`, own row) | 0 | 0 | | | schematic, extracted comparator |
 | LU.b and wide-metal spacing violations (`rule_check`, own rows) | 0 | 0 and 0 | | | layout |
-| SNDR, -1 dBFS 6.27 kHz sine, worst of 20 mismatch samples (`model_sndr`) | ≥ 50 dB at slow, 70 °C (stretch ≥ 53 dB at typical) | 54.26 dB | 54.26 dB at 70 °C | | model, comparator noise an estimate from .noise |
-| model code less transistor code, 8 inputs a quarter LSB from an edge (`model_agreement`) | ≤ 1 LSB | 0 LSB | 0 LSB | 1 LSB | model and schematic, extracted comparator |
-| points of those 8 whose codes differ (`model_agreement`, own row) | 0 | 0 | 0 | 2 (open) | model and schematic, extracted comparator |
+| SNDR, -1 dBFS 6.27 kHz sine, worst of 20 mismatch samples (`model_sndr`) | ≥ 50 dB at slow, 70 °C (stretch ≥ 53 dB at typical) | 54.27 dB | 54.27 dB at 70 °C | | model, comparator noise an estimate from .noise |
+| model code less transistor code, 8 inputs a quarter LSB from an edge (`model_agreement`) | ≤ 1 LSB | 0 LSB | 0 LSB | 0 LSB | model and schematic, extracted comparator |
+| points of those 8 whose codes differ (`model_agreement`, own row, without mismatch) | 0 | 0 | 0 | 0 | model and schematic, extracted comparator |
+| code less ideal after a 15 µs clock stop in cycle 3 at -250 LSB (`clock_stop`, own row) | ≤ 1 LSB | | | 1 LSB | schematic, extracted comparator, no node shunt |
 | controller bench failures and unknown outputs after reset (`logic`) | 0 and 0 | 0 and 0 | | | RTL in Icarus |
 | controller route violations, derate (`flow`) | 0, ≥ 5 % | 0, 5 % | | | stock OpenROAD flow |
 | controller setup and hold slack, slow and fast Liberty (`flow`) | ≥ 0 ns | | 28.87 ns, 0.271 ns | 29.53 ns, 0.114 ns | routed, OpenRCX wiring |
@@ -78,11 +79,15 @@ with a gate on a far top plate. Every converter bench runs at
 1 Tohm on the inner node of each of the 1024 cap_cmim units, 1.95 Gohm on
 each top plate, and that shunt drained 0.5 nA from a high plate and most of
 the charge that the residue bench read at fast. At the present setting the
-input pair's gate current is nearly all of the residue that is left. One
-tighter setting, no shunt at all, moved the residue at fast by 0.006 LSB
-and no code of the DC sweep or the agreement bench (design notes, Simulator
-setting and the top plates' charge). The drawn comparator is 27.1 µm ×
-20.6 µm (558 µm²) with COMP_WIRE of wiring in the same CI run.
+input pair's gate current is nearly all of the residue that is left at
+fast. One tighter setting moved each figure by less than a tenth of its
+margin: no shunt at all moved the residue at fast by 0.005 LSB and no code
+of the DC sweep or the agreement bench, and reltol = 1e-5 moved the residue
+at typical and slow by 0.004 LSB and 0.002 LSB. Without the shunt the
+residue at typical and slow moved by 0.12 LSB, still inside its row, and
+that stays listed in `signoff/pending` (design notes, Simulator setting and
+the top plates' charge). The drawn comparator is 27.1 µm ×
+20.6 µm (558 µm²) with 95.7 fF of wiring in the same CI run.
 
 ![comparator layout](doc/comparator_layout.png)
 
@@ -106,9 +111,10 @@ runs the converter's own top-plate netlist, stepped through conversion
 frames. Its comparator noise, 0.14 mV to 0.20 mV rms, is an estimate from
 .noise on the input pair over its integration window, since ngspice has no
 periodic noise analysis. `signoff/pending`, which CI prints, lists what is
-still open: the capacitor arrays are not drawn yet, and at ss, 1.08 V,
-70 °C, outside the configuration's corners, the converter deck finds no
-operating point at the present setting.
+still open: the capacitor arrays are not drawn yet; at ss, 1.08 V, 70 °C,
+outside the configuration's corners, the converter deck finds no
+operating point at the present setting; and the residue's move without
+the shunt above is not explained.
 
 A clock that stops inside a conversion lets the floating top plates leak.
 At fast, a 15 µs stop in cycle 3 at -250 LSB, where the plates hold the
@@ -184,8 +190,13 @@ Yosys (read_slang built in), and Python 3 with numpy and pytest.
 `.ci/run` installs what CI needs (Debian's make, patch and python3-venv,
 numpy, pytest and klayout from PyPI into `build/venv`) and calls
 `make test`. It checks that OpenROAD, Yosys and `$FLOW_HOME` are there but
-does not install them. A whole run on a clean clone took 25 min 5 s of wall time
-on 8 cores.
+does not install them. A whole run on a clean clone of `4882076` took
+33 min 52 s of wall time on 8 cores; `signoff run` spent 1656 s on the
+converter's rows, led by the wake-up and sine benches (about 21 min each
+with eight runs at once), and 336 s on its planted faults. The simulator
+setting costs the same CPU as no shunt (601 s and 599 s for the converter
+deck at fast), while reltol = 1e-5 takes 1.7 times as long on the residue
+deck.
 
 ## Files
 
