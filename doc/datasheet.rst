@@ -208,7 +208,7 @@ instead of two while VCM comes up, then converts as usual.
 
 The ranges cover four releases, 0.1 and 0.6 of a cycle after a rising edge
 of CLK, in the wake-up bench of the clean-clone CI run of commit
-``4882076``. The waveform below is the first release of the same bench
+``6ccf1c3``. The waveform below is the first release of the same bench
 on the same circuits, from the decks of ``make plots`` run by hand with
 ngspice (design notes, Wake-up bench at its time-out). The
 specification's limit is 10 us from release to the first conversion within
@@ -232,7 +232,7 @@ Electrical characteristics
 Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with wcs passives; fast
 is ff, 1.32 V, 70 C with bcs passives. VREF is 1.0 V at every corner. The
 figures come from the run of ``.ci/run`` on a clean clone of commit
-``4882076`` unless the row names another run.
+``6ccf1c3`` unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -598,6 +598,12 @@ What is not verified
   leakage comes from a deck of the converter's own top-plate netlist. The
   charge that a far top plate loses in one conversion was measured on
   transistors at 0.113 LSB, -0.004 LSB and 0.060 LSB (typical, slow, fast).
+  The typical figure starts from the transient fallback below; a hand run
+  whose operating point converged directly read 0.0003 LSB.
+* At typical the converter's transistor benches start from an operating
+  point that ngspice reached only through its transient fallback, so a
+  floating node may start unsettled there. At slow and fast they converge
+  directly, except the power-down bench at ff, 70 C and 1.08 V.
 * DVDD current of the controller is not counted in the analog power or the
   power-down current.
 * The controller is placed and routed by the stock OpenROAD flow and timed

@@ -495,7 +495,8 @@ Operating point
   between the analog and logic solutions. ``benches/include/controls.spice``
   and the clock-stop deck now start the latch low with a ``.nodeset``. With
   it the operating point converged at 1e-5 and 1e-6 with the 1e12 shunt,
-  and at the chosen setting in every run below. At reltol = 1e-5 with a
+  and at the chosen setting at slow and fast; at typical it did not
+  (Operating point at typical, below). At reltol = 1e-5 with a
   1e13 or 1e14 shunt it still fell back to the transient operating point,
   so those pairs were not used.
 
@@ -682,16 +683,19 @@ Converged figures
   opposite directions: -0.007 LSB at typical and 0.118 LSB at slow (171 s
   and 179 s CPU). With any shunt from 1e13 to 1e15 typical read 0.107 LSB
   to 0.113 LSB (hand copies at 1e14 and 1e15), and at reltol = 1e-5 it read
-  0.117 LSB, so the chosen setting is the settled one and the run without
-  a shunt is the outlier. At typical that run started from an operating
-  point with the SR latch at 0.643 V, which the ``.nodeset`` did not hold,
-  while every run with a shunt started it at 0 V. The tail, plate and
-  latch waveforms of the two typical runs agree to a fraction of a
-  millivolt through the judged conversion, and how that start moves the
-  residue 17 us later was not found. At slow the 1e14 and 1e15 shunts
-  found no operating point. Both values lie inside the row's ±0.25 LSB,
-  and the project's own row ``residue_start`` in ``signoff/pending`` keeps
-  the open question listed.
+  0.117 LSB. The cause is the start, not the shunt: every run near
+  0.11 LSB began from ngspice's transient fallback, and every run near zero
+  from an operating point that converged directly (Operating point at
+  typical, below). With ``itl1=1000`` added, typical at 1e13 converged
+  through gmin stepping and read 0.0003 LSB (293 s CPU), and typical
+  without a shunt read -0.0076 LSB (313 s), a move of 0.008 LSB. Slow
+  without a shunt fell back with or without ``itl1=1000`` and read
+  0.1175 LSB both times (344 s and 351 s). These runs are ``signoff sim
+  signoff/sar_adc.toml residue`` on scratch copies of the configuration
+  with only the options changed. Every value lies inside the row's
+  ±0.25 LSB, and the CI figure at typical, 0.113 LSB, rests on the
+  fallback's start; the project's own rows ``residue_start`` and
+  ``converter_op_typical`` in ``signoff/pending`` keep it listed.
 
   The clock-stop deck drops the shunt and fixes its own step, because the
   plates' drift over a long stop depends on the step and not on the
@@ -1342,6 +1346,43 @@ Power-down pulse and power-down mid-conversion
   came six cycles after the synchronised release
   (``signoff sim signoff/sar_adc.toml pd_pulse --corner typical``, 4.6 min
   of CPU). The project's own row ``pd_pulse_codes`` holds it.
+
+Operating point at typical
+  The clean-clone CI run of commit ``6ccf1c3`` noted that at typical the
+  converter, sine, wakeup, residue and powerdown decks and the converter
+  deck of ``model_agreement`` reached their operating point only through
+  ngspice's transient fallback, and so did the powerdown deck at ff,
+  70 C, 1.08 V and the leakage deck of ``model_sndr`` sample 19 at
+  typical. Slow and fast converged directly. The run of ``4882076`` used
+  the same decks and options. Hand runs of a copy of the typical converter
+  deck with an ``op`` alone (each 3 s to 15 s of CPU):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Options added to ``method=gear reltol=1e-4``
+       - Result
+     * - ``rshunt=1e13`` with the latch's ``.nodeset``
+       - gmin and source stepping fail, transient fallback
+     * - ``rshunt=1e13`` without the ``.nodeset``
+       - the same
+     * - ``rshunt=1e12``
+       - converges through dynamic gmin stepping
+     * - ``rshunt=1e13 gminsteps=100 srcsteps=100``
+       - spice3 gmin and source stepping fail, transient fallback
+     * - ``rshunt=1e13 gmin=1e-13``
+       - the same as without it
+     * - ``rshunt=1e13 itl1=1000``
+       - converges through dynamic gmin stepping
+
+  So the 1e13 shunt that G2 needed leaves Newton short of iterations at
+  typical. ``itl1=1000`` converged the residue and converter decks at
+  typical directly in ``signoff sim`` on a scratch copy of the
+  configuration, and moved the residue from 0.113 LSB to 0.0003 LSB
+  (Converged figures, above); the converter deck kept every code exact
+  with 3.3575 uW against 3.3576 uW (1167 s CPU). It has not been run through CI, on the
+  other benches or at the other corners, so the configuration keeps its
+  options and ``converter_op_typical`` stays listed.
 
 Wake-up bench at its time-out
   ``make plots`` at commit ``4882076`` stopped when the wake-up bench hit

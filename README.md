@@ -36,12 +36,15 @@ controller running in d_cosim under Icarus. The limits are the
 specification's, except the rows marked as the project's own.
 
 The figures come from one run of `.ci/run` on a clean clone of commit
-`4882076`, whose `signoff run signoff/sar_adc.toml` and
+`6ccf1c3`, whose `signoff run signoff/sar_adc.toml` and
 `signoff run signoff/comparator.toml` simulated each bench at each corner
 (typical: tt, 1.2 V, 27 °C; slow: ss, 1.08 V, 0 °C, wcs passives; fast: ff,
 1.32 V, 70 °C, bcs passives). Both configurations ended `SIGNOFF PASS`
 (the comparator DRC clean and its LVS a match, 41 devices). `.ci/run`
-took 33 min 52 s of wall time on 8 cores.
+took 70 min 45 s of wall time on 8 cores. At typical the converter's
+transistor decks reached their operating point only through ngspice's
+transient fallback, which signoff notes and which stays listed in
+`signoff/pending` (below).
 
 | row | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|
@@ -83,10 +86,13 @@ input pair's gate current is nearly all of the residue that is left at
 fast. One tighter setting moved each figure by less than a tenth of its
 margin: no shunt at all moved the residue at fast by 0.005 LSB and no code
 of the DC sweep or the agreement bench, and reltol = 1e-5 moved the residue
-at typical and slow by 0.004 LSB and 0.002 LSB. Without the shunt the
-residue at typical and slow moved by 0.12 LSB, still inside its row, and
-that stays listed in `signoff/pending` (design notes, Simulator setting and
-the top plates' charge). The drawn comparator is 27.1 µm ×
+at typical and slow by 0.004 LSB and 0.002 LSB. The residue still rests
+on how the deck starts: runs that began from ngspice's transient fallback,
+as typical does in CI, read about 0.11 LSB more than runs whose operating
+point converged directly (0.113 LSB against 0.0003 LSB at typical with
+`itl1=1000`, a hand run). Every value is inside its row, and both items stay
+listed in `signoff/pending` (design notes, Simulator setting and the top
+plates' charge). The drawn comparator is 27.1 µm ×
 20.6 µm (558 µm²) with 95.7 fF of wiring in the same CI run.
 
 ![comparator layout](doc/comparator_layout.png)
@@ -113,8 +119,9 @@ frames. Its comparator noise, 0.14 mV to 0.20 mV rms, is an estimate from
 periodic noise analysis. `signoff/pending`, which CI prints, lists what is
 still open: the capacitor arrays are not drawn yet; at ss, 1.08 V, 70 °C,
 outside the configuration's corners, the converter deck finds no
-operating point at the present setting; and the residue's move without
-the shunt above is not explained.
+operating point at the present setting; at typical the converter's decks
+reach theirs only through the transient fallback; and the residue's
+figure above rests on that start.
 
 A clock that stops inside a conversion lets the floating top plates leak.
 At fast, a 15 µs stop in cycle 3 at -250 LSB, where the plates hold the
@@ -190,10 +197,13 @@ Yosys (read_slang built in), and Python 3 with numpy and pytest.
 `.ci/run` installs what CI needs (Debian's make, patch and python3-venv,
 numpy, pytest and klayout from PyPI into `build/venv`) and calls
 `make test`. It checks that OpenROAD, Yosys and `$FLOW_HOME` are there but
-does not install them. A whole run on a clean clone of `4882076` took
-33 min 52 s of wall time on 8 cores; `signoff run` spent 1656 s on the
-converter's rows, led by the wake-up and sine benches (about 21 min each
-with eight runs at once), and 336 s on its planted faults. The simulator
+does not install them. A whole run on a clean clone of `6ccf1c3` took
+70 min 45 s of wall time on 8 cores; `signoff run` spent 3580 s on the
+converter's rows, led by the wake-up bench (44 min with eight runs at
+once), and 593 s on its planted faults. The run of `4882076` took
+33 min 52 s on a machine about 1.5 times as fast, and the converter's
+configuration now doubles every bench's time-out (`patience = 2`), since
+the wake-up bench would pass its 40 minutes here. The simulator
 setting costs the same CPU as no shunt (601 s and 599 s for the converter
 deck at fast), while reltol = 1e-5 takes 1.7 times as long on the residue
 deck.
