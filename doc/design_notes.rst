@@ -683,10 +683,13 @@ Converged figures
   opposite directions: -0.007 LSB at typical and 0.118 LSB at slow (171 s
   and 179 s CPU). With any shunt from 1e13 to 1e15 typical read 0.107 LSB
   to 0.113 LSB (hand copies at 1e14 and 1e15), and at reltol = 1e-5 it read
-  0.117 LSB. The cause is the start, not the shunt: every run near
-  0.11 LSB began from ngspice's transient fallback, and every run near zero
-  from an operating point that converged directly (Operating point at
-  typical, below). With ``itl1=1000`` added, typical at 1e13 converged
+  0.117 LSB. Of the runs whose logs were read for how they started, those
+  near 0.11 LSB began from ngspice's transient fallback (CI at typical,
+  slow without a shunt) and those near zero from an operating point that
+  converged directly (CI at slow and fast, the two ``itl1`` runs at
+  typical below); the logs of the earlier hand copies and of the first run
+  without a shunt were not read for it (Operating point at typical,
+  below). With ``itl1=1000`` added, typical at 1e13 converged
   through gmin stepping and read 0.0003 LSB (293 s CPU), and typical
   without a shunt read -0.0076 LSB (313 s), a move of 0.008 LSB. Slow
   without a shunt fell back with or without ``itl1=1000`` and read
@@ -1380,9 +1383,10 @@ Operating point at typical
   typical directly in ``signoff sim`` on a scratch copy of the
   configuration, and moved the residue from 0.113 LSB to 0.0003 LSB
   (Converged figures, above); the converter deck kept every code exact
-  with 3.3575 uW against 3.3576 uW (1167 s CPU). It has not been run through CI, on the
-  other benches or at the other corners, so the configuration keeps its
-  options and ``converter_op_typical`` stays listed.
+  with 3.3575 uW against 3.3576 uW (1167 s CPU). It has not been run
+  through CI, on the other benches or at the other corners, so the
+  configuration keeps its options and ``converter_op_typical`` stays
+  listed.
 
 Wake-up bench at its time-out
   ``make plots`` at commit ``4882076`` stopped when the wake-up bench hit

@@ -87,10 +87,10 @@ fast. One tighter setting moved each figure by less than a tenth of its
 margin: no shunt at all moved the residue at fast by 0.005 LSB and no code
 of the DC sweep or the agreement bench, and reltol = 1e-5 moved the residue
 at typical and slow by 0.004 LSB and 0.002 LSB. The residue still rests
-on how the deck starts: runs that began from ngspice's transient fallback,
-as typical does in CI, read about 0.11 LSB more than runs whose operating
-point converged directly (0.113 LSB against 0.0003 LSB at typical with
-`itl1=1000`, a hand run). Every value is inside its row, and both items stay
+on how the deck starts: in the runs whose start was read, those that
+began from ngspice's transient fallback, as typical does in CI, read about
+0.11 LSB more than those whose operating point converged directly
+(0.113 LSB against 0.0003 LSB at typical with `itl1=1000`, a hand run). Every value is inside its row, and both items stay
 listed in `signoff/pending` (design notes, Simulator setting and the top
 plates' charge). The drawn comparator is 27.1 µm ×
 20.6 µm (558 µm²) with 95.7 fF of wiring in the same CI run.
