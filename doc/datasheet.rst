@@ -198,7 +198,7 @@ instead of two while VCM comes up, then converts as usual.
      - 14.50 us to 14.92 us
      - 14.50 us to 14.92 us
    * - VCM error at the first sampling instant
-     - -0.29 mV to -0.30 mV
+     - -0.25 mV to -0.26 mV
      - -0.05 mV to -0.06 mV
      - -0.32 mV to -0.34 mV
    * - first code less the settled code, inputs at ±250 LSB
@@ -208,9 +208,8 @@ instead of two while VCM comes up, then converts as usual.
 
 The ranges cover four releases, 0.1 and 0.6 of a cycle after a rising edge
 of CLK, in the wake-up bench of the clean-clone CI run of commit
-``6ccf1c3``. The waveform below is the first release of the same bench
-on the same circuits, from the decks of ``make plots`` run by hand with
-ngspice (design notes, Wake-up bench at its time-out). The
+``5392038``. The waveform below is the first release of the same bench
+on the same circuits, from ``make plots``. The
 specification's limit is 10 us from release to the first conversion within
 2 LSB of a settled one. The wake-up row under Electrical characteristics
 counts to that conversion's sampling instant, and its code reaches DOUT
@@ -224,7 +223,7 @@ settled well before it ends.
 
    VCM, top_en (solid) and VALID (dashed) after the first PD release at each
    corner, traces set apart by 1.5 V (schematic with the extracted
-   comparator, wake-up bench as run by hand from ``make plots``'s decks).
+   comparator, wake-up bench of ``make plots``).
 
 Electrical characteristics
 --------------------------
@@ -232,7 +231,7 @@ Electrical characteristics
 Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with wcs passives; fast
 is ff, 1.32 V, 70 C with bcs passives. VREF is 1.0 V at every corner. The
 figures come from the run of ``.ci/run`` on a clean clone of commit
-``6ccf1c3`` unless the row names another run.
+``5392038`` unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -480,7 +479,7 @@ A deck that instantiates the macro needs the following.
      - the benches' reference source (``benches/include/supplies.spice``)
        at 1.0 V, not read by the macro itself
    * - options
-     - ``.options method=gear reltol=1e-4 rshunt=1e13``
+     - ``.options method=gear reltol=1e-4 rshunt=1e13 itl1=1000``
      - the sign-off's settings, with one ngspice thread a run
    * - ``.nodeset``
      - ``v(xadc.xcore.cmp_q)=0 v(xadc.xcore.cmp_qb)={vdd}``
@@ -580,8 +579,10 @@ every deck in ``benches/``.
 
 In the run of ``make example`` made for this section (schematic, with the
 comparator's schematic rather than its extracted netlist, tt, 1.2 V, 27 C),
-the codes were 68, 261 and 429, each equal to the ideal code, in 4.7 min
-of CPU.
+the codes were 68, 261 and 429, each equal to the ideal code, in 3.0 min
+of CPU with ``itl1=1000`` in the deck's options, and its operating point
+converged directly through gmin stepping. The earlier run, without that
+option, took 4.7 min.
 
 What is not verified
 --------------------
@@ -597,13 +598,13 @@ What is not verified
 * The model has no tracking, aperture or settling terms. Its top-plate
   leakage comes from a deck of the converter's own top-plate netlist. The
   charge that a far top plate loses in one conversion was measured on
-  transistors at 0.113 LSB, -0.004 LSB and 0.060 LSB (typical, slow, fast).
-  The typical figure starts from the transient fallback below; a hand run
-  whose operating point converged directly read 0.0003 LSB.
-* At typical the converter's transistor benches start from an operating
-  point that ngspice reached only through its transient fallback, so a
-  floating node may start unsettled there. At slow and fast they converge
-  directly, except the power-down bench at ff, 70 C and 1.08 V.
+  transistors at 0.0003 LSB, -0.004 LSB and 0.060 LSB (typical, slow,
+  fast).
+* The converter's transistor benches start from an operating point that
+  ngspice reached directly, except the power-down bench at typical and at
+  ff, 70 C and 1.08 V, and the model's leakage deck for one mismatch
+  sample at typical, which start from ngspice's transient fallback, so a
+  floating node may start unsettled there.
 * DVDD current of the controller is not counted in the analog power or the
   power-down current.
 * The controller is placed and routed by the stock OpenROAD flow and timed

@@ -631,8 +631,9 @@ The mend
 
 Converged figures
   One tighter setting moved each figure by less than a tenth of its margin.
-  At fast that setting is ``method=gear reltol=1e-4`` with no shunt; at
-  typical and slow the residue needed a tighter tolerance instead (below).
+  At fast and typical that setting is ``method=gear reltol=1e-4
+  itl1=1000`` with no shunt; at slow the residue needed a tighter tolerance
+  instead (below).
   CPU times are the user time of ``time signoff sim`` on one thread,
   with other runs on the machine.
 
@@ -648,12 +649,13 @@ Converged figures
        - 0.055 LSB without shunt, 251 s CPU; 0.052 LSB at 1e15
        - 0.019 LSB
      * - residue drift, typical
-       - 0.113 LSB, 171 s CPU
-       - 0.117 LSB at reltol=1e-5, 287 s CPU
-       - 0.014 LSB
+       - 0.0003 LSB, 293 s CPU
+       - -0.0076 LSB without shunt, 313 s CPU
+       - 0.025 LSB
      * - residue drift, slow
        - -0.004 LSB, 171 s CPU
-       - -0.002 LSB at reltol=1e-5, 293 s CPU
+       - -0.002 LSB at reltol=1e-5, 293 s CPU; -0.0022 LSB with
+         ``itl1=1000`` added
        - 0.025 LSB
      * - DC sweep codes, 8 mid-code points, fast (``converter``)
        - every code exact, 5.8804 uW, 601 s CPU
@@ -668,9 +670,11 @@ Converged figures
        - 0.209 fC and -0.011 fC without shunt
        - shown by the agreement codes
 
-  The chosen setting's residues are the CI run of commit ``4882076``. The
-  tighter residues are hand copies of that run's decks with only the
-  options changed, and ``signoff sim signoff/sar_adc.toml residue`` on a
+  The chosen setting's residues are the CI run of commit ``5392038``
+  (0.0003 LSB, -0.0041 LSB and 0.0598 LSB), against -0.0041 LSB and
+  0.0599 LSB at slow and fast in that of ``4882076``; its CPU times are those of the runs named
+  below. The tighter residues are hand copies of the decks of
+  ``4882076`` with only the options changed, and ``signoff sim signoff/sar_adc.toml residue`` on a
   scratch copy of the configuration without the shunt. The other rows are
   ``signoff sim signoff/sar_adc.toml BENCH --corner fast`` on the
   configuration and on that scratch copy. The leakage deck's figure on the
@@ -696,9 +700,15 @@ Converged figures
   0.1175 LSB both times (344 s and 351 s). These runs are ``signoff sim
   signoff/sar_adc.toml residue`` on scratch copies of the configuration
   with only the options changed. Every value lies inside the row's
-  ±0.25 LSB, and the CI figure at typical, 0.113 LSB, rests on the
-  fallback's start; the project's own rows ``residue_start`` and
-  ``converter_op_typical`` in ``signoff/pending`` keep it listed.
+  ±0.25 LSB. The configuration now sets ``itl1=1000``, and the CI run of
+  ``5392038`` read 0.0003 LSB at typical from a start that converged
+  directly. With ``reltol=1e-5`` added to that setting (``signoff sim
+  signoff/sar_adc.toml residue --corner typical,slow`` on a scratch copy,
+  512 s CPU for both), slow read -0.0022 LSB through gmin stepping, but
+  typical fell back to the transient operating point again and read
+  0.117 LSB. So at typical the tolerance cannot be tightened without
+  losing the direct start, and the run without the shunt stands as the
+  tighter setting there.
 
   The clock-stop deck drops the shunt and fixes its own step, because the
   plates' drift over a long stop depends on the step and not on the
@@ -1131,7 +1141,11 @@ Codes pulled inward at the ends at fast
   within 0.17 LSB of a code edge,
   ``signoff sim signoff/sar_adc.toml sine --corner typical``). Its other
   two misses, at +62.68 and -62.67 LSB where the sine is steepest, match
-  an input read about 20 ns early (see Aperture delay below).
+  an input read about 20 ns early (see Aperture delay below). In the CI
+  run of ``5392038``, whose typical sine deck started from a directly
+  converged operating point with ``itl1=1000``, only the miss at
+  +62.67 LSB remained (317 for 318), and the codes at ±226.67 LSB were
+  exact.
 
   Diagnostic runs removed one suspect at a time. Each is the residue bench
   (``benches/residue.sp``: a wake-up conversion, then one conversion at
@@ -1383,10 +1397,80 @@ Operating point at typical
   typical directly in ``signoff sim`` on a scratch copy of the
   configuration, and moved the residue from 0.113 LSB to 0.0003 LSB
   (Converged figures, above); the converter deck kept every code exact
-  with 3.3575 uW against 3.3576 uW (1167 s CPU). It has not been run
-  through CI, on the other benches or at the other corners, so the
-  configuration keeps its options and ``converter_op_typical`` stays
-  listed.
+  with 3.3575 uW against 3.3576 uW (1167 s CPU).
+
+  The configuration now sets ``itl1=1000`` beside ``rshunt=1e13``.
+  ``signoff sim signoff/sar_adc.toml BENCH --corner typical`` with it ran
+  the converter, model_agreement, residue, powerdown, model_sndr, sine and
+  wakeup benches, and ``--corner fast`` the powerdown bench with its
+  1.08 V row. The logs of every run were searched for "Transient op
+  started". The converter, sine, wakeup and residue decks and the
+  converter deck of ``model_agreement`` now converge directly at typical,
+  and the residue reads 0.0003 LSB. Three decks still fall back: the
+  powerdown deck at typical and at ff, 70 C, 1.08 V, and the leakage deck
+  of ``model_sndr`` sample 19 at typical. Hand runs of copies of those
+  decks with an ``op`` alone, each under two minutes of wall time, with
+  these options added to ``method=gear reltol=1e-4 rshunt=1e13 itl1=1000``:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Added options or change
+       - powerdown, typical
+       - powerdown, ff, 1.08 V
+       - leakage deck, sample 19
+     * - none
+       - fallback
+       - fallback
+       - fallback
+     * - ``gminsteps=100``
+       - fallback
+       - not run
+       - fallback
+     * - ``gmin=1e-15``
+       - dynamic gmin stepping
+       - fallback
+       - fallback
+     * - ``pivtol=1e-18``
+       - fallback
+       - fallback
+       - fallback
+     * - ``pivtol=1e-18 pivrel=1e-6``
+       - fallback
+       - fallback
+       - direct
+     * - ``gmin=1e-15 pivtol=1e-18 pivrel=1e-6``
+       - not run
+       - fallback
+       - not run
+     * - ``srcsteps=200 gminsteps=0``
+       - not run
+       - not run
+       - fallback
+     * - ``.nodeset`` of the SR latch low, or of the comparator's tail at 0.2 V
+       - not run
+       - not run
+       - fallback
+     * - ``rshunt=1e12`` in place of 1e13, without ``itl1``
+       - dynamic gmin stepping
+       - not run
+       - fallback
+     * - PD held low for the first microsecond
+       - dynamic gmin stepping
+       - fallback
+       - not applicable
+
+  No single setting converged all three, and the one that converged the
+  leakage deck (``pivrel=1e-6``) failed on both powerdown decks, so the
+  configuration keeps ``itl1=1000`` alone and the project's own row
+  ``op_fallback`` in ``signoff/pending`` lists the three decks. The
+  fallback's start at ff, 1.08 V left the control inputs of sar_core that
+  were read (the three enables and their inverses, DP8, DN8, VCM_PD and
+  VCM_PD_B) at 0 V, the true and the inverted alike, with the input pins
+  pulled towards VREF (0.92 V on a pin whose source sits at 0.05 V): a
+  state that the controller does not drive. The powerdown
+  figures are currents averaged from 10 us to 20 us, and the leakage
+  deck's charge enters one of the 20 samples of the typical SNDR row.
 
 Wake-up bench at its time-out
   ``make plots`` at commit ``4882076`` stopped when the wake-up bench hit
@@ -1399,4 +1483,14 @@ Wake-up bench at its time-out
   machine ran about 1.5 times slower than the one CI used. The
   converter's configuration now sets ``patience = 2``, which doubles every
   bench's time-out; no bench or limit changed. The datasheet's wake-up
-  plot comes from those hand runs.
+  plot came from those hand runs until ``make plots`` was run again with
+  ``itl1=1000`` (Operating point at typical): it then finished in
+  31 min 30 s of wall time, the wake-up bench within its time-out, and
+  redrew the same VCM errors as CI; the other plots came out byte for
+  byte as before.
+
+  The clean-clone CI run of ``5392038``, the first with ``itl1=1000``,
+  took 35 min 34 s of wall time and 12232 s of CPU, with about 19 min for
+  each corner of the wake-up bench, eight runs at once. Its VCM error at
+  the first sampling instant at typical read -0.256 mV against -0.301 mV
+  from the fallback's start; slow and fast kept -0.055 mV and -0.342 mV.

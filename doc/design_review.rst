@@ -303,17 +303,20 @@ the model, the controller's flow and the datasheet.
      - The extracted comparator's residue was run at 1e-4, 1e-5 and 1e-6
        and stayed within 0.001 LSB. The SR latch is started low with a
        ``.nodeset``, so the operating point converges at 1e-5 at slow and
-       fast; at typical the decks still reach it only through the
-       transient fallback, which moves the residue by 0.11 LSB (listed as
-       ``converter_op_typical`` and ``residue_start``). The shunt
-       was raised to 1e13 (G2). Every figure that rests on a fraction of an
-       LSB was run once more at a tighter setting: no shunt at fast, and
-       reltol = 1e-5 for the residue at typical and slow, where the run
-       without a shunt moved it by 0.12 LSB through that start.
-     - Design notes, Simulator setting and the top plates' charge: residue
-       at every corner, converter and model_agreement at fast, at the
-       chosen setting and one tighter, with CPU times; Operating point at
-       typical.
+       fast. The shunt was raised to 1e13 (G2), and ``itl1=1000`` lets
+       the typical decks converge directly too; started from the transient
+       fallback without it, the residue at typical read 0.113 LSB against
+       0.0003 LSB. Three decks still fall back (the powerdown deck at
+       typical and at ff, 1.08 V, one leakage deck of the model; listed
+       as ``op_fallback``). Every figure that rests on a fraction of an
+       LSB was run once more at a tighter setting: no shunt at fast and
+       typical, and reltol = 1e-5 for the residue at slow (at typical
+       that tolerance fell back again and read 0.117 LSB).
+     - CI of ``5392038`` (residue, converter, model_agreement at every
+       corner); design notes, Simulator setting and the top plates'
+       charge: residue at every corner, converter and model_agreement at
+       fast, at the chosen setting and one tighter, with CPU times;
+       Operating point at typical.
    * - G2
      - About 0.5 nA left the high top plate in the bit-8 cycle, and both
        plates near Vcm fell 0.15 mV/us to 0.23 mV/us with the clock

@@ -36,15 +36,17 @@ controller running in d_cosim under Icarus. The limits are the
 specification's, except the rows marked as the project's own.
 
 The figures come from one run of `.ci/run` on a clean clone of commit
-`6ccf1c3`, whose `signoff run signoff/sar_adc.toml` and
+`5392038`, whose `signoff run signoff/sar_adc.toml` and
 `signoff run signoff/comparator.toml` simulated each bench at each corner
 (typical: tt, 1.2 V, 27 °C; slow: ss, 1.08 V, 0 °C, wcs passives; fast: ff,
 1.32 V, 70 °C, bcs passives). Both configurations ended `SIGNOFF PASS`
 (the comparator DRC clean and its LVS a match, 41 devices). `.ci/run`
-took 70 min 45 s of wall time on 8 cores. At typical the converter's
-transistor decks reached their operating point only through ngspice's
-transient fallback, which signoff notes and which stays listed in
-`signoff/pending` (below).
+took 35 min 34 s of wall time on 8 cores. Every converter deck reached
+its operating point directly except three, which reached it only through
+ngspice's transient fallback: the powerdown deck at typical and at ff,
+70 °C, 1.08 V, and one mismatch sample's leakage deck in the model's SNDR
+bench at typical. signoff notes the powerdown deck, and all three stay
+listed in `signoff/pending` (below).
 
 | row | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|
@@ -54,11 +56,11 @@ transient fallback, which signoff notes and which stays listed in
 | power-down current, AVDD and VREF (`powerdown`) | ≤ 50 nA (stretch ≤ 10 nA at typical) | 0.71 nA | 0.087 nA | 9.88 nA | schematic, extracted comparator |
 | power-down current at ff, 70 °C, 1.08 V (`powerdown`, own row) | ≤ 50 nA | | | 26.9 nA | schematic, extracted comparator |
 | wake-up, release to the first sampling instant whose code is within 2 LSB (`wakeup`) | ≤ 10 µs | 6.59 µs | 6.59 µs | 6.59 µs | schematic, extracted comparator |
-| VCM error at the first sampling instant after release (`wakeup`) | ± 20 mV (plan) | -0.30 mV | -0.06 mV | -0.34 mV | schematic, extracted comparator |
+| VCM error at the first sampling instant after release (`wakeup`) | ± 20 mV (plan) | -0.26 mV | -0.06 mV | -0.34 mV | schematic, extracted comparator |
 | comparator offset, \|mean\| + 3σ of 30 samples (`comparator_offset`) | ≤ 12 mV | 3.45 mV | 3.46 mV | 3.46 mV | extracted |
 | comparator decision at 2 mV (`comparator_delay`) | ≤ 20 ns | | 4.88 ns | | extracted |
 | Vcm loop phase margin, worse load (`vcm_loop`) | ≥ 60° | 74.9° | 77.3° | 73.0° | schematic |
-| charge lost from a far top plate, one conversion at -231 LSB (`residue`, own row) | ± 0.25 LSB | 0.113 LSB | -0.004 LSB | 0.060 LSB | schematic, extracted comparator |
+| charge lost from a far top plate, one conversion at -231 LSB (`residue`, own row) | ± 0.25 LSB | 0.0003 LSB | -0.004 LSB | 0.060 LSB | schematic, extracted comparator |
 | PD pulse in cycle 1 and PD mid-conversion: bad flagged codes (`pd_pulse`, own row) | 0 | 0 | | | schematic, extracted comparator |
 | LU.b and wide-metal spacing violations (`rule_check`, own rows) | 0 | 0 and 0 | | | layout |
 | SNDR, -1 dBFS 6.27 kHz sine, worst of 20 mismatch samples (`model_sndr`) | ≥ 50 dB at slow, 70 °C (stretch ≥ 53 dB at typical) | 54.27 dB | 54.27 dB at 70 °C | | model, comparator noise an estimate from .noise |
@@ -70,35 +72,34 @@ transient fallback, which signoff notes and which stays listed in
 | controller setup and hold slack, slow and fast Liberty (`flow`) | ≥ 0 ns | | 28.87 ns, 0.271 ns | 29.53 ns, 0.114 ns | routed, OpenRCX wiring |
 
 A code error counts whole codes at mid-code inputs, so 1 means the input
-moved more than half an LSB. The sine's four misses lie within 0.17 LSB of a
-code edge: two at ±62.67 LSB, where the sine is steepest, fit the aperture
-delay below, and two at ±226.67 LSB fit the 0.1 LSB that the residue bench
-shows at typical.
+moved more than half an LSB. The sine's one miss, at 62.67 LSB, lies
+within 0.17 LSB of a code edge where the sine is steepest, and fits the
+aperture delay below.
 
 The comparator has a self-timed reset: it returns to reset a few gate
 delays after each decision, so its input pair no longer sits in inversion
 with a gate on a far top plate. Every converter bench runs at
-`method=gear reltol=1e-4 rshunt=1e13`. The earlier `rshunt=1e12` put
+`method=gear reltol=1e-4 rshunt=1e13 itl1=1000`. The earlier `rshunt=1e12` put
 1 Tohm on the inner node of each of the 1024 cap_cmim units, 1.95 Gohm on
 each top plate, and that shunt drained 0.5 nA from a high plate and most of
 the charge that the residue bench read at fast. At the present setting the
 input pair's gate current is nearly all of the residue that is left at
 fast. One tighter setting moved each figure by less than a tenth of its
 margin: no shunt at all moved the residue at fast by 0.005 LSB and no code
-of the DC sweep or the agreement bench, and reltol = 1e-5 moved the residue
-at typical and slow by 0.004 LSB and 0.002 LSB. The residue still rests
-on how the deck starts: in the runs whose start was read, those that
-began from ngspice's transient fallback, as typical does in CI, read about
-0.11 LSB more than those whose operating point converged directly
-(0.113 LSB against 0.0003 LSB at typical with `itl1=1000`, a hand run). Every value is inside its row, and both items stay
-listed in `signoff/pending` (design notes, Simulator setting and the top
-plates' charge). The drawn comparator is 27.1 µm ×
-20.6 µm (558 µm²) with 95.7 fF of wiring in the same CI run.
+of the DC sweep or the agreement bench, and at typical by 0.008 LSB, and
+reltol = 1e-5 moved the residue at slow by 0.002 LSB. Without
+`itl1=1000` the typical decks fell back to ngspice's transient operating
+point, and the residue there read 0.113 LSB against 0.0003 LSB now; at
+typical, reltol = 1e-5 sent the residue deck back to that fallback, and it
+read 0.117 LSB. So the start, not the tolerance, moves it (design notes,
+Simulator setting and the top plates' charge). The drawn comparator is
+27.1 µm × 20.6 µm (558 µm²) with 95.7 fF of wiring in the same CI run.
 
 ![comparator layout](doc/comparator_layout.png)
 
 These figures come from runs outside CI, recorded in the design notes with
-the command that made each: the aperture delay (differential, 16.6 ns at
+the command that made each, and made before the configuration added
+`itl1=1000`: the aperture delay (differential, 16.6 ns at
 typical, 112 ns at slow, 6.3 ns at fast, varying by at most 3.3 ns over the
 input range), the blocks' benches at seven crossings of the ranges
 (`make crossings`, every row met), the DC sweep at ff, 70 °C, 1.08 V and with
@@ -119,9 +120,8 @@ frames. Its comparator noise, 0.14 mV to 0.20 mV rms, is an estimate from
 periodic noise analysis. `signoff/pending`, which CI prints, lists what is
 still open: the capacitor arrays are not drawn yet; at ss, 1.08 V, 70 °C,
 outside the configuration's corners, the converter deck finds no
-operating point at the present setting; at typical the converter's decks
-reach theirs only through the transient fallback; and the residue's
-figure above rests on that start.
+operating point at the present setting; and three decks above reach
+theirs only through the transient fallback.
 
 A clock that stops inside a conversion lets the floating top plates leak.
 At fast, a 15 µs stop in cycle 3 at -250 LSB, where the plates hold the
@@ -179,7 +179,7 @@ Yosys (read_slang built in), and Python 3 with numpy and pytest.
 | command | what it does |
 |---|---|
 | `make` | builds the controller and the comparator's layout and runs the converter's DC sweep at typical, printing each code (about 10 min, with a line each minute) |
-| `make example` | the example deck in plain ngspice (datasheet, Integration): three DC points at typical, printing each code and its ideal value, in about 5 min |
+| `make example` | the example deck in plain ngspice (datasheet, Integration): three DC points at typical, printing each code and its ideal value, in 3 to 5 min |
 | `make test` | the test command of CI: builds the controller and the layout, runs the controller's Icarus test and the pytest tests, then `signoff run` on `signoff/sar_adc.toml` and `signoff/comparator.toml`, and prints `signoff/pending` |
 | `make rtl-test` | the controller test with an ideal comparator |
 | `make layout` | draws the comparator into `build/layout/comparator.gds` |
@@ -197,16 +197,20 @@ Yosys (read_slang built in), and Python 3 with numpy and pytest.
 `.ci/run` installs what CI needs (Debian's make, patch and python3-venv,
 numpy, pytest and klayout from PyPI into `build/venv`) and calls
 `make test`. It checks that OpenROAD, Yosys and `$FLOW_HOME` are there but
-does not install them. A whole run on a clean clone of `6ccf1c3` took
-70 min 45 s of wall time on 8 cores; `signoff run` spent 3580 s on the
-converter's rows, led by the wake-up bench (44 min with eight runs at
-once), and 593 s on its planted faults. The run of `4882076` took
-33 min 52 s on a machine about 1.5 times as fast, and the converter's
-configuration now doubles every bench's time-out (`patience = 2`), since
-the wake-up bench would pass its 40 minutes here. The simulator
-setting costs the same CPU as no shunt (601 s and 599 s for the converter
-deck at fast), while reltol = 1e-5 takes 1.7 times as long on the residue
-deck.
+does not install them. A whole run on a clean clone of `5392038` took
+35 min 34 s of wall time on 8 cores (12232 s of CPU); `signoff run` spent
+1672 s on the converter's rows, led by the wake-up bench (about 19 min
+with eight runs at once), and 420 s on its planted faults. The run of
+`6ccf1c3`, without `itl1=1000`, took 70 min 45 s on an earlier machine.
+Its wake-up decks at fast and slow, which converge directly with or
+without that option, took 36.5 min and 38.2 min when run by hand on that
+machine, against about 19 min here, so most of the difference is the
+machine. The converter's configuration doubles every bench's time-out
+(`patience = 2`), since the wake-up bench took 37 min to 44 min on that
+machine against its 40-minute time-out. No shunt costs the same CPU as
+the present setting (601 s and 599 s for the converter deck at fast),
+while reltol = 1e-5 took 1.7 times as long on the residue deck in the
+runs of the design notes.
 
 ## Files
 
