@@ -1459,6 +1459,11 @@ Operating point at typical
        - dynamic gmin stepping
        - fallback
        - not applicable
+     * - the co-simulated controller and its bridges replaced by constant
+         sources at its power-down levels
+       - dynamic gmin stepping
+       - dynamic gmin stepping
+       - not applicable
 
   No single setting converged all three, and the one that converged the
   leakage deck (``pivrel=1e-6``) failed on both powerdown decks, so the
@@ -1468,7 +1473,19 @@ Operating point at typical
   were read (the three enables and their inverses, DP8, DN8, VCM_PD and
   VCM_PD_B) at 0 V, the true and the inverted alike, with the input pins
   pulled towards VREF (0.92 V on a pin whose source sits at 0.05 V): a
-  state that the controller does not drive. The powerdown
+  state that the controller does not drive. The operating point of the
+  typical converter deck, which converges, shows the same: every control
+  input printed at 0 V and both input pins at 0.949 V. So at the DC
+  operating point the co-simulated controller (d_cosim) presents every
+  output low instead of the levels its reset and power-down logic set, and
+  the analog part solves a state with the bottom-plate switches, the
+  drivers and the top switches half on at once. With the controller and
+  its bridges replaced by constant sources at its power-down levels
+  (TOP_EN, DRV_EN, DRV_EN_B, BP_EN_B, every DP and DN and VCM_PD high, the
+  rest low) both powerdown decks converged directly. That is a test of
+  the cause, not a bench: the benches keep the co-simulated controller,
+  and giving it its reset levels at the operating point is the open
+  item. The leakage deck has no controller, and its cause was not found. The powerdown
   figures are currents averaged from 10 us to 20 us, and the leakage
   deck's charge enters one of the 20 samples of the typical SNDR row.
 
