@@ -53,7 +53,7 @@ rpd pd_s pd 50
 * Start the comparator's SR latch low
 * Its operating point is bistable, and left free ngspice solves it near the
 * middle, where the decision can differ between the analog and logic sides.
-.nodeset v(xadc.xcore.cmp_q)=0 v(xadc.xcore.cmp_qb)={vdd}
+.ic v(xadc.xcore.cmp_q)=0 v(xadc.xcore.cmp_qb)={vdd}
 
 * Drop the node shunt of the configuration
 * The plates float through the whole stop, and the 10 Tohm shunt on each

@@ -479,13 +479,19 @@ A deck that instantiates the macro needs the following.
      - the benches' reference source (``benches/include/supplies.spice``)
        at 1.0 V, not read by the macro itself
    * - options
-     - ``.options method=gear reltol=1e-4 rshunt=1e13 itl1=1000``
+     - ``.options method=gear reltol=1e-4 rshunt=1e13 itl1=1000 pivtol=1e-18 pivrel=1e-6``
      - the sign-off's settings, with one ngspice thread a run
-   * - ``.nodeset``
+   * - ``.ic``
      - ``v(xadc.xcore.cmp_q)=0 v(xadc.xcore.cmp_qb)={vdd}``
-     - starts the comparator's SR latch low, as ``benches/include/controls.spice``
-       does, so the operating point does not sit on the latch's metastable
-       middle (name the instance for your own deck)
+     - holds the comparator's SR latch low while the transient's operating
+       point is solved, as ``benches/include/controls.spice`` does, so the
+       latch does not start on its metastable middle (name the instance for
+       your own deck)
+   * - RST_N
+     - low at time zero
+     - the macro's simulation netlist holds the controller's outputs at
+       their reset levels for the first 2 ns, because the co-simulated
+       controller drives every output low at the operating point
 
 ngspice expands ``$ROOT`` from the environment in an include line, but it
 hands the d_cosim model's ``sim_args`` to Icarus unexpanded and in lower

@@ -1489,6 +1489,43 @@ Operating point at typical
   figures are currents averaged from 10 us to 20 us, and the leakage
   deck's charge enters one of the 20 samples of the typical SNDR row.
 
+Controller's levels at the operating point
+  The co-simulated controller drives every output low at the DC operating
+  point. A deck of the controller alone, with RST_N low and PD high, printed
+  TOP_EN, TOP_EN_B, DRV_EN, VCM_PD and VCM_PD_B at 0 V after an ``op``
+  (three event passes, two analog/event alternations), and in a transient
+  they took their reset levels 1 ns in, when d_cosim first delivers the
+  co-simulation's outputs; a ``delay`` of 1e-15 on the model left the
+  ``op`` the same. So every transistor bench solved its operating point
+  with the true and inverted controls low together, the state described
+  above, and the powerdown decks could not solve it at typical and at ff,
+  1.08 V.
+
+  ``benches/include/sar_adc.spice`` now holds each control at the level
+  the controller's reset sets until 2 ns, on the analog side, after the
+  bridges: a behavioural source takes the higher of the bridge's output and
+  a hold level for the controls that are high in reset, and the lower for
+  those that are low. An attempt with XSPICE OR and AND gates on the
+  digital side set the right levels once the transient ran, but three of
+  the four powerdown runs still fell back, presumably because the gates
+  act through digital events that the operating point's first analog
+  solution does not see. Every bench starts with RST_N
+  low, which sets the controller's reset state.
+
+  With the controls held, both powerdown decks converged through dynamic
+  gmin stepping, but at typical the comparator's SR latch settled on its
+  metastable middle (0.643 V on both outputs) despite the ``.nodeset``,
+  and, never clocked in power-down, drew 15.4 uA for the whole run
+  (17.9 uA at ff, 1.08 V). The ``.nodeset`` on the latch in
+  ``benches/include/controls.spice`` and the clock-stop deck is now an
+  ``.ic``, which ngspice holds while it solves the transient's operating
+  point. Then the powerdown bench converged directly at typical, fast and
+  ff, 1.08 V and read 0.641 nA, 9.818 nA and 26.90 nA, against 0.706 nA,
+  9.877 nA and 26.94 nA from the earlier start (``signoff sim
+  signoff/sar_adc.toml powerdown --corner typical,fast``). The clock-stop
+  bench at fast still read 1 LSB (drift 1.1648 LSB against 1.1657 LSB).
+  The residue bench at typical read -0.0014 LSB against 0.0003 LSB.
+
 Wake-up bench at its time-out
   ``make plots`` at commit ``4882076`` stopped when the wake-up bench hit
   its 40-minute time-out at typical, with the three corners run at once.

@@ -6,7 +6,7 @@ sar_adc example: three DC points at typical
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.options method=gear reltol=1e-4 rshunt=1e13 itl1=1000
+.options method=gear reltol=1e-4 rshunt=1e13 itl1=1000 pivtol=1e-18 pivrel=1e-6
 .param vdd=1.2 vref=1.0
 
 * Macro

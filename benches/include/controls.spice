@@ -11,5 +11,9 @@ rpd pd_s pd 50
 * Start the comparator's SR latch low
 * Its operating point is bistable. Left free, ngspice solves it near the
 * middle, the decision read by the controller flips between the analog and
-* logic solutions, and below reltol = 1e-4 the operating point fails.
-.nodeset v(xadc.xcore.cmp_q)=0 v(xadc.xcore.cmp_qb)={vdd}
+* logic solutions, and below reltol = 1e-4 the operating point fails. A
+* .nodeset only guides the first iterations, and with the controller's
+* reset levels held at the operating point the latch still settled on its
+* middle, drawing 15 uA in power-down, so .ic holds it while the operating
+* point is solved.
+.ic v(xadc.xcore.cmp_q)=0 v(xadc.xcore.cmp_qb)={vdd}
