@@ -208,7 +208,7 @@ instead of two while VCM comes up, then converts as usual.
 
 The ranges cover four releases, 0.1 and 0.6 of a cycle after a rising edge
 of CLK, in the wake-up bench of the clean-clone CI run of commit
-``5392038``. The waveform below is the first release of the same bench
+``fa1a3a5``. The waveform below is the first release of the same bench
 on the same circuits, from ``make plots``. The
 specification's limit is 10 us from release to the first conversion within
 2 LSB of a settled one. The wake-up row under Electrical characteristics
@@ -231,7 +231,7 @@ Electrical characteristics
 Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with wcs passives; fast
 is ff, 1.32 V, 70 C with bcs passives. VREF is 1.0 V at every corner. The
 figures come from the run of ``.ci/run`` on a clean clone of commit
-``5392038`` unless the row names another run.
+``fa1a3a5`` unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -282,9 +282,9 @@ figures come from the run of ``.ci/run`` on a clean clone of commit
      - schematic, extracted comparator
    * - power-down current, AVDD and VREF
      - ≤ 50 nA (≤ 10 nA at typical, stretch)
-     - 0.71 nA
+     - 0.64 nA
      - 0.087 nA
-     - 9.88 nA (26.9 nA at 1.08 V)
+     - 9.82 nA (26.9 nA at 1.08 V)
      - schematic, extracted comparator
    * - wake-up, release to the first sampling instant whose code is
        within 2 LSB
@@ -389,7 +389,7 @@ Input beyond full scale
 Power-down use
   Between samples you can hold PD high. A single conversion then needs
   14.5 us to 14.9 us of PD low from release to the first VALID, and the
-  power-down current at typical is 0.71 nA.
+  power-down current at typical is 0.64 nA.
 
 Stopped or slow clock
   The top plates float from the sampling instant until the bit-0 decision,
@@ -585,10 +585,10 @@ every deck in ``benches/``.
 
 In the run of ``make example`` made for this section (schematic, with the
 comparator's schematic rather than its extracted netlist, tt, 1.2 V, 27 C),
-the codes were 68, 261 and 429, each equal to the ideal code, in 3.0 min
-of CPU with ``itl1=1000`` in the deck's options, and its operating point
-converged directly through gmin stepping. The earlier run, without that
-option, took 4.7 min.
+the codes were 68, 261 and 429, each equal to the ideal code, in 3.1 min
+of CPU with the options above and the controller's reset levels held at
+the operating point, which converged through gmin stepping. An earlier
+run, without ``itl1=1000``, took 4.7 min.
 
 What is not verified
 --------------------
@@ -604,13 +604,13 @@ What is not verified
 * The model has no tracking, aperture or settling terms. Its top-plate
   leakage comes from a deck of the converter's own top-plate netlist. The
   charge that a far top plate loses in one conversion was measured on
-  transistors at 0.0003 LSB, -0.004 LSB and 0.060 LSB (typical, slow,
+  transistors at -0.002 LSB, -0.004 LSB and 0.059 LSB (typical, slow,
   fast).
-* The converter's transistor benches start from an operating point that
-  ngspice reached directly, except the power-down bench at typical and at
-  ff, 70 C and 1.08 V, and the model's leakage deck for one mismatch
-  sample at typical, which start from ngspice's transient fallback, so a
-  floating node may start unsettled there.
+* The transistor benches start from an operating point that ngspice
+  reached without its transient fallback. They hold the controller's
+  outputs at its reset levels for the first 2 ns, because the
+  co-simulated controller drives every output low at the operating
+  point.
 * DVDD current of the controller is not counted in the analog power or the
   power-down current.
 * The controller is placed and routed by the stock OpenROAD flow and timed

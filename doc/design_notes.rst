@@ -510,9 +510,14 @@ Operating point
   ``pivtol=1e-18`` (and ``pivrel=1e-6``), with ``abstol=1e-14``, with
   ``gmin=1e-15``, with a ``.nodeset`` on the top plates and VCM, and with
   a ``.nodeset`` on all 1350 nodes at the values of the 1e12 solution. So
-  the setting does not serve that crossing, and the project's own row
-  ``converter_op_slow_hot`` in ``signoff/pending`` says so. The runs there
-  (G7, below) used the 1e12 shunt.
+  the setting did not serve that crossing then, and the project's own row
+  ``converter_op_slow_hot`` in ``signoff/pending`` said so. The runs there
+  (G7, below) used the 1e12 shunt. With the controller's reset levels
+  held at the operating point and ``itl1=1000 pivtol=1e-18 pivrel=1e-6``
+  (Controller's levels at the operating point, below), the converter deck
+  there converged through dynamic gmin stepping and read every code exact
+  at 2.474 uW (``signoff sim signoff/sar_adc.toml converter --corner slow
+  --at temp=70``, 654 s CPU), and the row was removed.
 
 Where the charge goes
   A copy of sar_core split each top plate into four branches with 0 V
@@ -631,24 +636,64 @@ The mend
 
 Converged figures
   One tighter setting moved each figure by less than a tenth of its margin.
-  At fast and typical that setting is ``method=gear reltol=1e-4
-  itl1=1000`` with no shunt; at slow the residue needed a tighter tolerance
-  instead (below).
-  CPU times are the user time of ``time signoff sim`` on one thread,
-  with other runs on the machine.
+  The chosen setting is ``method=gear reltol=1e-4 rshunt=1e13 itl1=1000
+  pivtol=1e-18 pivrel=1e-6`` with the controller's reset levels held at
+  the operating point (Controller's levels at the operating point, below),
+  and the tighter one is the same without the shunt. The chosen setting's
+  figures are the CI run of commit ``fa1a3a5``; the tighter ones are
+  ``signoff sim`` on a scratch copy of the configuration with only the
+  options changed, every run converging without the transient fallback.
+  CPU times are the user time of ``time signoff sim``, with other runs on
+  the machine.
 
   .. list-table::
      :header-rows: 1
 
      * - Figure
        - Chosen setting
+       - Without the shunt
+       - A tenth of the margin
+     * - residue drift at -231 LSB, fast (``residue``)
+       - 0.0587 LSB
+       - 0.0523 LSB
+       - 0.019 LSB
+     * - residue drift, typical
+       - -0.0016 LSB
+       - -0.0072 LSB
+       - 0.025 LSB
+     * - residue drift, slow
+       - -0.0043 LSB
+       - -0.0171 LSB
+       - 0.025 LSB
+     * - DC sweep codes, 8 mid-code points, fast (``converter``)
+       - every code exact, 5.8806 uW
+       - every code exact, 5.8804 uW
+       - 0.05 LSB of input
+     * - agreement, points whose codes differ, fast (``model_agreement``)
+       - 0 of 8
+       - 0 of 8
+       - every code the same
+
+  The three residue runs without the shunt took 498 s of CPU together
+  (``signoff sim`` with ``-j 3``), and the converter and agreement
+  decks at fast 1553 s together (``-j 2``).
+
+  Earlier runs, before the controller's levels were held and, but for the
+  typical residue, before ``itl1``, gave these, the leakage deck's among
+  them:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - Setting of the time
        - Tighter setting
        - A tenth of the margin
      * - residue drift at -231 LSB, fast (``residue``)
        - 0.060 LSB
        - 0.055 LSB without shunt, 251 s CPU; 0.052 LSB at 1e15
        - 0.019 LSB
-     * - residue drift, typical
+     * - residue drift, typical, with ``itl1=1000``
        - 0.0003 LSB, 293 s CPU
        - -0.0076 LSB without shunt, 313 s CPU
        - 0.025 LSB
@@ -670,17 +715,16 @@ Converged figures
        - 0.209 fC and -0.011 fC without shunt
        - shown by the agreement codes
 
-  The chosen setting's residues are the CI run of commit ``5392038``
-  (0.0003 LSB, -0.0041 LSB and 0.0598 LSB), against -0.0041 LSB and
-  0.0599 LSB at slow and fast in that of ``4882076``; its CPU times are those of the runs named
-  below. The tighter residues are hand copies of the decks of
-  ``4882076`` with only the options changed, and ``signoff sim signoff/sar_adc.toml residue`` on a
+  Those residues at the setting of the time are the CI runs of commits
+  ``4882076`` (slow and fast) and ``5392038`` (typical). The tighter
+  residues are hand copies of the decks of ``4882076`` with only the
+  options changed, and ``signoff sim signoff/sar_adc.toml residue`` on a
   scratch copy of the configuration without the shunt. The other rows are
   ``signoff sim signoff/sar_adc.toml BENCH --corner fast`` on the
   configuration and on that scratch copy. The leakage deck's figure on the
   high plate moved by the 1e13 shunt's own 0.047 fC a cycle, which left
   every model code unchanged. A tighter tolerance without the shunt could
-  not be used for the converter deck, because it then needed the
+  not be used for the converter deck then, because it needed the
   transient operating point.
 
   Without the shunt the residue at typical and slow moved by 0.12 LSB, in
@@ -708,7 +752,9 @@ Converged figures
   typical fell back to the transient operating point again and read
   0.117 LSB. So at typical the tolerance cannot be tightened without
   losing the direct start, and the run without the shunt stands as the
-  tighter setting there.
+  tighter setting there. With the controller's levels held at the
+  operating point the residue at typical moved to -0.0016 LSB (CI of
+  ``fa1a3a5``).
 
   The clock-stop deck drops the shunt and fixes its own step, because the
   plates' drift over a long stop depends on the step and not on the
@@ -1467,8 +1513,9 @@ Operating point at typical
 
   No single setting converged all three, and the one that converged the
   leakage deck (``pivrel=1e-6``) failed on both powerdown decks, so the
-  configuration keeps ``itl1=1000`` alone and the project's own row
-  ``op_fallback`` in ``signoff/pending`` lists the three decks. The
+  configuration kept ``itl1=1000`` alone at first, and the project's own
+  row ``op_fallback`` in ``signoff/pending`` listed the three decks until
+  the change of Controller's levels at the operating point, below. The
   fallback's start at ff, 1.08 V left the control inputs of sar_core that
   were read (the three enables and their inverses, DP8, DN8, VCM_PD and
   VCM_PD_B) at 0 V, the true and the inverted alike, with the input pins
@@ -1482,10 +1529,9 @@ Operating point at typical
   drivers and the top switches half on at once. With the controller and
   its bridges replaced by constant sources at its power-down levels
   (TOP_EN, DRV_EN, DRV_EN_B, BP_EN_B, every DP and DN and VCM_PD high, the
-  rest low) both powerdown decks converged directly. That is a test of
-  the cause, not a bench: the benches keep the co-simulated controller,
-  and giving it its reset levels at the operating point is the open
-  item. The leakage deck has no controller, and its cause was not found. The powerdown
+  rest low) both powerdown decks converged directly. That was a test of
+  the cause, not a bench: the benches keep the co-simulated controller
+  (Controller's levels at the operating point, below). The powerdown
   figures are currents averaged from 10 us to 20 us, and the leakage
   deck's charge enters one of the 20 samples of the typical SNDR row.
 
@@ -1509,7 +1555,10 @@ Controller's levels at the operating point
   digital side set the right levels once the transient ran, but three of
   the four powerdown runs still fell back, presumably because the gates
   act through digital events that the operating point's first analog
-  solution does not see. Every bench starts with RST_N
+  solution does not see. ``tests/test_reset_hold.py`` compares the held
+  levels with what the controller drives in Icarus with RST_N low, PD
+  high and low; with BP_EN_B's hold flipped by hand in the netlist it
+  failed on that pin. Every bench starts with RST_N
   low, which sets the controller's reset state.
 
   With the controls held, both powerdown decks converged through dynamic
@@ -1524,7 +1573,28 @@ Controller's levels at the operating point
   9.877 nA and 26.94 nA from the earlier start (``signoff sim
   signoff/sar_adc.toml powerdown --corner typical,fast``). The clock-stop
   bench at fast still read 1 LSB (drift 1.1648 LSB against 1.1657 LSB).
-  The residue bench at typical read -0.0014 LSB against 0.0003 LSB.
+  The residue bench at typical read -0.0014 LSB against 0.0003 LSB
+  (``signoff sim signoff/sar_adc.toml residue --corner typical``).
+
+  The leakage deck of ``model_sndr``'s typical mismatch sample 19 has no
+  controller and still fell back. Of the hand runs listed above, only
+  ``pivtol=1e-18 pivrel=1e-6`` converged it, and with the controller's
+  levels held the same options converged the powerdown decks at typical
+  and at ff, 1.08 V and the typical residue deck through gmin stepping
+  (hand runs of a short transient). The configuration now adds them. The
+  clean-clone CI run of ``fa1a3a5`` with all three changes took 38 min 11 s
+  and 13100 s of CPU, no log of its benches holds "Transient op started",
+  and signoff noted no bench that started from the fallback. Its figures
+  against those of ``5392038``: residue -0.0016 LSB, -0.0043 LSB and
+  0.0587 LSB against 0.0003 LSB, -0.0041 LSB and 0.0598 LSB; power-down
+  current 0.641 nA, 0.087 nA and 9.818 nA against 0.706 nA, 0.087 nA and
+  9.877 nA, and 26.90 nA against 26.94 nA at ff, 1.08 V; VCM error at the
+  first sampling instant -0.257 mV, -0.056 mV and -0.341 mV against
+  -0.256 mV, -0.055 mV and -0.342 mV; SNDR at slow, 70 C 54.270 dB
+  against 54.267 dB; every DC-sweep code, agreement point and the
+  clock-stop row as before (clock-stop drift 1.1653 LSB). The typical
+  sine missed at -62.67 LSB as well as +62.67 LSB, each within 0.17 LSB
+  of a code edge where the sine is steepest.
 
 Wake-up bench at its time-out
   ``make plots`` at commit ``4882076`` stopped when the wake-up bench hit
@@ -1541,7 +1611,9 @@ Wake-up bench at its time-out
   ``itl1=1000`` (Operating point at typical): it then finished in
   31 min 30 s of wall time, the wake-up bench within its time-out, and
   redrew the same VCM errors as CI; the other plots came out byte for
-  byte as before.
+  byte as before. At the setting of ``fa1a3a5`` it ran again in
+  31 min 46 s and redrew the wake-up plot and the model's SNDR-sample and
+  linearity plots, whose block figures moved in their last digits.
 
   The clean-clone CI run of ``5392038``, the first with ``itl1=1000``,
   took 35 min 34 s of wall time and 12232 s of CPU, with about 19 min for

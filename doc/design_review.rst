@@ -306,14 +306,15 @@ the model, the controller's flow and the datasheet.
        fast. The shunt was raised to 1e13 (G2), and ``itl1=1000`` lets
        the typical decks converge directly too; started from the transient
        fallback without it, the residue at typical read 0.113 LSB against
-       0.0003 LSB. Three decks still fall back (the powerdown deck at
-       typical and at ff, 1.08 V, one leakage deck of the model; listed
-       as ``op_fallback``). Every figure that rests on a fraction of an
-       LSB was run once more at a tighter setting: no shunt at fast and
-       typical, and reltol = 1e-5 for the residue at slow (at typical
-       that tolerance fell back again and read 0.117 LSB).
-     - CI of ``5392038`` (residue, converter, model_agreement at every
-       corner); design notes, Simulator setting and the top plates'
+       0.0003 LSB. The co-simulated controller drives every output low at
+       the operating point, so the macro's simulation netlist now holds
+       its reset levels there, the SR latch is held by an ``.ic``, and
+       ``pivtol=1e-18 pivrel=1e-6`` let the model's leakage deck converge:
+       no deck falls back in CI, and the residue reads -0.002 LSB at
+       typical. Every figure that rests on a fraction of an LSB was run
+       once more at a tighter setting, without the shunt.
+     - CI of ``fa1a3a5`` (residue, converter, model_agreement at every
+       corner, no transient fallback); design notes, Simulator setting and the top plates'
        charge: residue at every corner, converter and model_agreement at
        fast, at the chosen setting and one tighter, with CPU times;
        Operating point at typical.

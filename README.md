@@ -36,31 +36,31 @@ controller running in d_cosim under Icarus. The limits are the
 specification's, except the rows marked as the project's own.
 
 The figures come from one run of `.ci/run` on a clean clone of commit
-`5392038`, whose `signoff run signoff/sar_adc.toml` and
+`fa1a3a5`, whose `signoff run signoff/sar_adc.toml` and
 `signoff run signoff/comparator.toml` simulated each bench at each corner
 (typical: tt, 1.2 V, 27 °C; slow: ss, 1.08 V, 0 °C, wcs passives; fast: ff,
 1.32 V, 70 °C, bcs passives). Both configurations ended `SIGNOFF PASS`
 (the comparator DRC clean and its LVS a match, 41 devices). `.ci/run`
-took 35 min 34 s of wall time on 8 cores. Every converter deck reached
-its operating point directly except three, which reached it only through
-ngspice's transient fallback: the powerdown deck at typical and at ff,
-70 °C, 1.08 V, and one mismatch sample's leakage deck in the model's SNDR
-bench at typical. signoff notes the powerdown deck, and all three stay
-listed in `signoff/pending` (below).
+took 38 min 11 s of wall time on 8 cores. Every deck reached its
+operating point without ngspice's transient fallback: the macro's
+simulation netlist holds the controller's outputs at their reset levels
+through the operating point, since the co-simulated controller drives
+every output low there, the comparator's SR latch is held low with an
+`.ic`, and the options add `itl1=1000 pivtol=1e-18 pivrel=1e-6`.
 
 | row | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|
 | code error, 8-point DC sweep at mid-code inputs (`converter`) | ≤ 1 LSB | 0 LSB | 0 LSB | 0 LSB | schematic, extracted comparator |
 | code error, 16 conversions of a -1 dBFS 6.25 kHz sine (`sine`) | ≤ 1 LSB | 1 LSB | | | schematic, extracted comparator |
 | analog power at 100 kS/s, AVDD and VREF (`converter`) | ≤ 10 µW | 3.36 µW | | | schematic, extracted comparator |
-| power-down current, AVDD and VREF (`powerdown`) | ≤ 50 nA (stretch ≤ 10 nA at typical) | 0.71 nA | 0.087 nA | 9.88 nA | schematic, extracted comparator |
+| power-down current, AVDD and VREF (`powerdown`) | ≤ 50 nA (stretch ≤ 10 nA at typical) | 0.64 nA | 0.087 nA | 9.82 nA | schematic, extracted comparator |
 | power-down current at ff, 70 °C, 1.08 V (`powerdown`, own row) | ≤ 50 nA | | | 26.9 nA | schematic, extracted comparator |
 | wake-up, release to the first sampling instant whose code is within 2 LSB (`wakeup`) | ≤ 10 µs | 6.59 µs | 6.59 µs | 6.59 µs | schematic, extracted comparator |
 | VCM error at the first sampling instant after release (`wakeup`) | ± 20 mV (plan) | -0.26 mV | -0.06 mV | -0.34 mV | schematic, extracted comparator |
 | comparator offset, \|mean\| + 3σ of 30 samples (`comparator_offset`) | ≤ 12 mV | 3.45 mV | 3.46 mV | 3.46 mV | extracted |
 | comparator decision at 2 mV (`comparator_delay`) | ≤ 20 ns | | 4.88 ns | | extracted |
 | Vcm loop phase margin, worse load (`vcm_loop`) | ≥ 60° | 74.9° | 77.3° | 73.0° | schematic |
-| charge lost from a far top plate, one conversion at -231 LSB (`residue`, own row) | ± 0.25 LSB | 0.0003 LSB | -0.004 LSB | 0.060 LSB | schematic, extracted comparator |
+| charge lost from a far top plate, one conversion at -231 LSB (`residue`, own row) | ± 0.25 LSB | -0.002 LSB | -0.004 LSB | 0.059 LSB | schematic, extracted comparator |
 | PD pulse in cycle 1 and PD mid-conversion: bad flagged codes (`pd_pulse`, own row) | 0 | 0 | | | schematic, extracted comparator |
 | LU.b and wide-metal spacing violations (`rule_check`, own rows) | 0 | 0 and 0 | | | layout |
 | SNDR, -1 dBFS 6.27 kHz sine, worst of 20 mismatch samples (`model_sndr`) | ≥ 50 dB at slow, 70 °C (stretch ≥ 53 dB at typical) | 54.27 dB | 54.27 dB at 70 °C | | model, comparator noise an estimate from .noise |
@@ -72,26 +72,25 @@ listed in `signoff/pending` (below).
 | controller setup and hold slack, slow and fast Liberty (`flow`) | ≥ 0 ns | | 28.87 ns, 0.271 ns | 29.53 ns, 0.114 ns | routed, OpenRCX wiring |
 
 A code error counts whole codes at mid-code inputs, so 1 means the input
-moved more than half an LSB. The sine's one miss, at 62.67 LSB, lies
-within 0.17 LSB of a code edge where the sine is steepest, and fits the
+moved more than half an LSB. The sine's two misses, at ±62.67 LSB, lie
+within 0.17 LSB of a code edge where the sine is steepest, and fit the
 aperture delay below.
 
 The comparator has a self-timed reset: it returns to reset a few gate
 delays after each decision, so its input pair no longer sits in inversion
 with a gate on a far top plate. Every converter bench runs at
-`method=gear reltol=1e-4 rshunt=1e13 itl1=1000`. The earlier `rshunt=1e12` put
+`method=gear reltol=1e-4 rshunt=1e13 itl1=1000 pivtol=1e-18 pivrel=1e-6`. The earlier `rshunt=1e12` put
 1 Tohm on the inner node of each of the 1024 cap_cmim units, 1.95 Gohm on
 each top plate, and that shunt drained 0.5 nA from a high plate and most of
 the charge that the residue bench read at fast. At the present setting the
 input pair's gate current is nearly all of the residue that is left at
 fast. One tighter setting moved each figure by less than a tenth of its
-margin: no shunt at all moved the residue at fast by 0.005 LSB and no code
-of the DC sweep or the agreement bench, and at typical by 0.008 LSB, and
-reltol = 1e-5 moved the residue at slow by 0.002 LSB. Without
-`itl1=1000` the typical decks fell back to ngspice's transient operating
-point, and the residue there read 0.113 LSB against 0.0003 LSB now; at
-typical, reltol = 1e-5 sent the residue deck back to that fallback, and it
-read 0.117 LSB. So the start, not the tolerance, moves it (design notes,
+margin: without the shunt the residue read -0.007 LSB, -0.017 LSB and
+0.052 LSB (typical, slow, fast) against -0.002 LSB, -0.004 LSB and
+0.059 LSB, and no code of the DC sweep or the agreement bench at fast
+moved. Without `itl1=1000` the typical decks fell back to
+ngspice's transient operating point, and the residue there read 0.113 LSB:
+the start, not the tolerance, moved it (design notes,
 Simulator setting and the top plates' charge). The drawn comparator is
 27.1 µm × 20.6 µm (558 µm²) with 95.7 fF of wiring in the same CI run.
 
@@ -99,16 +98,20 @@ Simulator setting and the top plates' charge). The drawn comparator is
 
 These figures come from runs outside CI, recorded in the design notes with
 the command that made each, and made before the configuration added
-`itl1=1000`: the aperture delay (differential, 16.6 ns at
-typical, 112 ns at slow, 6.3 ns at fast, varying by at most 3.3 ns over the
-input range), the blocks' benches at seven crossings of the ranges
+`itl1=1000` and the controller's reset levels at the operating point:
+the aperture delay (differential, 16.6 ns at typical, 112 ns at slow,
+6.3 ns at fast, varying by at most 3.3 ns over the input range), the blocks' benches at seven crossings of the ranges
 (`make crossings`, every row met), the DC sweep at ff, 70 °C, 1.08 V and with
 three mismatch samples at typical (`make mismatch`, all codes exact), and the
 comparator's offset terms (`make latch-terms`, latch term 0.47 mV to 0.66 mV).
 The 30 fixed seeds of the offset row happen to draw a small input-pair
 mismatch on the extracted netlist: runs on other seeds put the offset sigma
 near 1.45 mV, about 20 % above the row's 1.08 mV to 1.10 mV (design notes,
-Offset of the extracted comparator).
+Offset of the extracted comparator). The converter's DC sweep at ss,
+1.08 V, 70 °C, where the deck found no operating point before, converged
+at the present setting and read every code exact at 2.47 µW
+(`signoff sim signoff/sar_adc.toml converter --corner slow --at temp=70`,
+654 s of CPU).
 
 The numpy model (`model/`) converts with the charge equations of both
 arrays and takes each bit group's capacitance, the top-plate loads, the
@@ -118,10 +121,7 @@ runs the converter's own top-plate netlist, stepped through conversion
 frames. Its comparator noise, 0.14 mV to 0.20 mV rms, is an estimate from
 .noise on the input pair over its integration window, since ngspice has no
 periodic noise analysis. `signoff/pending`, which CI prints, lists what is
-still open: the capacitor arrays are not drawn yet; at ss, 1.08 V, 70 °C,
-outside the configuration's corners, the converter deck finds no
-operating point at the present setting; and three decks above reach
-theirs only through the transient fallback.
+still open: the capacitor arrays are not drawn yet.
 
 A clock that stops inside a conversion lets the floating top plates leak.
 At fast, a 15 µs stop in cycle 3 at -250 LSB, where the plates hold the
@@ -197,20 +197,21 @@ Yosys (read_slang built in), and Python 3 with numpy and pytest.
 `.ci/run` installs what CI needs (Debian's make, patch and python3-venv,
 numpy, pytest and klayout from PyPI into `build/venv`) and calls
 `make test`. It checks that OpenROAD, Yosys and `$FLOW_HOME` are there but
-does not install them. A whole run on a clean clone of `5392038` took
-35 min 34 s of wall time on 8 cores (12232 s of CPU); `signoff run` spent
-1672 s on the converter's rows, led by the wake-up bench (about 19 min
-with eight runs at once), and 420 s on its planted faults. The run of
-`6ccf1c3`, without `itl1=1000`, took 70 min 45 s on an earlier machine.
-Its wake-up decks at fast and slow, which converge directly with or
-without that option, took 36.5 min and 38.2 min when run by hand on that
-machine, against about 19 min here, so most of the difference is the
-machine. The converter's configuration doubles every bench's time-out
-(`patience = 2`), since the wake-up bench took 37 min to 44 min on that
-machine against its 40-minute time-out. No shunt costs the same CPU as
-the present setting (601 s and 599 s for the converter deck at fast),
-while reltol = 1e-5 took 1.7 times as long on the residue deck in the
-runs of the design notes.
+does not install them. A whole run on a clean clone of `fa1a3a5` took
+38 min 11 s of wall time on 8 cores (13100 s of CPU); `signoff run` spent
+1823 s on the converter's rows, led by the wake-up bench (about 21 min
+with eight runs at once), and 429 s on its planted faults. The run of
+`5392038`, before the controller's reset levels and the pivot settings
+(below), took 35 min 34 s on the same machine, and that of `6ccf1c3`,
+without `itl1=1000` as well, 70 min 45 s on an earlier machine, whose
+wake-up decks at fast and slow took 36.5 min and 38.2 min when run by
+hand there against about 19 min to 22 min here, so most of that
+difference is the machine. The converter's configuration doubles every
+bench's time-out (`patience = 2`), since the wake-up bench took 37 min to
+44 min on that machine against its 40-minute time-out. No shunt costs
+the same CPU as the present setting (601 s and 599 s for the converter
+deck at fast, earlier runs), while reltol = 1e-5 took 1.7 times as long
+on the residue deck in the runs of the design notes.
 
 ## Files
 
