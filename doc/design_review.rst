@@ -314,8 +314,8 @@ the model, the controller's flow and the datasheet.
        typical. Every figure that rests on a fraction of an LSB was run
        once more at a tighter setting, without the shunt.
      - CI of ``fa1a3a5`` (residue, converter, model_agreement at every
-       corner, no transient fallback); design notes, Simulator setting and the top plates'
-       charge: residue at every corner, converter and model_agreement at
+       corner, no transient fallback); design notes, Simulator setting
+       and the top plates' charge: residue at every corner, converter and model_agreement at
        fast, at the chosen setting and one tighter, with CPU times;
        Operating point at typical.
    * - G2

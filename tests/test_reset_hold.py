@@ -17,7 +17,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "benches" / "include" / "sar_adc.spice"
 RTL = ROOT / "rtl" / "sar_ctrl.sv"
 
-# Controller outputs in d_cosim's port order, up to the result outputs
+# Controller outputs that reach the core's controls, by their RTL names
 BUSES = {"drv_p": "dp", "drv_n": "dn"}
 SINGLE = ["top_en", "top_en_b", "bp_en", "bp_en_b", "drv_en", "drv_en_b"]
 TAIL = ["cmp_clk", "vcm_pd", "vcm_pd_b"]

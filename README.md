@@ -79,10 +79,10 @@ aperture delay below.
 The comparator has a self-timed reset: it returns to reset a few gate
 delays after each decision, so its input pair no longer sits in inversion
 with a gate on a far top plate. Every converter bench runs at
-`method=gear reltol=1e-4 rshunt=1e13 itl1=1000 pivtol=1e-18 pivrel=1e-6`. The earlier `rshunt=1e12` put
-1 Tohm on the inner node of each of the 1024 cap_cmim units, 1.95 Gohm on
-each top plate, and that shunt drained 0.5 nA from a high plate and most of
-the charge that the residue bench read at fast. At the present setting the
+`method=gear reltol=1e-4 rshunt=1e13 itl1=1000 pivtol=1e-18 pivrel=1e-6`.
+The earlier `rshunt=1e12` put 1 Tohm on the inner node of each of the
+1024 cap_cmim units, 1.95 Gohm on each top plate, and that shunt drained
+0.5 nA from a high plate and most of the charge that the residue bench read at fast. At the present setting the
 input pair's gate current is nearly all of the residue that is left at
 fast. One tighter setting moved each figure by less than a tenth of its
 margin: without the shunt the residue read -0.007 LSB, -0.017 LSB and
@@ -100,7 +100,8 @@ These figures come from runs outside CI, recorded in the design notes with
 the command that made each, and made before the configuration added
 `itl1=1000` and the controller's reset levels at the operating point:
 the aperture delay (differential, 16.6 ns at typical, 112 ns at slow,
-6.3 ns at fast, varying by at most 3.3 ns over the input range), the blocks' benches at seven crossings of the ranges
+6.3 ns at fast, varying by at most 3.3 ns over the input range), the
+blocks' benches at seven crossings of the ranges
 (`make crossings`, every row met), the DC sweep at ff, 70 °C, 1.08 V and with
 three mismatch samples at typical (`make mismatch`, all codes exact), and the
 comparator's offset terms (`make latch-terms`, latch term 0.47 mV to 0.66 mV).
@@ -109,8 +110,9 @@ mismatch on the extracted netlist: runs on other seeds put the offset sigma
 near 1.45 mV, about 20 % above the row's 1.08 mV to 1.10 mV (design notes,
 Offset of the extracted comparator). The converter's DC sweep at ss,
 1.08 V, 70 °C, where the deck found no operating point before, converged
-at the present setting and read every code exact at 2.47 µW
-(`signoff sim signoff/sar_adc.toml converter --corner slow --at temp=70`,
+at the present setting and read every code exact at 2.47 µW (schematic,
+extracted comparator;
+`signoff sim signoff/sar_adc.toml converter --corner slow --at temp=70`,
 654 s of CPU).
 
 The numpy model (`model/`) converts with the charge equations of both
