@@ -14,18 +14,17 @@ Converter DC sweep on transistors
 .param step={first+1u}
 
 * Inputs
-* Conversion 0 is the wake-up conversion and is not judged. Points 1 to 8
-* sit in the middle of codes 255+k.
-.param k0=0 k1=-231 k2=-150 k3=-77 k4=-12 k5=5 k6=64 k7=129 k8=222
-vdiff vdiff_s 0 pwl(0 {k0*lsb}
-+ {step} {k0*lsb} {step+1n} {k1*lsb}
-+ {step+frame} {k1*lsb} {step+frame+1n} {k2*lsb}
-+ {step+2*frame} {k2*lsb} {step+2*frame+1n} {k3*lsb}
-+ {step+3*frame} {k3*lsb} {step+3*frame+1n} {k4*lsb}
-+ {step+4*frame} {k4*lsb} {step+4*frame+1n} {k5*lsb}
-+ {step+5*frame} {k5*lsb} {step+5*frame+1n} {k6*lsb}
-+ {step+6*frame} {k6*lsb} {step+6*frame+1n} {k7*lsb}
-+ {step+7*frame} {k7*lsb} {step+7*frame+1n} {k8*lsb})
+* Points 1 to 8 sit in the middle of codes 255+k. Point 1 is applied from
+* the start, so the first conversion after reset is judged.
+.param k1=-231 k2=-150 k3=-77 k4=-12 k5=5 k6=64 k7=129 k8=222
+vdiff vdiff_s 0 pwl(0 {k1*lsb}
++ {step} {k1*lsb} {step+1n} {k2*lsb}
++ {step+frame} {k2*lsb} {step+frame+1n} {k3*lsb}
++ {step+2*frame} {k3*lsb} {step+2*frame+1n} {k4*lsb}
++ {step+3*frame} {k4*lsb} {step+3*frame+1n} {k5*lsb}
++ {step+4*frame} {k5*lsb} {step+4*frame+1n} {k6*lsb}
++ {step+5*frame} {k6*lsb} {step+5*frame+1n} {k7*lsb}
++ {step+6*frame} {k7*lsb} {step+6*frame+1n} {k8*lsb})
 rdiff vdiff_s 0 1meg
 .include $ROOT/benches/include/inputs.spice
 
@@ -40,16 +39,16 @@ vpd pd_s 0 0
 
 .control
 save v(avdd_s) v(vref_s) v(vdiff_s) v(xadc.xcore.top_en) v(valid) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) i(vavdd) i(vvref)
-tran 20n 97.2u
+tran 20n 87.2u
 
 * Measure analog power over eight whole conversions
-* The window runs from the second to the tenth sampling instant. The
+* The window runs from the first to the ninth sampling instant. The
 * measures stay in this block because a .meas param is evaluated a second
 * time after the run, where it fails.
-meas tran iavdd avg i(vavdd) from=17.083u to=97.083u
-meas tran ivref avg i(vvref) from=17.083u to=97.083u
-meas tran vavdd avg v(avdd_s) from=17.083u to=97.083u
-meas tran vvref avg v(vref_s) from=17.083u to=97.083u
+meas tran iavdd avg i(vavdd) from=7.083u to=87.083u
+meas tran ivref avg i(vvref) from=7.083u to=87.083u
+meas tran vavdd avg v(avdd_s) from=7.083u to=87.083u
+meas tran vvref avg v(vref_s) from=7.083u to=87.083u
 let analog_power_uw = -(iavdd*vavdd+ivref*vvref)*1e6
 print analog_power_uw
 set wr_singlescale

@@ -4,16 +4,14 @@ Converter residues through one conversion
 .include $ROOT/benches/include/supplies.spice
 
 * Timing
-* The wake-up conversion of a zero input is followed by one conversion of
-* the input under test, sampled at 17.083 us.
+* One conversion of the input under test, the first after reset, sampled
+* at 7.083 us.
 .param period=833.333n
 .param lsb={2*vref/512}
-.param first=7.083u
-.param step={first+1u}
 .param k=-231
 
 * Inputs
-vdiff vdiff_s 0 pwl(0 0 {step} 0 {step+1n} {k*lsb})
+vdiff vdiff_s 0 {k*lsb}
 rdiff vdiff_s 0 1meg
 .include $ROOT/benches/include/inputs.spice
 
@@ -28,7 +26,7 @@ vpd pd_s 0 0
 
 .control
 save v(vdiff_s) v(xadc.xcore.top_en) v(xadc.xcore.cmp_clk) v(xadc.xcore.topp) v(xadc.xcore.topn) v(valid) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-tran 20n 26.5u
+tran 20n 16.5u
 set wr_singlescale
 set wr_vecnames
 wrdata residue.txt v(vdiff_s) v(xadc.xcore.top_en) v(xadc.xcore.cmp_clk) v(xadc.xcore.topp) v(xadc.xcore.topn) v(valid) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)

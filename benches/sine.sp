@@ -4,8 +4,8 @@ Converter on a slow sine on transistors
 .include $ROOT/benches/include/supplies.spice
 
 * Timing
-* Sixteen judged instants, 10 us apart from 17.083 us, span exactly one
-* period of the 6.25 kHz sine.
+* Sixteen judged instants, 10 us apart from the first after reset at
+* 7.083 us, span exactly one period of the 6.25 kHz sine.
 .param period=833.333n
 .param first=7.083u
 .param frame=10u
@@ -27,7 +27,7 @@ vpd pd_s 0 0
 
 .control
 save v(vdiff_s) v(xadc.xcore.top_en) v(valid) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-tran 20n 176u
+tran 20n 166u
 set wr_singlescale
 set wr_vecnames
 wrdata sine.txt v(vdiff_s) v(xadc.xcore.top_en) v(valid) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)

@@ -4,13 +4,20 @@ Converter wake-up from power-down
 .include $ROOT/benches/include/supplies.spice
 
 * Timing
-* Four releases, each followed by four conversions: inputs near both ends
-* of the range, each released 0.1 and 0.6 of a cycle after a rising edge.
+* Four releases, each followed by its first conversion and one settled
+* conversion: inputs near both ends of the range, each released 0.1 and 0.6
+* of a cycle after a rising edge. The second VALID comes about 30 cycles
+* after a release, and PD is asserted once that VALID has fallen, which
+* abandons the third conversion.
 .param period=833.333n
 .param lsb={2*vref/512}
-.param release1={6.6*period} release2={70.1*period}
-.param release3={131.6*period} release4={195.1*period}
-.param low=4u
+.param release1={6.6*period} release2={40.1*period}
+.param release3={72.6*period} release4={105.1*period}
+
+* Hold PD high for 1 us before each later release
+* The clamp takes Vcm within 1 uV of VSS in 0.5 us at typical and slow, as
+* low as the power-down of the operating point leaves it.
+.param low=1u
 
 * Inputs
 * Each input steps while PD is high.
@@ -34,7 +41,7 @@ vpd pd_s 0 pwl(0 {vdd} {release1} {vdd} {release1+1n} 0
 
 .control
 save v(vdiff_s) v(pd_s) v(xadc.xcore.vcm) v(xadc.xcore.top_en) v(valid) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-tran 20n 209u
+tran 20n 114u
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup.txt v(vdiff_s) v(pd_s) v(xadc.xcore.vcm) v(xadc.xcore.top_en) v(valid) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)

@@ -3,4 +3,4 @@
 from .post import judge_codes, run
 
 if __name__ == "__main__":
-    run(lambda: judge_codes("converter.txt", skipped=1, points=8))
+    run(lambda: judge_codes("converter.txt", points=8))

@@ -38,16 +38,11 @@ def print_conversions(judged):
               f" code {conversion.code:3d}, ideal {conversion.ideal:3d}, error {conversion.error}")
 
 
-def judge_codes(file_name, skipped, points):
-    """Print each judged conversion and the worst code error.
-
-    The first conversions after a wake-up are skipped, since the wake-up
-    bench judges them.
-    """
+def judge_codes(file_name, points):
+    """Print each conversion and the worst code error, the first after reset included."""
     table, vref, vdd = load(file_name)
     found = conversions(table, vref, vdd)
-    if len(found) != skipped + points:
-        raise WaveformError(f"{len(found)} conversions, expected {skipped + points}")
-    judged = found[skipped:]
-    print_conversions(judged)
-    print(f"max_error_lsb = {worst_error(judged)}")
+    if len(found) != points:
+        raise WaveformError(f"{len(found)} conversions, expected {points}")
+    print_conversions(found)
+    print(f"max_error_lsb = {worst_error(found)}")

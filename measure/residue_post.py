@@ -55,9 +55,9 @@ def residues_of(table, conversion, vdd):
 def main():
     table, vref, vdd = load("residue.txt")
     found = conversions(table, vref, vdd)
-    if len(found) != 2:
-        raise WaveformError(f"{len(found)} conversions, expected 2")
-    conversion = found[1]
+    if len(found) != 1:
+        raise WaveformError(f"{len(found)} conversions, expected 1")
+    conversion = found[0]
     implied, gain = implied_inputs(residues_of(table, conversion, vdd), conversion.code, conversion.input_lsb, vref)
     print(f"input {conversion.input_lsb:.3f} LSB, code {conversion.code}, ideal {conversion.ideal}, array gain {gain:.4f}")
     for bit, value in zip(range(BITS - 1, -1, -1), implied):

@@ -3,4 +3,4 @@
 from .post import judge_codes, run
 
 if __name__ == "__main__":
-    run(lambda: judge_codes("sine.txt", skipped=1, points=16))
+    run(lambda: judge_codes("sine.txt", points=16))

@@ -6,6 +6,8 @@ from .waveform import WaveformError, crossings, signal, value_at
 
 # A first code within this of the settled one counts as awake.
 TOLERANCE_LSB = 2
+# Vcm is read this long before each release.
+LOOK_BACK = 10e-9
 
 
 def episodes(table, vdd):
@@ -20,10 +22,14 @@ def episodes(table, vdd):
 
 
 def wake_time(conversions_after_release, release):
-    """Time from release to the first instant whose code is within the tolerance of the settled, last one."""
-    if len(conversions_after_release) < 3:
+    """Time from release to the first instant whose code is within the tolerance of the settled one.
+
+    The settled code is that of the second conversion after the release,
+    which samples the same input 12 cycles after the first.
+    """
+    if len(conversions_after_release) < 2:
         raise WaveformError(f"only {len(conversions_after_release)} conversions after the release at {release * 1e6:.3f} us")
-    settled = conversions_after_release[-1].code
+    settled = conversions_after_release[1].code
     first = next(one for one in conversions_after_release if abs(one.code - settled) <= TOLERANCE_LSB)
     return first.instant - release
 
@@ -39,7 +45,9 @@ def main():
             raise WaveformError(f"VALID after the release at {release * 1e6:.3f} us flags a conversion sampled before it")
         wakes.append(wake_time(inside, release))
         vcm_errors.append(float(value_at(time, vcm, inside[0].instant)[0]) - vref / 2)
-        print(f"release at {release * 1e6:.3f} us: first instant {(inside[0].instant - release) * 1e6:.3f} us later,"
+        before = float(value_at(time, vcm, release - LOOK_BACK)[0])
+        print(f"release at {release * 1e6:.3f} us: Vcm {before * 1e3:.3f} mV before it,"
+              f" first instant {(inside[0].instant - release) * 1e6:.3f} us later,"
               f" Vcm error {vcm_errors[-1] * 1e3:.2f} mV there, awake after {wakes[-1] * 1e6:.3f} us")
         print_conversions(inside)
     print(f"vcm_error_mv = {max(vcm_errors, key=abs) * 1e3:.3f}")

@@ -24,21 +24,20 @@ def transistor_codes():
     vvp = blocks.ROOT / "build/rtl/sar_ctrl.vvp"
     if not vvp.is_file():
         raise blocks.SimulationError(f"{vvp}: no such file, run make rtl first")
-    points = " ".join(f"k{number}={value}" for number, value in enumerate([0] + POINTS))
+    points = " ".join(f"k{number}={value}" for number, value in enumerate(POINTS, start=1))
     deck = blocks.compose(blocks.ROOT / "benches/converter.sp", "converter", cells=True,
-                          replace={".param k0=": f".param {points}"})
+                          replace={".param k1=": f".param {points}"})
     blocks.simulate(deck)
     vref, vdd = float(blocks.environment("SIGNOFF_VREF")), float(blocks.environment("SIGNOFF_VDD"))
     found = conversions(read_table(deck.parent / "converter.txt"), vref, vdd)
-    if len(found) != len(POINTS) + 1:
-        raise blocks.SimulationError(f"converter: {len(found)} conversions, expected {len(POINTS) + 1}")
-    judged = found[1:]
+    if len(found) != len(POINTS):
+        raise blocks.SimulationError(f"converter: {len(found)} conversions, expected {len(POINTS)}")
     lsb = lsb_of(vref)
-    inputs = np.array([conversion.input_lsb * lsb for conversion in judged])
+    inputs = np.array([conversion.input_lsb * lsb for conversion in found])
     expected = np.array(POINTS) * lsb
     if np.any(np.abs(inputs - expected) > 0.01 * lsb):
         raise blocks.SimulationError("converter: the sampled inputs are not the agreement points")
-    return inputs, np.array([conversion.code for conversion in judged])
+    return inputs, np.array([conversion.code for conversion in found])
 
 
 def compare(inputs, model, transistor):

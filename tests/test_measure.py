@@ -117,14 +117,24 @@ def test_valid_without_instant_fails(tmp_path):
 
 
 def test_judge_counts_conversions(tmp_path, monkeypatch, capsys, run_folder):
-    converter_table(tmp_path / "converter.txt", [(0, 0.0), (24, -231 * LSB), (57, -197 * LSB)])
-    post.judge_codes("converter.txt", skipped=1, points=2)
-    assert capsys.readouterr().out.strip().endswith("max_error_lsb = 1")
+    converter_table(tmp_path / "converter.txt", [(24, -231 * LSB), (57, -197 * LSB)])
+    post.judge_codes("converter.txt", points=2)
+    out = capsys.readouterr().out
+    assert "conversion  1 at" in out and "code  24, ideal  24, error 0" in out
+    assert out.strip().endswith("max_error_lsb = 1")
     with pytest.raises(WaveformError):
-        post.judge_codes("converter.txt", skipped=1, points=8)
+        post.judge_codes("converter.txt", points=3)
+    with pytest.raises(WaveformError):
+        post.judge_codes("converter.txt", points=1)
     monkeypatch.delenv("SIGNOFF_VREF")
     with pytest.raises(WaveformError):
-        post.judge_codes("converter.txt", skipped=1, points=2)
+        post.judge_codes("converter.txt", points=2)
+
+
+def test_judge_takes_the_worst_from_the_first_conversion(tmp_path, capsys, run_folder):
+    converter_table(tmp_path / "converter.txt", [(27, -231 * LSB), (58, -197 * LSB)])
+    post.judge_codes("converter.txt", points=2)
+    assert capsys.readouterr().out.strip().endswith("max_error_lsb = 3")
 
 
 def test_wake_time_takes_first_code_near_the_settled_one():
@@ -132,34 +142,89 @@ def test_wake_time_takes_first_code_near_the_settled_one():
         return [Conversion(1e-5 * (number + 1), 1e-5 * (number + 1.8), 0.0, code, 0)
                 for number, code in enumerate(codes_in_order)]
 
-    assert wakeup_post.wake_time(series([100, 140, 141, 142]), 0.0) == pytest.approx(2e-5)
-    assert wakeup_post.wake_time(series([142, 100, 141, 142]), 0.0) == pytest.approx(1e-5)
-    assert wakeup_post.wake_time(series([139, 150, 142]), 0.5e-5) == pytest.approx(2.5e-5)
+    assert wakeup_post.wake_time(series([140, 142]), 0.0) == pytest.approx(1e-5)
+    assert wakeup_post.wake_time(series([144, 142]), 0.0) == pytest.approx(1e-5)
+    assert wakeup_post.wake_time(series([139, 142]), 0.0) == pytest.approx(2e-5)
+    assert wakeup_post.wake_time(series([145, 142]), 0.0) == pytest.approx(2e-5)
+    assert wakeup_post.wake_time(series([139, 142]), 0.5e-5) == pytest.approx(1.5e-5)
+    assert wakeup_post.wake_time(series([100, 140, 150]), 0.0) == pytest.approx(2e-5)
     with pytest.raises(WaveformError):
-        wakeup_post.wake_time(series([1, 2]), 0.0)
+        wakeup_post.wake_time(series([142]), 0.0)
+    with pytest.raises(WaveformError):
+        wakeup_post.wake_time([], 0.0)
 
 
-def wakeup_table(path, first, second):
-    """Two wake-up episodes of four conversions each, as (codes, Vcm error in volts) pairs."""
+def wakeup_table(path, episodes):
+    """One wake-up episode of two conversions for each (codes, Vcm error in volts) pair.
+
+    PD is asserted half a cycle after each episode's second VALID and
+    released a cycle later, half a cycle before the next instant. Vcm sits
+    at VSS while PD is asserted.
+    """
     frame = 12 * PERIOD
-    words = [(code, (code - 255) * LSB) for code in first[0] + second[0]]
-    releases = [0.5 * PERIOD, 4 * frame + 0.5 * PERIOD]
+    words = [(code, (code - 255) * LSB) for codes_in_order, _error in episodes for code in codes_in_order]
+    releases = [1.5 * PERIOD + 2 * number * frame for number in range(len(episodes))]
 
     def extra(time):
-        pd = np.where((time < releases[0]) | ((time >= 4 * frame) & (time < releases[1])), VDD, 0.0)
-        vcm = np.where(time < 4 * frame, 0.5 + first[1], 0.5 + second[1])
-        return {"v(pd_s)": pd, "v(xadc.xcore.vcm)": vcm}
+        pd = time < releases[0]
+        vcm = np.zeros(time.size)
+        for number, (_codes, error) in enumerate(episodes):
+            if number:
+                pd |= (time >= releases[number] - PERIOD) & (time < releases[number])
+            vcm[(time >= releases[number]) & (time < releases[number] + 2 * frame - PERIOD)] = 0.5 + error
+        return {"v(pd_s)": np.where(pd, VDD, 0.0), "v(xadc.xcore.vcm)": vcm}
 
     converter_table(path, words, extra=extra)
 
 
+def figure(lines, name):
+    """The value of one printed figure."""
+    found = [line.split(" = ")[1] for line in lines if line.startswith(f"{name} = ")]
+    assert len(found) == 1
+    return float(found[0])
+
+
 def test_wakeup_picks_the_worst_episode_in_both_orders(tmp_path, capsys, run_folder):
-    late = ([100, 140, 141, 142], -3e-3)
-    early = ([142, 142, 141, 142], 5e-3)
-    frame = 12 * PERIOD
+    late = ([100, 140], -3e-3)
+    early = ([142, 141], 5e-3)
     for first, second in ((late, early), (early, late)):
-        wakeup_table(tmp_path / "wakeup.txt", first, second)
+        wakeup_table(tmp_path / "wakeup.txt", [first, second])
         wakeup_post.main()
         lines = capsys.readouterr().out.strip().splitlines()
-        assert lines[-1] == f"wake_us = {(frame + 2 * PERIOD - 0.5 * PERIOD) * 1e6:.4f}"
+        # The table's 2 ns steps move each crossing by up to 2 ns.
+        assert figure(lines, "wake_us") == pytest.approx((12 * PERIOD + 0.5 * PERIOD) * 1e6, abs=5e-3)
         assert "vcm_error_mv = 5.000" in lines
+        assert f"vcm_error_lsb = {5e-3 / LSB:.3f}" in lines
+        assert sum("Vcm 0.000 mV before it" in line for line in lines) == 2
+
+
+def test_wakeup_takes_the_sign_of_the_larger_vcm_error(tmp_path, capsys, run_folder):
+    wakeup_table(tmp_path / "wakeup.txt", [([142, 141], 2e-3), ([142, 142], -4e-3)])
+    wakeup_post.main()
+    lines = capsys.readouterr().out.strip().splitlines()
+    assert "vcm_error_mv = -4.000" in lines
+    assert figure(lines, "wake_us") == pytest.approx(0.5 * PERIOD * 1e6, abs=5e-3)
+
+
+def test_wakeup_needs_two_conversions_after_each_release(tmp_path, capsys, run_folder):
+    wakeup_table(tmp_path / "wakeup.txt", [([142, 141], 2e-3), ([142, 142], -4e-3)])
+    table = read_table(tmp_path / "wakeup.txt")
+    frame = 12 * PERIOD
+    cut = table["time"] >= 4 * frame - PERIOD
+    write_table(tmp_path / "wakeup.txt", list(table), [values[~cut] for values in table.values()])
+    with pytest.raises(WaveformError, match="only 1 conversions"):
+        wakeup_post.main()
+
+
+def test_wakeup_fails_on_a_missing_or_garbled_table(tmp_path, run_folder):
+    with pytest.raises(WaveformError, match="no such file"):
+        wakeup_post.main()
+    wakeup_table(tmp_path / "wakeup.txt", [([142, 141], 2e-3), ([142, 142], -4e-3)])
+    table = read_table(tmp_path / "wakeup.txt")
+    del table["v(pd_s)"]
+    write_table(tmp_path / "wakeup.txt", list(table), list(table.values()))
+    with pytest.raises(WaveformError, match="v\\(pd_s\\)"):
+        wakeup_post.main()
+    (tmp_path / "wakeup.txt").write_text("time v(pd_s)\n0 1.2\n1e-9 x\n2e-9 0\n")
+    with pytest.raises(WaveformError):
+        wakeup_post.main()

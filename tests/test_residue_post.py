@@ -87,3 +87,55 @@ def test_missing_edge_fails(tmp_path):
 def test_missing_file_fails(tmp_path, run_folder):
     with pytest.raises(WaveformError, match="no such file"):
         residue_post.main()
+
+
+def conversion_table(path, words, drift=None, step=2e-9):
+    """A residue bench table with one conversion a word of (code, input in LSB).
+
+    The comparator clock rises once a cycle from one cycle after each
+    sampling instant, and the top plates hold the exact residue before
+    each rise, moved by drift (LSB) where given.
+    """
+    period = 1 / 1.2e6
+    frame = 12 * period
+    time = np.arange(0, (len(words) + 1) * frame, step)
+    columns = {name: np.zeros(time.size) for name in ["v(vdiff_s)", "v(xadc.xcore.cmp_clk)", "v(valid)"]}
+    columns["v(xadc.xcore.top_en)"] = np.full(time.size, VDD)
+    columns["v(xadc.xcore.topp)"] = np.full(time.size, 0.5)
+    columns["v(xadc.xcore.topn)"] = np.full(time.size, 0.5)
+    bits = np.zeros((9, time.size))
+    for number, (code, input_lsb) in enumerate(words):
+        instant = number * frame + 2 * period
+        ready = (number + 1) * frame
+        columns["v(xadc.xcore.top_en)"][(time >= instant) & (time < ready)] = 0
+        columns["v(vdiff_s)"][time >= number * frame] = input_lsb * LSB
+        columns["v(valid)"][(time >= ready) & (time < ready + period)] = VDD
+        for bit in range(9):
+            bits[bit, time >= ready] = VDD * ((code >> bit) & 1)
+        residues = exact_residues(code, input_lsb, 0.93, drift)
+        for trial, residue in enumerate(residues):
+            edge = instant + (trial + 1) * period
+            held = (time >= edge - period) & (time < edge)
+            columns["v(xadc.xcore.topp)"][held] = 0.5 + residue / 2
+            columns["v(xadc.xcore.topn)"][held] = 0.5 - residue / 2
+            columns["v(xadc.xcore.cmp_clk)"][(time >= edge) & (time < edge + period / 2)] = VDD
+    for bit in range(9):
+        columns[f"v(d{bit})"] = bits[bit]
+    names = ["time"] + list(columns)
+    rows = np.column_stack([time] + list(columns.values()))
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+def test_main_reads_the_first_conversion(tmp_path, capsys, run_folder):
+    drift = [0, 0.05, 0.1, 0.1, 0.12, 0.12, 0.12, 0.12, 0.13]
+    conversion_table(tmp_path / "residue.txt", [(24, -231.0)], drift)
+    residue_post.main()
+    lines = capsys.readouterr().out.strip().splitlines()
+    assert lines[0] == "input -231.000 LSB, code 24, ideal 24, array gain 0.9300"
+    assert lines[-1] == "residue_drift_lsb = 0.1300"
+
+
+def test_main_fails_on_a_second_conversion(tmp_path, run_folder):
+    conversion_table(tmp_path / "residue.txt", [(24, -231.0), (24, -231.0)])
+    with pytest.raises(WaveformError, match="2 conversions, expected 1"):
+        residue_post.main()
