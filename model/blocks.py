@@ -338,23 +338,32 @@ def window_density(paths):
     return tables[0][:, 0], np.sqrt(output_power) / gain
 
 
-def parameters():
-    """Model parameters at the corner and sample that signoff set."""
+def parameters(with_leakage=True):
+    """Model parameters at the corner and sample that signoff set.
+
+    Without leakage the top plates hold their charge, and the leakage deck,
+    three quarters of the CPU of a model run, is not simulated.
+    """
     caps_p, caps_n, loads_p, loads_n = capacitances()
     comparator_offset = offset()
     comparator_noise, window = noise()
-    offsets, leak_p, leak_n = leakage(caps_p.sum() + loads_p, caps_n.sum() + loads_n)
+    leak = {}
+    if with_leakage:
+        offsets, leak_p, leak_n = leakage(caps_p.sum() + loads_p, caps_n.sum() + loads_n)
+        leak = {"leak_offsets": offsets, "leak_p": leak_p, "leak_n": leak_n}
     params = Parameters(caps_p, caps_n, loads_p, loads_n, comparator_offset, comparator_noise,
-                        float(environment("SIGNOFF_TEMP")), float(environment("SIGNOFF_VREF")),
-                        offsets, leak_p, leak_n)
+                        float(environment("SIGNOFF_TEMP")), float(environment("SIGNOFF_VREF")), **leak)
     print(f"model: arrays {caps_p.sum() * 1e15:.2f} fF and {caps_n.sum() * 1e15:.2f} fF,"
           f" top-plate loads {loads_p * 1e15:.1f} fF and {loads_n * 1e15:.1f} fF", flush=True)
     print(f"model: offset {comparator_offset * 1e3:.3f} mV, comparator noise {comparator_noise * 1e3:.3f} mV rms"
           f" (estimate from .noise on the input pair over a {window * 1e9:.2f} ns integration, latch phase left out),"
           f" kT/C {params.ktc(params.total_p) * 1e3:.3f} mV rms a side", flush=True)
-    print(f"model: top-plate charge a cycle at {offsets[0]:+.2f} V from Vcm {leak_p[0] * 1e15:.3f} fC and"
-          f" {leak_n[0] * 1e15:.3f} fC, at {offsets[-1]:+.2f} V {leak_p[-1] * 1e15:.3f} fC and"
-          f" {leak_n[-1] * 1e15:.3f} fC", flush=True)
+    if with_leakage:
+        print(f"model: top-plate charge a cycle at {offsets[0]:+.2f} V from Vcm {leak_p[0] * 1e15:.3f} fC and"
+              f" {leak_n[0] * 1e15:.3f} fC, at {offsets[-1]:+.2f} V {leak_p[-1] * 1e15:.3f} fC and"
+              f" {leak_n[-1] * 1e15:.3f} fC", flush=True)
+    else:
+        print("model: top-plate leakage left out", flush=True)
     return params
 
 

@@ -396,3 +396,37 @@ def test_leakage_counts_each_cycle():
         # Bit 8 decides after 1.5 cycles
         shift = (code_edges(params)[255] - code_edges(base)[255]) / LSB
         assert shift == pytest.approx(sign * 0.2 * 1.5 / 9.5, abs=0.005)
+
+
+def block_results(monkeypatch, leakage_runs):
+    """Stand the block decks in with fixed results, and count the leakage deck's runs."""
+    caps = ideal().caps_p
+    monkeypatch.setenv("SIGNOFF_TEMP", "70")
+    monkeypatch.setenv("SIGNOFF_VREF", "1.0")
+    monkeypatch.setattr(blocks, "capacitances", lambda: (caps, caps.copy(), 90e-15, 91e-15))
+    monkeypatch.setattr(blocks, "offset", lambda: -0.4e-3)
+    monkeypatch.setattr(blocks, "noise", lambda: (0.17e-3, 1.6e-9))
+
+    def leakage(total_p, total_n):
+        leakage_runs.append((total_p, total_n))
+        return np.array([-0.5, 0.5]), np.array([0.2e-15, -0.1e-15]), np.array([0.1e-15, -0.2e-15])
+    monkeypatch.setattr(blocks, "leakage", leakage)
+
+
+def test_parameters_with_leakage(monkeypatch):
+    runs = []
+    block_results(monkeypatch, runs)
+    params = blocks.parameters()
+    assert len(runs) == 1 and runs[0][0] == pytest.approx(params.total_p)
+    assert params.leak_p[0] == pytest.approx(0.2e-15) and params.leak_n[-1] == pytest.approx(-0.2e-15)
+    assert params.offset == pytest.approx(-0.4e-3) and params.parasitic_n == pytest.approx(91e-15)
+
+
+def test_parameters_without_leakage_skip_its_deck(monkeypatch):
+    runs = []
+    block_results(monkeypatch, runs)
+    params = blocks.parameters(with_leakage=False)
+    assert runs == []
+    assert np.all(params.leak_p == 0) and np.all(params.leak_n == 0)
+    assert params.drift(0.4, -0.4, 9) == (0.0, 0.0)
+    assert params.comparator_noise == pytest.approx(0.17e-3) and params.temp_c == 70
