@@ -29,22 +29,40 @@ all: rtl layout
 	$(call minutes,$(CONVERTER_RUN),10,signoff sim $(CONFIG) converter --corner typical)
 	@cat $(BUILD)/signoff/sar_adc.sim.converter/spec/converter/typical/post.log
 
-# Convert three DC points with the example deck in plain ngspice
+# Convert three single inputs with the example deck in plain ngspice
 # ngspice reads no title line in an included file, so a block netlist's
 # leading title becomes a comment in the gathered copy. ngspice hands
 # sim_args to Icarus in lower case and with $ROOT unexpanded, so a link
-# named $root in the run folder leads to the project.
+# named $root in the run folder leads to the project. The comparator's
+# extracted netlist comes from the comparator's sign-off run.
 EXAMPLE := $(BUILD)/example
-EXAMPLE_BLOCKS := comparator vcm_gen cdac bp_switch bp_driver top_switch
-EXAMPLE_RUN := example deck, three DC points at typical (tt, 1.2 V, 27 C) in plain ngspice
+EXAMPLE_CORNER ?= typical
+EXAMPLE_BLOCKS := spice/vcm_gen.spice spice/cdac.spice spice/bp_switch.spice spice/bp_driver.spice spice/top_switch.spice
+EXTRACTED_COMPARATOR := $(BUILD)/signoff/comparator/netlists/comparator.spice
+EXAMPLE_RUN := example deck, three single conversions at $(EXAMPLE_CORNER) in plain ngspice
+MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+corner_typical := mos_tt res_typ cap_typ 27 1.2
+corner_slow := mos_ss res_wcs cap_wcs 0 1.08
+corner_fast := mos_ff res_bcs cap_bcs 70 1.32
+EXAMPLE_SETTING = $(or $(corner_$(EXAMPLE_CORNER)),$(error EXAMPLE_CORNER is typical, slow or fast))
 
-example: rtl
+$(EXTRACTED_COMPARATOR): $(BUILD)/layout/comparator.gds spice/comparator.spice
+	signoff run signoff/comparator.toml
+
+example: rtl $(EXTRACTED_COMPARATOR)
 	mkdir -p $(EXAMPLE)
-	for block in $(EXAMPLE_BLOCKS); do sed '1{/^[*.]/!s/^/* /}' spice/$$block.spice; done > $(EXAMPLE)/blocks.spice
+	for netlist in $(EXTRACTED_COMPARATOR) $(EXAMPLE_BLOCKS); do sed '1{/^[*.]/!s/^/* /}' $$netlist; done > $(EXAMPLE)/blocks.spice
+	set -- $(EXAMPLE_SETTING); { \
+	  echo "* Corner $(EXAMPLE_CORNER), written by make example"; \
+	  echo ".lib $(MODELS)/cornerMOSlv.lib $$1"; \
+	  echo ".lib $(MODELS)/cornerRES.lib $$2"; \
+	  echo ".lib $(MODELS)/cornerCAP.lib $$3"; \
+	  echo ".temp $$4"; \
+	  echo ".param vdd=$$5"; } > $(EXAMPLE)/corner.spice
 	{ echo "set num_threads=1"; for model in $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $$model"; done; } > $(EXAMPLE)/.spiceinit
 	ln -sfn $(CURDIR) '$(EXAMPLE)/$$root'
 	rm -f $(EXAMPLE)/example.txt
-	$(call minutes,$(EXAMPLE_RUN),5,\
+	$(call minutes,$(EXAMPLE_RUN),6,\
 	  cd $(EXAMPLE) && ROOT=$(CURDIR) SPICE_USERINIT_DIR=. ngspice -b $(CURDIR)/examples/sar_adc_example.sp > ngspice.log 2>&1)
 	@! grep -iE "error|unable to open|mismatched|too small" $(EXAMPLE)/ngspice.log
 	$(PYTHON) -m examples.example_post $(EXAMPLE)/example.txt

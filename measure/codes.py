@@ -44,6 +44,14 @@ def logic_level(values, vdd, what):
     return high.astype(int)
 
 
+def word_at(table, vdd, when):
+    """The code on DOUT8 to DOUT0 at a time."""
+    time = signal(table, "time")
+    bits = [logic_level(value_at(time, signal(table, f"v(d{bit})"), when), vdd, f"d{bit}")[0]
+            for bit in range(BITS - 1, -1, -1)]
+    return int("".join(map(str, bits)), 2)
+
+
 def conversions(table, vref, vdd, top_enable="v(xadc.xcore.top_en)", input_name="v(vdiff_s)"):
     """Every conversion in the table, in order.
 
@@ -59,9 +67,7 @@ def conversions(table, vref, vdd, top_enable="v(xadc.xcore.top_en)", input_name=
         if not earlier.size or ready - earlier[-1] > 12 * PERIOD:
             raise WaveformError(f"VALID at {ready * 1e6:.3f} us has no sampling instant within a conversion before it")
         instant = earlier[-1]
-        bits = [logic_level(value_at(time, signal(table, f"v(d{bit})"), ready + READ_DELAY), vdd, f"d{bit}")[0]
-                for bit in range(BITS - 1, -1, -1)]
-        code = int("".join(map(str, bits)), 2)
+        code = word_at(table, vdd, ready + READ_DELAY)
         volts = float(value_at(time, signal(table, input_name), instant)[0])
         found.append(Conversion(instant, ready, volts / lsb_of(vref), code, ideal_code(volts, vref)))
     return found
