@@ -175,12 +175,46 @@ With PD high the VCM generator opens its divider and bias branches and
 pulls VCM to VSS, the comparator sits in reset with no tail current, every
 bottom plate is held at VSS with the drivers' enable pmos off, and every
 switch is open except the top switches. A conversion in progress is
-abandoned and VALID never flags it. DOUT keeps the last result.
+abandoned and VALID never flags it. DOUT keeps the last result until the
+next VALID or RST_N.
 
 PD enters a two-stage synchroniser whose stages are set asynchronously, so
 a PD pulse shorter than a cycle still restarts the whole wake-up sequence.
 Once the synchronised PD falls, the controller samples for six cycles
-instead of two while VCM comes up, then converts as usual.
+instead of two while VCM comes up, then converts as usual. The release of
+RST_N with PD low starts the same sequence.
+
+.. list-table:: Timing after PD falls, counted in rising edges of CLK
+   :header-rows: 1
+
+   * - Event
+     - Rising edge after PD falls
+     - Time after PD falls at 1.2 MHz
+   * - first sampling instant (top switches open)
+     - 8th
+     - 5.83 us to 6.67 us
+   * - first VALID, DOUT holds the first code
+     - 18th
+     - 14.17 us to 15.00 us
+   * - end of that VALID, take DOUT here
+     - 19th
+     - 15.00 us to 15.83 us
+   * - each later VALID in continuous conversion
+     - 18th + 12 k
+     -
+
+If PD falls a fraction f of a period after a rising edge, the nth edge
+comes (n - f) periods later, which gives the ranges above. The first stage
+is set asynchronously and released by the clock, so a release that falls
+within the flip-flop's recovery time of an edge may be counted from the
+next edge, one period later.
+
+PD may rise at any time. It clears VALID at once through the synchroniser's
+asynchronous set, and it never changes DOUT. To read every result of
+single conversions, raise PD at or after the rising edge that ends VALID
+(the 19th), take DOUT at that edge, and note that DOUT stays valid while
+the macro is powered down. If PD rises while VALID is high, the VALID pulse
+is cut short but DOUT still holds the code.
 
 .. list-table:: Wake-up after PD release (schematic, extracted comparator)
    :header-rows: 1
@@ -189,14 +223,6 @@ instead of two while VCM comes up, then converts as usual.
      - Typical
      - Slow
      - Fast
-   * - release to the first sampling instant
-     - 6.17 us to 6.59 us
-     - 6.17 us to 6.59 us
-     - 6.17 us to 6.59 us
-   * - release to the first VALID
-     - 14.50 us to 14.92 us
-     - 14.50 us to 14.92 us
-     - 14.50 us to 14.92 us
    * - VCM error at the first sampling instant
      - -0.25 mV to -0.26 mV
      - -0.05 mV to -0.06 mV
@@ -206,24 +232,31 @@ instead of two while VCM comes up, then converts as usual.
      - 0
      - 0
 
-The ranges cover four releases, 0.1 and 0.6 of a cycle after a rising edge
-of CLK, in the wake-up bench of the clean-clone CI run of commit
-``fa1a3a5``. The waveform below is the first release of the same bench
-on the same circuits, from ``make plots``. The
-specification's limit is 10 us from release to the first conversion within
-2 LSB of a settled one. The wake-up row under Electrical characteristics
-counts to that conversion's sampling instant, and its code reaches DOUT
-with the first VALID ten cycles (8.33 us) later. At the first sampling
-instant VCM is within 0.1 LSB
-of its settled value and the first code equals the settled one at every
-corner, so the six-cycle hold leaves 3.4 us of the limit unused and VCM
-settled well before it ends.
+The figures cover four releases, 0.1 and 0.6 of a cycle after a rising
+edge of CLK, in the wake-up bench of the clean-clone CI run of commit
+``50b7e6f``, where each release is followed by its first conversion and one
+settled conversion. The waveform below is the first release of the
+wake-up bench at commit ``fa1a3a5``, from ``make plots``, which released
+PD at the same instant on the same circuits.
+The specification's limit is 10 us from release to the first conversion
+within 2 LSB of a settled one, and the wake-up row under Electrical
+characteristics counts to that conversion's sampling instant. At the first
+sampling instant VCM is within 0.1 LSB of its settled value and the first
+code equals the settled one at every corner, so the six-cycle hold leaves
+about 3.4 us of the limit unused.
+
+The power-down current is measured from reset and again 10 us to 20 us
+after PD rises following a conversion, and the electrical table gives the
+larger. In the first microseconds after a conversion the VREF current is
+higher, by about 0.5 nA at 2 us and 0.1 nA at 10 us at typical and slow,
+because the drivers' inner nodes that sat at VREF leak back slowly, so the
+figure holds from 10 us after PD rises.
 
 .. figure:: wakeup.png
 
    VCM, top_en (solid) and VALID (dashed) after the first PD release at each
    corner, traces set apart by 1.5 V (schematic with the extracted
-   comparator, wake-up bench of ``make plots``).
+   comparator, wake-up bench of ``make plots`` at commit ``fa1a3a5``).
 
 Electrical characteristics
 --------------------------
@@ -231,7 +264,7 @@ Electrical characteristics
 Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with wcs passives; fast
 is ff, 1.32 V, 70 C with bcs passives. VREF is 1.0 V at every corner. The
 figures come from the run of ``.ci/run`` on a clean clone of commit
-``fa1a3a5`` unless the row names another run.
+``50b7e6f`` unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -245,7 +278,7 @@ figures come from the run of ``.ci/run`` on a clean clone of commit
      - Source
    * - SNDR, -1 dBFS, 100 kS/s, worst of 20 mismatch samples
      - ≥ 50 dB (slow, 70 C), ≥ 53 dB (typical, stretch)
-     - 54.27 dB
+     - 54.28 dB
      - 54.27 dB at 70 C
      -
      - model, comparator noise an estimate from .noise
@@ -280,11 +313,12 @@ figures come from the run of ``.ci/run`` on a clean clone of commit
      -
      -
      - schematic, extracted comparator
-   * - power-down current, AVDD and VREF
+   * - power-down current, AVDD and VREF, the larger of from reset and
+       10 us to 20 us after a conversion
      - ≤ 50 nA (≤ 10 nA at typical, stretch)
-     - 0.64 nA
-     - 0.087 nA
-     - 9.82 nA (26.9 nA at 1.08 V)
+     - 0.711 nA
+     - 0.172 nA
+     - 9.88 nA (26.9 nA at 1.08 V)
      - schematic, extracted comparator
    * - wake-up, release to the first sampling instant whose code is
        within 2 LSB
@@ -387,9 +421,11 @@ Input beyond full scale
   switches' junctions, and that was not simulated.
 
 Power-down use
-  Between samples you can hold PD high. A single conversion then needs
-  14.5 us to 14.9 us of PD low from release to the first VALID, and the
-  power-down current at typical is 0.64 nA.
+  Between samples you can hold PD high. A single conversion then needs PD
+  low from its release to the rising edge that ends its first VALID, and
+  DOUT holds the code while PD is high (Power-down and wake-up).
+  ``make example`` runs three such conversions. The power-down current at
+  typical is 0.711 nA after a conversion and 0.642 nA from reset.
 
 Stopped or slow clock
   The top plates float from the sampling instant until the bit-0 decision,
@@ -453,9 +489,15 @@ A deck that instantiates the macro needs the following.
      - written by ``make rtl`` (Icarus Verilog 13) from ``rtl/sar_ctrl.sv``,
        loaded by d_cosim with ngspice's ``ivlng`` library
    * - block netlists
-     - ``spice/comparator.spice``, ``vcm_gen.spice``, ``cdac.spice``,
-       ``bp_switch.spice``, ``bp_driver.spice``, ``top_switch.spice``
+     - ``spice/vcm_gen.spice``, ``cdac.spice``, ``bp_switch.spice``,
+       ``bp_driver.spice``, ``top_switch.spice``
      - instantiated by ``sar_core`` but not included by it
+   * - comparator, extracted
+     - ``build/signoff/comparator/netlists/comparator.spice``
+     - written by ``signoff run signoff/comparator.toml`` (Magic,
+       capacitance only) from the drawn comparator. Its subcircuit has the
+       schematic's name and ports, so include it in place of
+       ``spice/comparator.spice``. Every figure of this datasheet uses it.
    * - standard cells
      - ``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice``
      - sg13g2_buf_1 and sg13g2_buf_2
@@ -464,23 +506,27 @@ A deck that instantiates the macro needs the following.
        ``$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models``
      - sections mos_tt, res_typ and cap_typ at typical, mos_ss, res_wcs and
        cap_wcs at slow, mos_ff, res_bcs and cap_bcs at fast
-   * - OSDI models
-     - ``$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi``
-     - loaded by ngspice's ``osdi`` command in a ``.spiceinit``, before the
-       deck is read
+   * - ``.spiceinit``
+     - the folder you start ngspice from
+     - ``set num_threads=1`` and one ``osdi`` line for each file of
+       ``$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi``. ngspice reads it
+       before the deck (from that folder, from ``$SPICE_USERINIT_DIR`` or
+       from your home folder).
+   * - ``$root``
+     - a link in the folder you start ngspice from
+     - a link named ``$root``, in lower case, to the project's root (see
+       below)
    * - ``$ROOT``
      - environment
-     - the project's root, used in the include lines and the controller's path
+     - the project's root, used in the include lines
    * - ``vdd``
      - ``.param``
-     - logic level of the bridges, equal to DVDD
-   * - ``vref``
-     - ``.param``
-     - the benches' reference source (``benches/include/supplies.spice``)
-       at 1.0 V, not read by the macro itself
+     - logic level of the bridges and the hold sources, equal to DVDD. The
+       macro reads no other parameter: VREF is a port, and the benches'
+       ``vref`` parameter only sets their own reference source.
    * - options
      - ``.options method=gear reltol=1e-4 rshunt=1e13 itl1=1000 pivtol=1e-18 pivrel=1e-6``
-     - the sign-off's settings, with one ngspice thread a run
+     - the sign-off's settings
    * - ``.ic``
      - ``v(xadc.xcore.cmp_q)=0 v(xadc.xcore.cmp_qb)={vdd}``
      - holds the comparator's SR latch low while the transient's operating
@@ -493,15 +539,16 @@ A deck that instantiates the macro needs the following.
        their reset levels for the first 2 ns, because the co-simulated
        controller drives every output low at the operating point
 
-ngspice expands ``$ROOT`` from the environment in an include line, but it
-hands the d_cosim model's ``sim_args`` to Icarus unexpanded and in lower
-case. The sign-off replaces that path itself. In a deck of your own, either
-write the absolute path of ``sar_ctrl.vvp`` there in lower case, or run
-ngspice from a folder that holds a link named ``$root`` to the project, as
-``make example`` does. ngspice also reads no title line in an included
-file, and ``spice/comparator.spice`` begins with one, so ``make example``
-gathers the six block netlists into ``build/example/blocks.spice`` with that
-line turned into a comment.
+You never edit ``sar_adc.spice`` to find the controller. It names the
+controller as ``$ROOT/build/rtl/sar_ctrl.vvp`` in the d_cosim model's
+``sim_args``, which ngspice hands to Icarus unexpanded and in lower case,
+so the path resolves through a link named ``$root`` in the folder that
+ngspice starts from (``ln -s /path/to/project '$root'``). The sign-off
+replaces that path itself. ngspice also reads no title line in an
+included file, and ``spice/vcm_gen.spice`` and the others begin with one,
+so ``make example`` gathers the extracted comparator and the five block
+netlists into ``build/example/blocks.spice`` with those lines turned into
+comments.
 
 Pins in simulation
 ~~~~~~~~~~~~~~~~~~
@@ -571,24 +618,28 @@ crosses vdd/2, so a simulation will not catch a pulse shorter than these.
 Example deck
 ~~~~~~~~~~~~
 
-``examples/sar_adc_example.sp`` is a deck to start from. It loads the kit's
-typical models and cells, includes the macro and the benches' supply,
-input, control and output-load files, and converts three DC inputs of
--187, 6 and 174 LSB, each in the middle of a code. Run it with
-``make example``, which builds the controller, gathers the block netlists,
-writes a ``.spiceinit`` that loads the OSDI models and sets one thread, and
-runs the deck in ``build/example``. It prints each code with its ideal
-value and fails unless all three are exact. The deck lives in
-``examples/`` rather than ``benches/`` because it loads the kit itself and
-runs in plain ngspice, while the sign-off supplies the models and cells of
-every deck in ``benches/``.
+``examples/sar_adc_example.sp`` is a deck to start from. It includes the
+kit's models and cells for one corner, the macro and the benches' supply,
+input, control and output-load files, and makes three single conversions
+of -187, 6 and 174 LSB, each in the middle of a code, with PD high between
+them. PD falls 0.3 of a cycle after a rising edge, DOUT is taken at the
+19th rising edge, PD rises 0.3 of a cycle later and stays high for four
+cycles while the next input is applied. Run it with ``make example``
+(``EXAMPLE_CORNER=slow`` or ``fast`` for the other corners), which builds
+the controller, runs the comparator's sign-off for its extracted netlist,
+gathers the block netlists, writes ``corner.spice``, a ``.spiceinit`` and
+the ``$root`` link, and runs the deck in ``build/example``. It prints each
+code with its ideal value and the code that DOUT still holds just before
+the next release, and fails unless all three codes are exact and held.
+The deck lives in ``examples/`` rather than ``benches/`` because it loads
+the kit itself and runs in plain ngspice, while the sign-off supplies the
+models and cells of every deck in ``benches/``.
 
-In the run of ``make example`` made for this section (schematic, with the
-comparator's schematic rather than its extracted netlist, tt, 1.2 V, 27 C),
-the codes were 68, 261 and 429, each equal to the ideal code, in 3.1 min
-of CPU with the options above and the controller's reset levels held at
-the operating point, which converged through gmin stepping. An earlier
-run, without ``itl1=1000``, took 4.7 min.
+In the run of ``make example EXAMPLE_CORNER=slow`` made for this section
+(ss, 1.08 V, 0 C, wcs passives, schematic with the extracted comparator)
+the codes were 68, 261 and 429, each equal to the ideal code and each held
+through the power-down that followed, in 6.4 min of wall time on one
+thread.
 
 What is not verified
 --------------------
@@ -604,8 +655,9 @@ What is not verified
 * The model has no tracking, aperture or settling terms. Its top-plate
   leakage comes from a deck of the converter's own top-plate netlist. The
   charge that a far top plate loses in one conversion was measured on
-  transistors at -0.002 LSB, -0.004 LSB and 0.059 LSB (typical, slow,
-  fast).
+  transistors at -0.003 LSB, -0.005 LSB and 0.054 LSB (typical, slow,
+  fast). The model's SNDR rows leave that leakage out, since it moves
+  their SNDR by at most 0.02 dB.
 * The transistor benches start from an operating point that ngspice
   reached without its transient fallback. They hold the controller's
   outputs at its reset levels for the first 2 ns, because the

@@ -11,11 +11,12 @@ Runs are named by the command that made them, for example
 ``signoff sim signoff/sar_adc.toml converter --corner typical``. The run
 folders are ``build/signoff/sar_adc.sim.BENCH/spec/BENCH/CORNER``.
 
-Conversion time on transistors
-------------------------------
+CI time
+-------
 
-One run of the converter bench (97.2 us of simulated time, a wake-up and
-nine conversions) took 7 min 52 s of CPU time at typical
+On the first cut, with the schematic comparator, one run of the converter
+bench (97.2 us of simulated time, a wake-up and nine conversions) took
+7 min 52 s of CPU time at typical
 (``signoff sim signoff/sar_adc.toml converter --corner typical``, one
 thread). That is about 50 s of CPU a conversion, so a conversion costs
 about 8 % more than the plan's table assumed for the converter bench (6 min
@@ -105,6 +106,176 @@ The clean-clone run of ``.ci/run`` at commit ``d483a1d`` then took 25 min
 5 s of wall time on 8 cores with nothing else running: 21.9 min for the
 converter's rows, 2.6 min for its three planted faults, and the rest for
 the installs, the tests and the comparator's configuration.
+
+The clean-clone run of ``fa1a3a5`` took 38 min 11 s of wall time on
+8 cores and 13100 s of CPU. ``signoff run`` spent 1823 s on the
+converter's rows, led by the wake-up bench (about 21 min with eight runs
+at once), and 429 s on its planted faults. The run of ``5392038``, before
+the controller's reset levels and the pivot settings, took 35 min 34 s on
+the same machine and 12232 s of CPU, and that of ``6ccf1c3``, without
+``itl1=1000`` as well, 70 min 45 s on an earlier machine, whose wake-up
+decks at fast and slow took 36.5 min and 38.2 min when run by hand there
+against about 19 min to 22 min on the later one, so most of that
+difference was the machine. The converter's configuration doubles every
+bench's time-out (``patience = 2``) since then. Without the node shunt the
+converter deck at fast took the same CPU as at the chosen setting (601 s
+and 599 s), while reltol = 1e-5 took 1.7 times as long on the residue
+deck. The clean-clone run of ``8a442a2`` used about 12,100 s of CPU.
+
+CI within 9,000 s of CPU
+  A machine may have two cores, where 12,100 s of CPU is about 100 minutes
+  against CI's 120, so CI's CPU is held at or below 9,000 s. Every case of
+  every bench is kept, and the conversions that tested nothing new were
+  removed:
+
+  * The wake-up bench simulated 209 us, four or five conversions after
+    each of its four releases. Each release now keeps its first conversion
+    and one settled conversion, whose code the first is compared with,
+    and PD is held 1 us instead of 4 us before the later releases, since
+    the clamp takes VCM within 1 uV of VSS in 0.5 us at typical and slow
+    (0.001 mV before each release either way). The deck ends at 114 us.
+  * The DC sweep, the agreement bench, the sine and the residue each began
+    with a wake-up conversion that nothing judged. The first conversion
+    after reset is now judged, with its input applied from the start, so
+    the DC sweep and the agreement bench convert 8 times instead of 9, the
+    sine 16 instead of 17 (the same 16 phases of one period) and the
+    residue once instead of twice.
+  * The model's SNDR bench no longer runs the leakage deck, three quarters
+    of its CPU (Error and noise model).
+  * The power-down bench now also converts once (Power-down current after
+    a conversion), which adds about 90 s a run, and its planted fault runs
+    on the low-supply row only.
+
+  At typical, one run each on this machine (``signoff sim``, user time):
+  the wake-up deck 1583 s before and 919 s after, the residue 222 s and
+  116 s, and the converter deck 1135 s (9 conversions) and 1037 s
+  (8 conversions) with the machine more loaded for the second. Every
+  figure stayed: the DC sweep and sine codes, 3.356 uW, a wake-up of
+  6.586 us with VCM errors of -0.256 mV and -0.056 mV at typical and slow,
+  and the agreement at typical. The residue, whose conversion now starts
+  from reset instead of after a zero-input conversion, moved from -0.0016,
+  -0.0043 and 0.0587 LSB to -0.0034, -0.0053 and 0.0540 LSB, and at fast
+  one tighter setting (reltol = 1e-5) read 0.0595 LSB, 0.0055 LSB away, a
+  thirty-fifth of its margin (``signoff sim`` on a scratch copy of the
+  configuration, 200 s against 116 s of CPU).
+
+  The clock-stop deck also converts a zero input before the conversion
+  under test. It was left as it is, because its 15 us stop reads 1 LSB
+  against a 1 LSB row (drift 1.165 LSB) and the case would start from
+  another state, and the make target's sweep of stops would move with it.
+
+  The clean-clone run of ``.ci/run`` at commit ``50b7e6f`` (empty HOME,
+  nothing else running) ended green with both configurations at ``SIGNOFF
+  PASS`` in 40 min 6 s of wall time on 8 cores, and used 15,026 s of CPU
+  (14,953 s user and 73 s system, from ``/usr/bin/time -v`` and the run's
+  own ``times``). That is above the 9,000 s, so ``ci_cpu`` stands in
+  ``signoff/pending``. The table gives each bench's wall time from
+  ``python3 tools/run_times.py build/signoff/sar_adc``, from the creation of
+  each run's log to its last file. Each run is one thread, and no more ran
+  at once than there are cores, so each is close to its CPU time, with
+  about eight at once for most of the run.
+
+  .. list-table:: Run times in the clean-clone CI run of ``50b7e6f``
+     :header-rows: 1
+
+     * - Bench
+       - Runs
+       - Minutes in all
+       - Each run (minutes)
+     * - wakeup
+       - 3
+       - 52.9
+       - typical 17.5, slow 18.1, fast 17.3
+     * - converter
+       - 3
+       - 50.7
+       - typical 16.6, slow 17.6, fast 16.5
+     * - model_agreement
+       - 3
+       - 49.8
+       - typical 16.4, slow 17.2, fast 16.2
+     * - sine
+       - 1
+       - 31.3
+       - typical 31.3
+     * - comparator_offset
+       - 90
+       - 13.6
+       - 0.1 to 0.2 (30 samples at each corner)
+     * - powerdown
+       - 4
+       - 12.2
+       - typical 3.0, slow 3.3, fast 2.9, fast at 1.08 V 2.9
+     * - model_sndr
+       - 40
+       - 11.0
+       - 0.2 to 0.4 (20 samples at slow, 70 C and 20 at typical)
+     * - pd_pulse
+       - 1
+       - 7.4
+       - typical 7.4
+     * - residue
+       - 3
+       - 7.2
+       - 2.4 at each corner
+     * - clock_stop
+       - 1
+       - 4.6
+       - fast 4.6
+     * - flow, comparator_delay, vcm_loop, logic
+       - 6
+       - 2.0
+       - flow 1.5, comparator_delay 0.4, the rest under 0.1
+     * - fault cdac_bit6_short (model_sndr)
+       - 20
+       - 5.4
+       - 0.2 to 0.3
+     * - fault divider_switch_polarity (powerdown)
+       - 1
+       - 2.6
+       - fast at 1.08 V 2.6
+     * - fault bottom_switch_edge (logic)
+       - 1
+       - 0.0
+       -
+     * - comparator.toml (delay, rule check, layout fault)
+       - 3
+       - 0.5
+       -
+
+  The runs add up to 251 min (15,050 s) of wall time, a little more than
+  the whole run's CPU, since a run's wall time includes its waits.
+  The wake-up, DC sweep, agreement and sine decks alone took 185 min
+  (11,100 s), more than the 9,000 s by themselves, and every case in them
+  is one that a row judges. On this machine a conversion of the whole
+  converter costs about 110 s of CPU alone and 140 s with eight runs at
+  once. The residue deck of ``8a442a2`` took 222 s of CPU here against
+  171 s on the machine of Converged figures, so that machine would run
+  the same CI in about 11,500 s, still above the limit.
+
+  Three attempts are recorded. The conversions that tested nothing new
+  were removed (above), which took the wake-up deck from 1583 s to 919 s
+  and the residue from 222 s to 116 s at typical. The SNDR bench left
+  the leakage deck out, which took a model run from 62 s to about 16 s.
+  The settings below were tried for a cheaper conversion and none gave
+  one. Two further cuts would keep every case: the residue could be read
+  from the DC sweep's first conversion, which is the same conversion at
+  -231 LSB, and the wake-up bench could compare the first code after its
+  second and fourth releases with the settled code after the first and
+  third, at the same input. Together they would save about 1,000 s, and
+  the run would stay above 9,000 s.
+
+  Settings that left the conversion's cost where it was (the residue deck
+  at typical, one conversion, 117 s of CPU alone): a maximum step of
+  100 ns instead of 20 ns (1092 s against 1135 s for the converter deck),
+  ``trtol=14``, ``maxord=3``, both together, ``itl4=30`` and ``itl4=60``
+  (113 s to 124 s), and KLU in place of Sparse on the leakage deck (56 s
+  against 50 s). ngspice's accounting put 118 s of the 137 s into loading
+  the devices' equations, 28,342 Newton iterations over 9,650 time points,
+  with about 250 points after each rising clock edge and 400 after each
+  falling one, where the drivers and the comparator switch. Eight of
+  these decks at once took 144 s to 152 s each against 117 s alone, and
+  four at once 132 s.
 
 Comparator offset over 300 samples
 ----------------------------------
@@ -328,6 +499,140 @@ the differential. A fixed delay costs no SNDR. The differential spread of
 3.3 ns at slow is about 0.03 LSB at the steepest point of a -1 dBFS
 6.25 kHz sine (an estimate, not a run).
 
+Power-down current after a conversion
+-------------------------------------
+
+The power-down bench first measured only a macro that had never woken. A
+deck that powered the macro down after a conversion read more at slow,
+0.48 nA from 1.5 us to 4 us after PD rose against 0.09 nA, with the VREF
+share still falling 5 us later. Hand decks split VREF and AVDD into each
+block's branches with 0 V sources (``signoff sim`` decks of the power-down
+bench, copied, at every corner and at ff, 70 C, 1.08 V) and found the
+carrier.
+
+Each bottom-plate driver has a node between its two pull-up pmos. When PD
+rises every driver input goes high, and on the drivers whose plate was at
+VREF the input pmos' channel charge and the input edge push that node
+0.15 V to 0.23 V above VREF (0.05 V at ff, 70 C, 1.08 V). For every bit
+exactly one side sits at VREF, so this happens on 20 drivers whatever the
+code. The node holds about 10 fF, half of it junction to the VREF n-well,
+and it leaks back only through the off pmos. Its subthreshold current
+falls exponentially with the node's voltage, so the node decays
+logarithmically and the extra VREF current falls as a / (t + t0) with no
+single time constant. The VCM generator's tail node, left at 0.84 V to
+0.94 V, carries 5 % to 10 % of the excess from AVDD in the same way.
+
+.. list-table:: Extra power-down current after a conversion (schematic, extracted comparator)
+   :header-rows: 1
+
+   * - Corner
+     - a
+     - t0
+     - 2 us after PD
+     - 10 us
+     - 20 us
+   * - typical
+     - 1.05 nA us
+     - 0.05 us
+     - 0.52 nA
+     - 0.10 nA
+     - 0.05 nA
+   * - slow
+     - 1.28 nA us
+     - 0.68 us
+     - 0.47 nA
+     - 0.12 nA
+     - 0.06 nA
+
+At fast the excess is 0.06 nA by 10 us. At ff, 70 C, 1.08 V the nodes that
+sat low charge up within 6 us to 8 us, and the total first dips 1.2 nA
+below the reset figure and is back within 0.1 nA by 5 us. At fast the
+comparator's AVDD current also creeps up by about 0.1 nA over 50 us
+(1 % of the figure), which was not traced to a node.
+
+The powerdown bench now measures both states in one run. PD is high from
+reset and ``idd_reset_na`` is averaged over 1 us to 3 us, where the
+current is already flat because the operating point is the power-down
+state. PD is then released, the controller converts once, and PD rises in
+cycle 1 after the first VALID. ``idd_after_na`` is averaged from 10 us to
+20 us after PD rises, where the average lies less than 0.1 nA above the
+value it falls toward at every corner, and the rows read the larger of the
+two as ``idd_na``. The step went from 5 ns to 20 ns, which moved the reset
+figure by at most 1.5 % (0.0874 nA to 0.0860 nA at slow). A run takes
+about 150 s of CPU against 60 s before, so the divider fault, which fails
+every power-down row, is now planted on the low-supply row alone, one run
+instead of three.
+
+.. list-table:: Power-down current, AVDD and VREF, one run each (schematic, extracted comparator)
+   :header-rows: 1
+
+   * - Corner
+     - From reset
+     - 10 us to 20 us after a conversion
+   * - typical
+     - 0.642 nA
+     - 0.711 nA
+   * - slow
+     - 0.086 nA
+     - 0.172 nA
+   * - fast
+     - 9.82 nA
+     - 9.88 nA
+   * - ff, 70 C, 1.08 V
+     - 26.90 nA
+     - 26.86 nA
+
+(``signoff sim signoff/sar_adc.toml powerdown --corner CORNER``, with
+``--at vdd=1.08`` for the last line.) With the divider fault planted in a
+copy the bench read 446 nA at typical.
+
+The VCM generator's rhigh in power-down
+---------------------------------------
+
+With PD high the operating point at ss, 1.08 V, 0 C once printed "V(i1,c)
+voltage is greater than specified by vmax" for the VCM generator's rhigh
+resistors. The kit's rhigh is r3_cmc, whose c terminal is the body (VSS
+here) and whose i1 and i2 are the ends behind the end resistances. The
+warning fires when an end lies further than vmax from the body, and the
+kit's model card leaves vmax at the Verilog-A default of 9.9e9 V. Every
+instance printed one line for each end, and every line came before
+"Starting dynamic gmin stepping": a failed first Newton solve passed
+through an iterate beyond 9.9e9 V, and gmin stepping then converged.
+Whether it prints depends on the deck's first iterates, so the old bench
+printed six lines at typical and none at slow, and a deck with the
+schematic comparator at slow printed six.
+
+.. list-table:: Resistor ends in power-down, block operating points
+   :header-rows: 1
+
+   * - Corner
+     - rtop (divhigh, mid)
+     - rbottom (mid, VSS)
+     - rbias (bias, biaslow)
+   * - slow
+     - 0.62 uV, 0.32 uV
+     - 0.32 uV, 0 V
+     - 1.0800 V, 1.0800 V
+   * - typical
+     - 2.9 uV, 1.5 uV
+     - 1.5 uV, 0 V
+     - 1.2000 V, 1.1999 V
+   * - fast
+     - 17 uV, 8.7 uV
+     - 8.7 uV, 0 V
+     - 1.3200 V, 1.3197 V
+   * - ff, 70 C, 1.08 V
+     - 0.55 mV, 0.28 mV
+     - 0.28 mV, 0 V
+     - 1.0800 V, 1.0797 V
+
+The largest end-to-body voltage in power-down is rbias at AVDD, with no
+current in it. A scratch copy of the kit's model folder with vmax set to
+1.0 V warned on rbias alone, and with 1.4 V warned on nothing. The
+SG13G2 process specification (Rhigh section) gives no voltage rating for
+rhigh, only a current density of at most 0.6 mA/um, against 1.6 uA/um in
+rbias in operation. The bias is therefore left as it is.
+
 Error and noise model
 ---------------------
 
@@ -418,6 +723,15 @@ slow is 4.3 dB above the 50 dB limit. Without the noise draws the same
 parameters gave 54.41 dB to 55.01 dB at slow, 70 C, and an ideal 9-bit
 converter gives 54.94 dB at -1 dBFS, so the capacitor mismatch costs up to
 about half a dB on the worst sample and the noise about 0.15 dB.
+
+The SNDR bench leaves out the top-plate leakage and does not simulate its
+deck, which took three quarters of each run's CPU (48 s of 62 s at slow,
+70 C). The agreement and records benches keep it. Replayed from the block
+decks of eight mismatch samples at slow, 70 C and four at typical, with
+the same noise draws, the SNDR with and without the leakage differed by
+-0.006 dB to +0.009 dB at slow, 70 C and by -0.010 dB to +0.017 dB at
+typical (``signoff sim`` of a scratch bench that ran the block decks of
+``model.blocks.parameters``, then the model on their logs).
 
 The make target ``model-records`` writes the records that CI does not run.
 At slow, 70 C, the largest DNL was 0.080 LSB on mismatch sample 1 and

@@ -391,3 +391,86 @@ the model, the controller's flow and the datasheet.
      - ``model_agreement`` with 3 samples at slow, 70 C, at the 1e12 shunt
        because the chosen setting finds no operating point there (every
        point within 1 LSB; 1, 8 and 1 points differ), design notes.
+
+Review of the top plates' charge and the integrator's view
+----------------------------------------------------------
+
+The converter was run again from a clean clone once every deck reached its
+operating point directly, its configuration, pending list, macro netlist and
+wake-up waveforms were read, and an integrator's deck was written from the
+documents alone. Two checks held: the model against the transistors at
+eight inputs 0.15 LSB from code edges at fast, and the residue at fast at
+reltol = 1e-5. The findings below were then fixed or covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - K1
+     - The clean-clone CI run used about 12,100 s to 13,100 s of CPU, 109
+       minutes of a two-core machine against CI's 120, before the arrays
+       add their extractions. The wake-up bench simulated 209 us and
+       twenty conversions for four releases.
+     - high
+     - Every conversion that tested nothing new was removed, with every
+       case kept: the wake-up bench keeps each release's first and one
+       settled conversion (114 us), the DC sweep, the agreement bench, the
+       sine and the residue judge the first conversion after reset, and
+       the model's SNDR bench no longer runs the leakage deck, which moves
+       its SNDR by at most 0.02 dB. The run is still above 9,000 s of CPU
+       on this machine, so that figure stays pending.
+     - The clean-clone CI run of ``50b7e6f``: 15,026 s of CPU, each bench's
+       time at each corner in the design notes (CI time).
+   * - K2
+     - After a wake and a conversion the power-down current at slow read
+       0.48 nA 1.5 us to 4 us after PD rose against 0.09 nA for a macro
+       that never woke, and the VREF share was still falling.
+     - medium
+     - Traced to the node between each driver's two pull-up pmos, kicked
+       above VREF on the 20 drivers at VREF when PD rises and leaking back
+       as about 1/t. The powerdown bench measures from reset and 10 us to
+       20 us after a conversion, and the rows read the larger. The
+       datasheet says from when the figure holds.
+     - ``powerdown`` at every corner and at ff, 70 C, 1.08 V in the CI run
+       of ``50b7e6f``; the branch currents in the design notes (Power-down
+       current after a conversion).
+   * - K3
+     - The datasheet gave 14.50 us to 14.92 us to the first VALID for two
+       release phases, the documents said nothing of PD while VALID is
+       high, listed only schematic netlists, asked for an edit of the
+       macro's file to find the controller and disagreed on ``vref``.
+     - medium
+     - The datasheet states the timing once, by edges and microseconds
+       over every phase, the rule for PD, VALID and DOUT, the extracted
+       comparator's netlist and the command that writes it, the ``$root``
+       link that needs no edit and where the ``.spiceinit`` sits. The
+       macro reads only ``vdd``, and the README says so.
+     - ``make example EXAMPLE_CORNER=slow``: three single conversions
+       with PD high between them, on the extracted comparator, every code
+       exact and held by DOUT through power-down.
+   * - K4
+     - With PD high at ss, 1.08 V, 0 C the operating point printed
+       "V(i1,c) voltage is greater than specified by vmax" for the VCM
+       generator's rhigh resistors.
+     - low
+     - None needed. The warnings come from one failed first Newton
+       iterate before gmin stepping, and the kit leaves vmax at 9.9e9 V.
+       At the solution every resistor end lies within 1.32 V of its body,
+       and the kit gives no voltage rating for rhigh.
+     - Block operating points at every corner and a scratch copy of the
+       models with vmax at 1.0 V and 1.4 V (design notes, The VCM
+       generator's rhigh in power-down).
+   * - K5
+     - The README carried the history of the simulator settings and of
+       CI's time across five commits, which hid the macro's figures.
+     - low
+     - That history moved to the design notes (Simulator setting and the
+       top plates' charge, CI time). The README gives the macro, its
+       results with the run that made them, the build and test commands
+       and the files.
+     - Read.

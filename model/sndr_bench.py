@@ -13,8 +13,8 @@ NOISE_SEED = 9001
 
 def main():
     # Leave out the top-plate leakage
-    # It moved the SNDR of this record by at most 0.002 dB at slow, 70 C and
-    # at fast, and its deck took three quarters of each run's CPU.
+    # It moved this SNDR by at most 0.01 dB at slow, 70 C and 0.02 dB at
+    # typical, either way, and its deck took three quarters of a run's CPU.
     params = blocks.parameters(with_leakage=False)
     sample = int(os.environ.get("SIGNOFF_SEED") or 0)
     rng = np.random.default_rng([NOISE_SEED, sample])

@@ -83,3 +83,13 @@ def test_missing_file_fails(tmp_path):
 def test_main_exits_nonzero_on_missing_folder(tmp_path, capsys):
     assert run_times.main([str(tmp_path / "nothing")]) == 2
     assert "run_times failed" in capsys.readouterr().err
+
+
+def test_fault_log_over_its_runs_is_skipped(tmp_path):
+    make_run(tmp_path / "faults/short/run/spec/model_sndr/slow_sample_1", "command.log", 20)
+    make_run(tmp_path / "faults/short/run/spec/model_sndr/slow_sample_2", "command.log", 40)
+    (tmp_path / "faults/short/run.log").write_text("fault run\n")
+    found = run_times.runs(tmp_path)
+    assert [(bench, run) for bench, run, _ in found] == [("faults/short/run/spec/model_sndr", "slow_sample_1"),
+                                                         ("faults/short/run/spec/model_sndr", "slow_sample_2")]
+    assert run_times.table(found)[-1].split()[1:] == ["2", "1.0"]

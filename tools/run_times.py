@@ -46,9 +46,12 @@ def runs(top):
     top = Path(top)
     if not top.is_dir():
         raise TimesError(f"{top}: no such folder")
+    folders = sorted({path.parent for name in LOGS for path in top.rglob(name)})
     found = []
-    for log in sorted(path for name in LOGS for path in top.rglob(name)):
-        folder = log.parent
+    for folder in folders:
+        # Skip a planted fault's own log, which spans the runs below it
+        if any(other != folder and other.is_relative_to(folder) for other in folders):
+            continue
         parts = folder.relative_to(top).parts
         if len(parts) < 2:
             raise TimesError(f"{folder}: not a bench's run folder")

@@ -30,40 +30,34 @@ sg13g2_buf_2.
 
 The comparator is drawn (`layout/comparator.py`) and every converter and
 comparator bench simulates its extracted netlist (capacitance only). The
-other blocks are simulated from the schematic, in ngspice with the kit's
+other blocks are simulated from their schematics, in ngspice with the kit's
 models, junction areas on every transistor and estimated wire loads, the
 controller running in d_cosim under Icarus. The limits are the
 specification's, except the rows marked as the project's own.
 
 The figures come from one run of `.ci/run` on a clean clone of commit
-`fa1a3a5`, whose `signoff run signoff/sar_adc.toml` and
+`50b7e6f`, whose `signoff run signoff/sar_adc.toml` and
 `signoff run signoff/comparator.toml` simulated each bench at each corner
 (typical: tt, 1.2 V, 27 °C; slow: ss, 1.08 V, 0 °C, wcs passives; fast: ff,
 1.32 V, 70 °C, bcs passives). Both configurations ended `SIGNOFF PASS`
-(the comparator DRC clean and its LVS a match, 41 devices). `.ci/run`
-took 38 min 11 s of wall time on 8 cores. Every deck reached its
-operating point without ngspice's transient fallback: the macro's
-simulation netlist holds the controller's outputs at their reset levels
-through the operating point, since the co-simulated controller drives
-every output low there, the comparator's SR latch is held low with an
-`.ic`, and the options add `itl1=1000 pivtol=1e-18 pivrel=1e-6`.
+(the comparator DRC clean and its LVS a match, 41 devices).
 
 | row | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|
 | code error, 8-point DC sweep at mid-code inputs (`converter`) | ≤ 1 LSB | 0 LSB | 0 LSB | 0 LSB | schematic, extracted comparator |
 | code error, 16 conversions of a -1 dBFS 6.25 kHz sine (`sine`) | ≤ 1 LSB | 1 LSB | | | schematic, extracted comparator |
-| analog power at 100 kS/s, AVDD and VREF (`converter`) | ≤ 10 µW | 3.36 µW | | | schematic, extracted comparator |
-| power-down current, AVDD and VREF (`powerdown`) | ≤ 50 nA (stretch ≤ 10 nA at typical) | 0.64 nA | 0.087 nA | 9.82 nA | schematic, extracted comparator |
-| power-down current at ff, 70 °C, 1.08 V (`powerdown`, own row) | ≤ 50 nA | | | 26.9 nA | schematic, extracted comparator |
+| analog power at 100 kS/s, AVDD and VREF (`converter`) | ≤ 10 µW | 3.356 µW | | | schematic, extracted comparator |
+| power-down current, AVDD and VREF, the larger of from reset and 10 µs to 20 µs after a conversion (`powerdown`) | ≤ 50 nA (stretch ≤ 10 nA at typical) | 0.711 nA | 0.172 nA | 9.88 nA | schematic, extracted comparator |
+| the same at ff, 70 °C, 1.08 V (`powerdown`, own row) | ≤ 50 nA | | | 26.9 nA | schematic, extracted comparator |
 | wake-up, release to the first sampling instant whose code is within 2 LSB (`wakeup`) | ≤ 10 µs | 6.59 µs | 6.59 µs | 6.59 µs | schematic, extracted comparator |
 | VCM error at the first sampling instant after release (`wakeup`) | ± 20 mV (plan) | -0.26 mV | -0.06 mV | -0.34 mV | schematic, extracted comparator |
 | comparator offset, \|mean\| + 3σ of 30 samples (`comparator_offset`) | ≤ 12 mV | 3.45 mV | 3.46 mV | 3.46 mV | extracted |
 | comparator decision at 2 mV (`comparator_delay`) | ≤ 20 ns | | 4.88 ns | | extracted |
 | Vcm loop phase margin, worse load (`vcm_loop`) | ≥ 60° | 74.9° | 77.3° | 73.0° | schematic |
-| charge lost from a far top plate, one conversion at -231 LSB (`residue`, own row) | ± 0.25 LSB | -0.002 LSB | -0.004 LSB | 0.059 LSB | schematic, extracted comparator |
+| charge lost from a far top plate, one conversion at -231 LSB (`residue`, own row) | ± 0.25 LSB | -0.003 LSB | -0.005 LSB | 0.054 LSB | schematic, extracted comparator |
 | PD pulse in cycle 1 and PD mid-conversion: bad flagged codes (`pd_pulse`, own row) | 0 | 0 | | | schematic, extracted comparator |
 | LU.b and wide-metal spacing violations (`rule_check`, own rows) | 0 | 0 and 0 | | | layout |
-| SNDR, -1 dBFS 6.27 kHz sine, worst of 20 mismatch samples (`model_sndr`) | ≥ 50 dB at slow, 70 °C (stretch ≥ 53 dB at typical) | 54.27 dB | 54.27 dB at 70 °C | | model, comparator noise an estimate from .noise |
+| SNDR, -1 dBFS 6.27 kHz sine, worst of 20 mismatch samples (`model_sndr`) | ≥ 50 dB at slow, 70 °C (stretch ≥ 53 dB at typical) | 54.28 dB | 54.27 dB at 70 °C | | model, comparator noise an estimate from .noise |
 | model code less transistor code, 8 inputs a quarter LSB from an edge (`model_agreement`) | ≤ 1 LSB | 0 LSB | 0 LSB | 0 LSB | model and schematic, extracted comparator |
 | points of those 8 whose codes differ (`model_agreement`, own row, without mismatch) | 0 | 0 | 0 | 0 | model and schematic, extracted comparator |
 | code less ideal after a 15 µs clock stop in cycle 3 at -250 LSB (`clock_stop`, own row) | ≤ 1 LSB | | | 1 LSB | schematic, extracted comparator, no node shunt |
@@ -72,68 +66,42 @@ every output low there, the comparator's SR latch is held low with an
 | controller setup and hold slack, slow and fast Liberty (`flow`) | ≥ 0 ns | | 28.87 ns, 0.271 ns | 29.53 ns, 0.114 ns | routed, OpenRCX wiring |
 
 A code error counts whole codes at mid-code inputs, so 1 means the input
-moved more than half an LSB. The sine's two misses, at ±62.67 LSB, lie
+moved more than half an LSB. Every bench judges the first conversion after
+reset as well as the later ones. The sine's misses, at ±62.67 LSB, lie
 within 0.17 LSB of a code edge where the sine is steepest, and fit the
-aperture delay below.
-
-The comparator has a self-timed reset: it returns to reset a few gate
-delays after each decision, so its input pair no longer sits in inversion
-with a gate on a far top plate. Every converter bench runs at
-`method=gear reltol=1e-4 rshunt=1e13 itl1=1000 pivtol=1e-18 pivrel=1e-6`.
-The earlier `rshunt=1e12` put 1 Tohm on the inner node of each of the
-1024 cap_cmim units, 1.95 Gohm on each top plate, and that shunt drained
-0.5 nA from a high plate and most of the charge that the residue bench read at fast. At the present setting the
-input pair's gate current is nearly all of the residue that is left at
-fast. One tighter setting moved each figure by less than a tenth of its
-margin: without the shunt the residue read -0.007 LSB, -0.017 LSB and
-0.052 LSB (typical, slow, fast) against -0.002 LSB, -0.004 LSB and
-0.059 LSB, and no code of the DC sweep or the agreement bench at fast
-moved. Without `itl1=1000` the typical decks fell back to
-ngspice's transient operating point, and the residue there read 0.113 LSB:
-the start, not the tolerance, moved it (design notes,
-Simulator setting and the top plates' charge). The drawn comparator is
-27.1 µm × 20.6 µm (558 µm²) with 95.7 fF of wiring in the same CI run.
+comparator's aperture delay. The comparator has a self-timed reset, so
+its input pair no longer sits in inversion with a gate on a far top plate.
+Every converter bench runs at `method=gear reltol=1e-4 rshunt=1e13
+itl1=1000 pivtol=1e-18 pivrel=1e-6`, and the residue, the figure that
+rests most on a fraction of an LSB of charge, read 0.054 LSB at fast and
+0.0595 LSB at reltol = 1e-5 (design notes, CI time). The drawn comparator is 27.1 µm × 20.6 µm (558 µm²).
 
 ![comparator layout](doc/comparator_layout.png)
 
-These figures come from runs outside CI, recorded in the design notes with
-the command that made each, and made before the configuration added
-`itl1=1000` and the controller's reset levels at the operating point:
-the aperture delay (differential, 16.6 ns at typical, 112 ns at slow,
-6.3 ns at fast, varying by at most 3.3 ns over the input range), the
-blocks' benches at seven crossings of the ranges
-(`make crossings`, every row met), the DC sweep at ff, 70 °C, 1.08 V and with
-three mismatch samples at typical (`make mismatch`, all codes exact), and the
-comparator's offset terms (`make latch-terms`, latch term 0.47 mV to 0.66 mV).
-The 30 fixed seeds of the offset row happen to draw a small input-pair
-mismatch on the extracted netlist: runs on other seeds put the offset sigma
-near 1.45 mV, about 20 % above the row's 1.08 mV to 1.10 mV (design notes,
-Offset of the extracted comparator). The converter's DC sweep at ss,
-1.08 V, 70 °C, where the deck found no operating point before, converged
-at the present setting and read every code exact at 2.47 µW (schematic,
-extracted comparator;
-`signoff sim signoff/sar_adc.toml converter --corner slow --at temp=70`,
-654 s of CPU).
-
 The numpy model (`model/`) converts with the charge equations of both
 arrays and takes each bit group's capacitance, the top-plate loads, the
-comparator's offset, its noise and the top plates' leakage from block
-simulations at the corner and mismatch sample of each run. Its leakage deck
-runs the converter's own top-plate netlist, stepped through conversion
-frames. Its comparator noise, 0.14 mV to 0.20 mV rms, is an estimate from
-.noise on the input pair over its integration window, since ngspice has no
-periodic noise analysis. `signoff/pending`, which CI prints, lists what is
-still open: the capacitor arrays are not drawn yet.
+comparator's offset and its noise from block simulations at the corner and
+mismatch sample of each run, and the agreement bench adds the top plates'
+leakage from a deck of the converter's own top-plate netlist. The
+comparator noise is an estimate from .noise on the input pair over its
+integration window, since ngspice has no periodic noise analysis.
 
-A clock that stops inside a conversion lets the floating top plates leak.
-At fast, a 15 µs stop in cycle 3 at -250 LSB, where the plates hold the
-largest residue tested, kept the code within 1 LSB, and the row
-`clock_stop_code` holds that case; a steady clock down to 100 kHz did too
-(datasheet, Stopped or slow clock).
+The design notes record the runs made outside CI, each with its command:
+the aperture delay, the blocks' benches at seven crossings of the ranges
+(`make crossings`), three mismatch samples of the whole converter
+(`make mismatch`), the comparator's offset terms (`make latch-terms`), the
+clock-stop sweep (`make clock-stop`) and the model's records
+(`make model-records`). A clock that stops inside a conversion lets the
+floating top plates leak, and the datasheet gives the longest stop and the
+lowest clock rate that keep the code within 1 LSB.
+
+`signoff/pending`, which CI prints, lists what is still open: the
+capacitor arrays are not drawn yet, and CI's CPU is above the 9,000 s that
+the plan holds it to.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide to
-the macro: ports, timing, power-down and wake-up, the electrical table and
-application notes.
+the macro: ports, timing, power-down and wake-up, the electrical table,
+application notes and integration.
 
 ## Ports
 
@@ -147,25 +115,29 @@ application notes.
 | CLK | in | DVDD | 1.2 MHz |
 | RST_N | in | DVDD | asynchronous reset, restarts the wake-up sequence |
 | PD | in | DVDD | power-down, active high |
-| DOUT8 to DOUT0 | out | DVDD | offset binary, DOUT8 the MSB, loaded at cycle 0 |
+| DOUT8 to DOUT0 | out | DVDD | offset binary, DOUT8 the MSB, loaded at cycle 0, held through power-down |
 | VALID | out | DVDD | high for one cycle with each new result |
 
-After PD falls (or RST_N rises) the controller samples for six cycles, so
-the first sampling instant comes about 6.7 µs after release and the first
-VALID, which flags that conversion's code, about 15 µs after it. A
-conversion in progress when PD rises is abandoned, and VALID never flags
-it.
+The datasheet's Power-down and wake-up section gives the timing after PD
+falls in rising edges of CLK and the rule for raising PD after a
+conversion.
 
-To instantiate the macro in ngspice, include `benches/include/sar_adc.spice`
-and place the subcircuit `sar_adc` with its ports in this order: VINP, VINN,
-VREF, AVDD, DVDD, VSS, CLK, RST_N, PD, DOUT8 to DOUT0, VALID. It needs the
-controller built by `make rtl` (`build/rtl/sar_ctrl.vvp`, run by d_cosim
-under Icarus), the six block netlists of `spice/`, the kit's sg13g2_stdcell
-netlist, MOS, resistor and capacitor models and OSDI files, and the
-parameters `vdd` (equal to DVDD) and `vref`. The datasheet's Integration
-section lists each file, the options and the pins' source impedances,
-edges and loads, and the shortest RST_N pulse, and `examples/` holds a
-deck that `make example` runs.
+## Using the macro
+
+Include `benches/include/sar_adc.spice` and place the subcircuit `sar_adc`
+with its ports in this order: VINP, VINN, VREF, AVDD, DVDD, VSS, CLK,
+RST_N, PD, DOUT8 to DOUT0, VALID. The deck also needs the controller built
+by `make rtl`, the five block netlists of `spice/` other than the
+comparator, the comparator's extracted netlist that
+`signoff run signoff/comparator.toml` writes to
+`build/signoff/comparator/netlists/comparator.spice`, the kit's
+sg13g2_stdcell netlist and device models, and the parameter `vdd`, equal
+to DVDD. The macro reads no other parameter. Start ngspice in a folder
+that holds a `.spiceinit` with `set num_threads=1` and the kit's OSDI
+files, and a link named `$root` to this project, through which the macro
+finds the controller without any edit of its file. `make example` does all
+of this, and the datasheet's Integration section lists each file, the
+options and the pins' conditions.
 
 ## Building and testing
 
@@ -180,8 +152,8 @@ Yosys (read_slang built in), and Python 3 with numpy and pytest.
 
 | command | what it does |
 |---|---|
-| `make` | builds the controller and the comparator's layout and runs the converter's DC sweep at typical, printing each code (about 10 min, with a line each minute) |
-| `make example` | the example deck in plain ngspice (datasheet, Integration): three DC points at typical, printing each code and its ideal value, in 3 to 5 min |
+| `make` | builds the controller and the comparator's layout and runs the converter's DC sweep at typical, printing each code (about 20 min, with a line each minute) |
+| `make example` | the example deck in plain ngspice (datasheet, Integration): three single conversions with power-down between them, at `EXAMPLE_CORNER` (typical, slow or fast), printing each code, its ideal value and the code held through power-down, in about 7 min |
 | `make test` | the test command of CI: builds the controller and the layout, runs the controller's Icarus test and the pytest tests, then `signoff run` on `signoff/sar_adc.toml` and `signoff/comparator.toml`, and prints `signoff/pending` |
 | `make rtl-test` | the controller test with an ideal comparator |
 | `make layout` | draws the comparator into `build/layout/comparator.gds` |
@@ -195,25 +167,15 @@ Yosys (read_slang built in), and Python 3 with numpy and pytest.
 | `make model-records` | the model's DNL and INL over every code, SNDR over input frequency and one spectrum, at slow and 70 °C |
 | `make plots` | the datasheet's curves (needs matplotlib): the records above, both SNDR rows' 20 samples and the wake-up bench at each corner |
 | `signoff sim signoff/sar_adc.toml BENCH --corner typical` | one bench at one corner while you design |
+| `python3 tools/run_times.py build/signoff/sar_adc` | each bench's run time at each corner and sample, from a signoff output folder |
 
 `.ci/run` installs what CI needs (Debian's make, patch and python3-venv,
-numpy, pytest and klayout from PyPI into `build/venv`) and calls
-`make test`. It checks that OpenROAD, Yosys and `$FLOW_HOME` are there but
-does not install them. A whole run on a clean clone of `fa1a3a5` took
-38 min 11 s of wall time on 8 cores (13100 s of CPU); `signoff run` spent
-1823 s on the converter's rows, led by the wake-up bench (about 21 min
-with eight runs at once), and 429 s on its planted faults. The run of
-`5392038`, before the controller's reset levels and the pivot settings
-(below), took 35 min 34 s on the same machine, and that of `6ccf1c3`,
-without `itl1=1000` as well, 70 min 45 s on an earlier machine, whose
-wake-up decks at fast and slow took 36.5 min and 38.2 min when run by
-hand there against about 19 min to 22 min here, so most of that
-difference is the machine. The converter's configuration doubles every
-bench's time-out (`patience = 2`), since the wake-up bench took 37 min to
-44 min on that machine against its 40-minute time-out. No shunt costs
-the same CPU as the present setting (601 s and 599 s for the converter
-deck at fast, earlier runs), while reltol = 1e-5 took 1.7 times as long
-on the residue deck in the runs of the design notes.
+numpy, pytest and klayout from PyPI into `build/venv`), calls `make test`
+and prints the CPU time of the whole run. It checks that OpenROAD, Yosys
+and `$FLOW_HOME` are there but does not install them. The run of `50b7e6f`
+took 40 min 6 s of wall time and 15,026 s of CPU on 8 cores. The design notes
+(CI time) give each bench's time at each corner and the CPU of earlier
+runs.
 
 ## Files
 
@@ -229,5 +191,5 @@ on the residue deck in the runs of the design notes.
 | `signoff/` | the converter's and the comparator's configurations, the locked limits and the list of open items |
 | `tests/` | pytest and Icarus tests, and the planted faults (two circuit faults, a layout fault and a logic fault) |
 | `examples/` | a deck that instantiates the macro in plain ngspice, with its post script |
-| `tools/` | the capacitor array's netlist writer, the once-off corner runs and the datasheet's plot script |
+| `tools/` | the capacitor array's netlist writer, the once-off corner runs, the datasheet's plot script and the run-time table |
 | `doc/` | the datasheet, the design review table and the design notes |
