@@ -258,12 +258,14 @@ CI within 9,000 s of CPU
   and the residue from 222 s to 116 s at typical. The SNDR bench left
   the leakage deck out, which took a model run from 62 s to about 16 s.
   The settings below were tried for a cheaper conversion and none gave
-  one. Two further cuts would keep every case: the residue could be read
-  from the DC sweep's first conversion, which is the same conversion at
-  -231 LSB, and the wake-up bench could compare the first code after its
-  second and fourth releases with the settled code after the first and
-  third, at the same input. Together they would save about 1,000 s, and
-  the run would stay above 9,000 s.
+  one. Two further cuts were not taken. The residue could be read from the
+  DC sweep's first conversion, the same conversion at -231 LSB, which
+  would save the residue bench's 430 s. The wake-up bench could compare
+  the first code after its second and fourth releases with the settled
+  code of the first and third at the same input, which would save about
+  800 s, but those releases would then have no settled conversion of
+  their own after them. With both the run would still take about
+  13,800 s.
 
   Settings that left the conversion's cost where it was (the residue deck
   at typical, one conversion, 117 s of CPU alone): a maximum step of
