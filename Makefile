@@ -33,12 +33,13 @@ all: rtl layout
 # ngspice reads no title line in an included file, so a block netlist's
 # leading title becomes a comment in the gathered copy. ngspice hands
 # sim_args to Icarus in lower case and with $ROOT unexpanded, so a link
-# named $root in the run folder leads to the project. The comparator's
-# extracted netlist comes from the comparator's sign-off run.
+# named $root in the run folder leads to the project. The comparator's and
+# the arrays' extracted netlists come from their own sign-off runs.
 EXAMPLE := $(BUILD)/example
 EXAMPLE_CORNER ?= typical
-EXAMPLE_BLOCKS := spice/vcm_gen.spice spice/cdac.spice spice/bp_switch.spice spice/bp_driver.spice spice/top_switch.spice
+EXAMPLE_BLOCKS := spice/vcm_gen.spice spice/bp_switch.spice spice/bp_driver.spice spice/top_switch.spice
 EXTRACTED_COMPARATOR := $(BUILD)/signoff/comparator/netlists/comparator.spice
+EXTRACTED_CDAC := $(BUILD)/signoff/cdac/netlists/cdac.spice
 EXAMPLE_RUN := example deck, three single conversions at $(EXAMPLE_CORNER) in plain ngspice
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 corner_typical := mos_tt res_typ cap_typ 27 1.2
@@ -49,9 +50,12 @@ EXAMPLE_SETTING = $(or $(corner_$(EXAMPLE_CORNER)),$(error EXAMPLE_CORNER is typ
 $(EXTRACTED_COMPARATOR): $(BUILD)/layout/comparator.gds spice/comparator.spice
 	signoff run signoff/comparator.toml
 
-example: rtl $(EXTRACTED_COMPARATOR)
+$(EXTRACTED_CDAC): $(BUILD)/layout/cdac.gds spice/cdac.spice
+	signoff run signoff/cdac.toml
+
+example: rtl $(EXTRACTED_COMPARATOR) $(EXTRACTED_CDAC)
 	mkdir -p $(EXAMPLE)
-	for netlist in $(EXTRACTED_COMPARATOR) $(EXAMPLE_BLOCKS); do sed '1{/^[*.]/!s/^/* /}' $$netlist; done > $(EXAMPLE)/blocks.spice
+	for netlist in $(EXTRACTED_COMPARATOR) $(EXTRACTED_CDAC) $(EXAMPLE_BLOCKS); do sed '1{/^[*.]/!s/^/* /}' $$netlist; done > $(EXAMPLE)/blocks.spice
 	set -- $(EXAMPLE_SETTING); { \
 	  echo "* Corner $(EXAMPLE_CORNER), written by make example"; \
 	  echo ".lib $(MODELS)/cornerMOSlv.lib $$1"; \
@@ -78,16 +82,21 @@ $(BUILD)/rtl/sar_ctrl.vvp: rtl/sar_ctrl.sv
 cdac:
 	$(PYTHON) tools/gen_cdac.py
 
-# Draw the comparator
-layout: $(BUILD)/layout/comparator.gds
+# Draw the comparator and the capacitor array
+layout: $(BUILD)/layout/comparator.gds $(BUILD)/layout/cdac.gds
 
 $(BUILD)/layout/comparator.gds: layout/comparator.py
 	mkdir -p $(BUILD)/layout
 	$(PYTHON_EXE) layout/comparator.py $@
 
-# Picture of the comparator for the docs
-layout-png: $(BUILD)/layout/comparator.gds
-	$(PYTHON_EXE) layout/plot_layout.py $< doc/comparator_layout.png
+$(BUILD)/layout/cdac.gds: layout/cdac.py tools/gen_cdac.py
+	mkdir -p $(BUILD)/layout
+	$(PYTHON_EXE) layout/cdac.py $@
+
+# Pictures of the drawn blocks for the docs
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_layout.py $(BUILD)/layout/comparator.gds doc/comparator_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py $(BUILD)/layout/cdac.gds doc/cdac_layout.png
 
 # Test the controller with an ideal comparator
 rtl-test: $(BUILD)/rtl/sar_ctrl_tb.vvp
@@ -108,6 +117,7 @@ test: rtl rtl-test pytest layout signoff
 signoff: rtl layout
 	signoff run $(CONFIG)
 	signoff run signoff/comparator.toml
+	signoff run signoff/cdac.toml
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
@@ -169,6 +179,7 @@ plots: rtl layout model-records
 	$(PYTHON) tools/datasheet_plots.py --records $(BUILD)/records/linearity/spec/model_records/slow_temp_70.0_sample_1 \
 		--sndr $(BUILD)/records/sndr --wakeup $(BUILD)/records/wakeup/spec/wakeup
 	$(PYTHON_EXE) layout/plot_layout.py $(BUILD)/layout/comparator.gds doc/comparator_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py $(BUILD)/layout/cdac.gds doc/cdac_layout.png
 
 clean:
 	rm -rf $(BUILD)

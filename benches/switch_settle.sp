@@ -50,7 +50,7 @@ RAREST arest_in arest_a 50
 XBAREST A_REST arest_a DVDD 0 sg13g2_buf_2
 
 * Place one side's array
-XCDAC TOP B8 B7 B6 B5 B4 B3 B2 B1 B0 BD cdac
+XCDAC TOP B8 B7 B6 B5 B4 B3 B2 B1 B0 BD 0 cdac
 
 * Load the top plate with the comparator input and wiring (estimate)
 CTOPLOAD TOP 0 50f
@@ -113,7 +113,7 @@ XR8_6 RIN RB8 REP_EN REP_EN_B AVDD 0 bp_switch
 XR8_7 RIN RB8 REP_EN REP_EN_B AVDD 0 bp_switch
 XRDRV rep_a8 REP_EN_B REP_EN RB8 VREF 0 bp_driver
 VREPA8 rep_a8 0 0
-XRCDAC rhold RB8 rhold rhold rhold rhold rhold rhold rhold rhold rhold cdac
+XRCDAC rhold RB8 rhold rhold rhold rhold rhold rhold rhold rhold rhold 0 cdac
 
 .control
 save v(TOP) v(B8) v(INP) v(RB8) v(RIN)

@@ -23,7 +23,7 @@ LAYERS = {
     "TopMetal2": (134, 0),
 }
 
-# A layout without these is not a block of this kit, so it is refused rather than judged empty.
+# A layout without these is refused rather than judged empty, unless --require names other layers.
 REQUIRED = ("Activ", "Metal1")
 
 LUB_DISTANCE_UM = 20.0
@@ -74,7 +74,7 @@ def load(path, top_name):
     return layout, tops[0]
 
 
-def read_layers(layout, top):
+def read_layers(layout, top, required=REQUIRED):
     # Flatten every layer, reading an absent one as empty
     regions = {}
     for name, (number, datatype) in LAYERS.items():
@@ -84,11 +84,11 @@ def read_layers(layout, top):
         regions[name] = region
 
     # Refuse a layout that lacks a required layer
-    missing = [name for name in REQUIRED if regions[name].is_empty()]
+    missing = [name for name in required if regions[name].is_empty()]
     if missing:
         needed = ", ".join(f"{name} {LAYERS[name][0]}/{LAYERS[name][1]}" for name in missing)
         raise CheckError(f"layout holds no {needed}")
-    absent = [name for name in LAYERS if name not in REQUIRED and regions[name].is_empty()]
+    absent = [name for name in LAYERS if name not in required and regions[name].is_empty()]
     if absent:
         progress(f"absent, read as empty: {', '.join(absent)}")
     return regions
@@ -129,6 +129,11 @@ def uncovered(nplus, ties, radius):
 
 
 def check_lub(regions, dbu):
+    # Skip LU.b without Activ
+    if regions["Activ"].is_empty():
+        progress("LU.b: the layout holds no Activ, so no N+ area to measure")
+        return None, 0
+
     # Derive N+ active and substrate ties as the kit's deck does
     extent = db.Region(regions["Activ"].bbox())
     substrate = extent - regions["NWell"] - regions["PWell.block"]
@@ -230,13 +235,18 @@ def check_netlist(path, cell_name):
     progress(f"netlist {path} holds {cell_name}")
 
 
-def run(path, top_name, netlist=None):
+def run(path, top_name, netlist=None, required=REQUIRED):
+    # Refuse an unknown layer name
+    unknown = [name for name in required if name not in LAYERS]
+    if unknown:
+        raise CheckError(f"unknown layer {', '.join(unknown)} in --require, the layers known are {', '.join(LAYERS)}")
+
     layout, top = load(path, top_name)
     dbu = layout.dbu
     progress(f"read {path}, top cell {top.name}, database unit {dbu} um")
     if netlist is not None:
         check_netlist(netlist, top.name)
-    regions = read_layers(layout, top)
+    regions = read_layers(layout, top, required)
 
     figures = []
     lub_worst, lub_violations = check_lub(regions, dbu)
@@ -265,10 +275,12 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("--top", help="top cell, where the GDS holds more than one")
     parser.add_argument("--netlist", help="netlist of the cell, which must hold the top cell as a subcircuit")
+    parser.add_argument("--require", nargs="+", default=list(REQUIRED), metavar="LAYER",
+                        help=f"drawing layers the layout must hold (default {' '.join(REQUIRED)})")
     arguments = parser.parse_args(argv)
 
     try:
-        figures = run(arguments.gds, arguments.top, arguments.netlist)
+        figures = run(arguments.gds, arguments.top, arguments.netlist, tuple(arguments.require))
     except CheckError as error:
         print(f"rule_check: error: {error}", file=sys.stderr, flush=True)
         return 1

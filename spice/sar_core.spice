@@ -53,8 +53,8 @@ xtopn TOPN VCM TOP_EN TOP_EN_B AVDD VSS top_switch
 xcmp TOPN TOPP CMP_CLK CMP_Q CMP_QB AVDD VSS comparator
 
 * Capacitor arrays
-xcdacp TOPP BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BPD cdac
-xcdacn TOPN BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 BND cdac
+xcdacp TOPP BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BPD VSS cdac
+xcdacn TOPN BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 BND VSS cdac
 
 * P-side sampling switches
 * One switch serves at most 32 units, so every bit tracks with the same time constant.
@@ -173,31 +173,32 @@ xdec_dvdd2 DVDD VSS cap_cmim w=40u l=40u
 xdec_dvdd3 DVDD VSS cap_cmim w=40u l=40u
 
 * Estimated wire loads
-* Top plates carry the array's top-plate routing and the comparator's inputs.
-cw_topp TOPP VSS 40f
-cw_topn TOPN VSS 40f
+* The arrays' extracted netlists hold their own top plates and the bottom-plate
+* lines inside them. What is left is the route from each array to the comparator
+* and top switch, and from each array's lower edge to its switches and drivers.
+cw_topp TOPP VSS 10f
+cw_topn TOPN VSS 10f
 cw_vcm VCM VSS 30f
-* Bottom plates, 5 fF plus about 0.25 fF a unit of routing
-cw_bp8 BP8 VSS 69f
-cw_bp7 BP7 VSS 37f
-cw_bp6 BP6 VSS 21f
-cw_bp5 BP5 VSS 13f
-cw_bp4 BP4 VSS 9f
-cw_bp3 BP3 VSS 7f
-cw_bp2 BP2 VSS 6f
-cw_bp1 BP1 VSS 5.5f
-cw_bp0 BP0 VSS 5.25f
-cw_bpd BPD VSS 5.25f
-cw_bn8 BN8 VSS 69f
-cw_bn7 BN7 VSS 37f
-cw_bn6 BN6 VSS 21f
-cw_bn5 BN5 VSS 13f
-cw_bn4 BN4 VSS 9f
-cw_bn3 BN3 VSS 7f
-cw_bn2 BN2 VSS 6f
-cw_bn1 BN1 VSS 5.5f
-cw_bn0 BN0 VSS 5.25f
-cw_bnd BND VSS 5.25f
+cw_bp8 BP8 VSS 5f
+cw_bp7 BP7 VSS 5f
+cw_bp6 BP6 VSS 5f
+cw_bp5 BP5 VSS 5f
+cw_bp4 BP4 VSS 5f
+cw_bp3 BP3 VSS 5f
+cw_bp2 BP2 VSS 5f
+cw_bp1 BP1 VSS 5f
+cw_bp0 BP0 VSS 5f
+cw_bpd BPD VSS 5f
+cw_bn8 BN8 VSS 5f
+cw_bn7 BN7 VSS 5f
+cw_bn6 BN6 VSS 5f
+cw_bn5 BN5 VSS 5f
+cw_bn4 BN4 VSS 5f
+cw_bn3 BN3 VSS 5f
+cw_bn2 BN2 VSS 5f
+cw_bn1 BN1 VSS 5f
+cw_bn0 BN0 VSS 5f
+cw_bnd BND VSS 5f
 cw_vinp VINP VSS 20f
 cw_vinn VINN VSS 20f
 * Control nets across the array

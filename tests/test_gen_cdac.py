@@ -32,20 +32,21 @@ def test_header_says_generated():
 
 def test_subcircuit_pins():
     text = gen_cdac.netlist()
-    assert ".subckt cdac TOP B8 B7 B6 B5 B4 B3 B2 B1 B0 BD\n" in text
+    assert ".subckt cdac TOP B8 B7 B6 B5 B4 B3 B2 B1 B0 BD VSS\n" in text
     assert text.rstrip().endswith(".ends cdac")
 
 
 def test_total_and_distinct(instances):
     names = [row[0] for row in instances]
-    assert len(names) == 512
-    assert len(set(names)) == 512
+    assert len(names) == 612
+    assert len(set(names)) == 612
 
 
 def test_units_per_bit(instances):
     counts = collections.Counter(row[2] for row in instances)
     expected = {f"B{bit}": 2**bit for bit in range(9)}
     expected["BD"] = 1
+    expected["VSS"] = 100
     assert counts == expected
 
 
@@ -65,4 +66,63 @@ def test_writes_file(tmp_path, capsys):
     target = tmp_path / "cdac.spice"
     assert gen_cdac.main(["-o", str(target)]) == 0
     assert target.read_text() == gen_cdac.netlist()
-    assert "512 unit capacitors" in capsys.readouterr().out
+    assert "612 unit capacitors" in capsys.readouterr().out
+
+
+def test_ring_holds_only_dummies():
+    places = gen_cdac.placement()
+    columns, rows = gen_cdac.COLUMNS + 2, gen_cdac.ROWS + 2
+    assert len(places) == columns * rows
+    for (column, row), group in places.items():
+        on_ring = column in (0, columns - 1) or row in (0, rows - 1)
+        assert (group == "VSS") == on_ring, (column, row, group)
+
+
+def centroid(group):
+    places = [place for place, name in gen_cdac.placement().items() if name == group]
+    return (sum(column for column, _ in places) / len(places), sum(row for _, row in places) / len(places))
+
+
+@pytest.mark.parametrize("group", ["B8", "B7", "B6", "B5", "B4", "B3", "B2", "B1"])
+def test_common_centroid(group):
+    middle = ((gen_cdac.COLUMNS + 1) / 2, (gen_cdac.ROWS + 1) / 2)
+    assert centroid(group) == pytest.approx(middle, abs=1e-9)
+
+
+@pytest.mark.parametrize("group", ["B4", "B3", "B2", "B1", "B0", "BD"])
+def test_small_groups_in_centre_columns(group):
+    centre = {column + 1 for column in gen_cdac.CENTRE_COLUMNS}
+    columns = {column for (column, _), name in gen_cdac.placement().items() if name == group}
+    assert columns <= centre, group
+
+
+def test_lone_units_next_to_middle():
+    middle = ((gen_cdac.COLUMNS + 1) / 2, (gen_cdac.ROWS + 1) / 2)
+    for group in ("B0", "BD"):
+        column, row = centroid(group)
+        assert abs(column - middle[0]) == 0.5 and abs(row - middle[1]) == 0.5, group
+
+
+def test_outer_columns_whole():
+    places = gen_cdac.placement()
+    for column in range(1, gen_cdac.COLUMNS + 1):
+        groups = {places[column, row] for row in range(1, gen_cdac.ROWS + 1)}
+        if column - 1 not in gen_cdac.CENTRE_COLUMNS:
+            assert len(groups) == 1, column
+
+
+def test_placement_table(capsys):
+    assert gen_cdac.main(["--placement"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == gen_cdac.ROWS + 2
+    assert lines[0] == " ".join(["."] * (gen_cdac.COLUMNS + 2))
+    # upper middle row: bit 1 on the left centre column, the dummy unit on the right
+    assert lines[gen_cdac.ROWS // 2].split()[16:18] == ["1", "D"]
+
+
+def test_summary_counts_the_placement(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(gen_cdac, "outer_group", lambda column: "B7" if column % 2 else "B8")
+    assert gen_cdac.main(["-o", str(tmp_path / "cdac.spice")]) == 0
+    out = capsys.readouterr().out
+    assert "B8  240 units" in out
+    assert "B6    0 units" in out

@@ -64,9 +64,9 @@ def parse(text):
     return figures
 
 
-def measure(tmp_path, capsys, shapes):
+def measure(tmp_path, capsys, shapes, options=()):
     path = write(tmp_path / "case.gds", shapes)
-    code = rule_check.main([str(path)])
+    code = rule_check.main([str(path)] + list(options))
     out = capsys.readouterr().out
     assert code == 0
     return parse(out)
@@ -321,6 +321,48 @@ def test_top_cell_choice(tmp_path, capsys):
     refused(capsys, [path, "--top", "absent"])
     assert rule_check.main([str(path), "--top", "other"]) == 0
     assert parse(capsys.readouterr().out)["lub_worst_um"] == pytest.approx(7.0, abs=TOLERANCE)
+
+
+# Layouts without Activ
+
+def test_metal5_only_layout(tmp_path, capsys):
+    say("checking a Metal5-only layout with --require Metal5")
+    path = write(tmp_path / "case.gds", pair(METAL5, 0.4, 0.3))
+    code = rule_check.main([str(path), "--require", "Metal5"])
+    captured = capsys.readouterr()
+    assert code == 0
+    assert "holds no Activ" in captured.err
+    figures = parse(captured.out)
+    assert "lub_worst_um" not in figures
+    assert figures["lub_violations"] == 0
+    assert figures["m2_m5_wide_space_um"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["wide_metal_worst_margin_um"] == pytest.approx(0.06, abs=1e-6)
+    assert figures["wide_metal_violations"] == 0
+
+    say("checking the same layout without --require")
+    assert "no Activ" in refused(capsys, [path])
+
+
+def test_require_unknown_layer(tmp_path, capsys):
+    say("checking --require with a layer the script does not know")
+    path = write(tmp_path / "case.gds", pair(METAL5, 0.4, 0.3))
+    assert "unknown layer Metal9" in refused(capsys, [path, "--require", "Metal5", "Metal9"])
+
+
+def test_require_missing_layer(tmp_path, capsys):
+    say("checking --require Metal4 on a layout without Metal4")
+    path = write(tmp_path / "case.gds", pair(METAL5, 0.4, 0.3))
+    assert "no Metal4" in refused(capsys, [path, "--require", "Metal4"])
+
+
+@pytest.mark.parametrize("space, violations", [(0.23, 1), (0.24, 0)])
+def test_metal5_only_wide_limit(tmp_path, capsys, space, violations):
+    say(f"checking Metal5-only wide lines {space} um apart with --require Metal5")
+    figures = measure(tmp_path, capsys, pair(METAL5, 0.4, space), ["--require", "Metal5"])
+    assert figures["lub_violations"] == 0
+    assert figures["m2_m5_wide_space_um"] == pytest.approx(space, abs=1e-6)
+    assert figures["m2_m5_wide_violations"] == violations
+    assert figures["wide_metal_violations"] == violations
 
 
 # Netlist of the cell

@@ -87,8 +87,8 @@ rbnd n_low bnd {driver}
 xtopp topp vcm top_en top_en_b avdd vss top_switch
 xtopn topn vcm top_en top_en_b avdd vss top_switch
 xcmp topn topp cmp_clk q qb avdd vss comparator
-xcdacp topp bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpd cdac
-xcdacn topn bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnd cdac
+xcdacp topp bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpd vss cdac
+xcdacn topn bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnd vss cdac
 
 .save v(topp) v(topn) v(vcm)
 
