@@ -4,7 +4,7 @@ sar_adc datasheet
 ``sar_adc`` is a 9-bit differential successive-approximation ADC hard
 macro on IHP SG13G2, built from sg13_lv devices and sg13g2_stdcell logic.
 It converts ±1.0 V differential about a 0.5 V common mode at 100 kS/s from a
-1.2 MHz clock, twelve cycles a conversion, and draws 3.4 uW of analog power
+1.2 MHz clock, twelve cycles a conversion, and draws 3.6 uW of analog power
 at typical. It is meant for the monitor of an optical-link transceiver
 (laser bias, received power, die temperature). Between samples you can
 power it down with the PD pin, and it wakes up in a fixed number of clock
@@ -13,8 +13,8 @@ cycles.
 The figures below come from the project's sign-off runs. Each one says
 whether it comes from the numpy model, from the schematic (every analog
 block as transistors with estimated wire loads, the controller in
-co-simulation) or from the extracted layout of the comparator, the one block
-drawn so far.
+co-simulation) or from the extracted layouts of the comparator and the
+capacitor arrays, the blocks drawn so far.
 
 Block diagram
 -------------
@@ -165,7 +165,8 @@ codes follow the input as it was an aperture delay before the sampling
 instant, because the array's charging current flows through the top
 switches. That delay is 16.6 ns at typical, 112.5 ns at slow and 6.3 ns at
 fast, and it varies by at most 3.3 ns over the input range (schematic with
-the extracted comparator, ``signoff sim signoff/sar_adc.toml aperture``).
+the extracted comparator and the schematic arrays, ``signoff sim
+signoff/sar_adc.toml aperture``, before the arrays were drawn).
 A fixed delay costs no SNDR.
 
 Power-down and wake-up
@@ -216,7 +217,7 @@ single conversions, raise PD at or after the rising edge that ends VALID
 the macro is powered down. If PD rises while VALID is high, the VALID pulse
 is cut short but DOUT still holds the code.
 
-.. list-table:: Wake-up after PD release (schematic, extracted comparator)
+.. list-table:: Wake-up after PD release (schematic, extracted comparator and arrays)
    :header-rows: 1
 
    * - Figure
@@ -225,8 +226,8 @@ is cut short but DOUT still holds the code.
      - Fast
    * - VCM error at the first sampling instant
      - -0.25 mV to -0.26 mV
-     - -0.05 mV to -0.06 mV
-     - -0.32 mV to -0.34 mV
+     - -0.09 mV
+     - -0.31 mV to -0.33 mV
    * - first code less the settled code, inputs at ±250 LSB
      - 0
      - 0
@@ -234,10 +235,8 @@ is cut short but DOUT still holds the code.
 
 The figures cover four releases, 0.1 and 0.6 of a cycle after a rising
 edge of CLK, in the wake-up bench of the clean-clone CI run of commit
-``50b7e6f``, where each release is followed by its first conversion and one
-settled conversion. The waveform below is the first release of the
-wake-up bench at commit ``fa1a3a5``, from ``make plots``, which released
-PD at the same instant on the same circuits.
+``dc0bb3e``, where each release is followed by its first conversion and one
+settled conversion. The waveform below is the first release of that run.
 The specification's limit is 10 us from release to the first conversion
 within 2 LSB of a settled one, and the wake-up row under Electrical
 characteristics counts to that conversion's sampling instant. At the first
@@ -256,7 +255,8 @@ figure holds from 10 us after PD rises.
 
    VCM, top_en (solid) and VALID (dashed) after the first PD release at each
    corner, traces set apart by 1.5 V (schematic with the extracted
-   comparator, wake-up bench of ``make plots`` at commit ``fa1a3a5``).
+   comparator and arrays, wake-up bench of the clean-clone CI run of
+   ``dc0bb3e``, drawn by ``tools/datasheet_plots.py``).
 
 Electrical characteristics
 --------------------------
@@ -264,7 +264,8 @@ Electrical characteristics
 Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with wcs passives; fast
 is ff, 1.32 V, 70 C with bcs passives. VREF is 1.0 V at every corner. The
 figures come from the run of ``.ci/run`` on a clean clone of commit
-``50b7e6f`` unless the row names another run.
+``dc0bb3e`` unless the row names another run. Every transistor figure
+simulates the extracted comparator and arrays.
 
 .. list-table::
    :header-rows: 1
@@ -278,55 +279,56 @@ figures come from the run of ``.ci/run`` on a clean clone of commit
      - Source
    * - SNDR, -1 dBFS, 100 kS/s, worst of 20 mismatch samples
      - ≥ 50 dB (slow, 70 C), ≥ 53 dB (typical, stretch)
-     - 54.28 dB
-     - 54.27 dB at 70 C
+     - 54.43 dB
+     - 54.46 dB at 70 C
      -
-     - model, comparator noise an estimate from .noise
+     - model of the extracted arrays, comparator noise an estimate from .noise
    * - DNL, INL, worst of 2 mismatch samples at slow, 70 C
      -
      -
-     - 0.16 LSB, 0.10 LSB
+     - 0.18 LSB, 0.14 LSB
      -
-     - model (``make model-records``)
+     - model of the extracted arrays (``make model-records`` at ``dc0bb3e``)
    * - code error, 8 DC inputs in mid-code
      - ≤ 1 LSB
      - 0 LSB
      - 0 LSB
      - 0 LSB
-     - schematic, extracted comparator
+     - schematic, extracted comparator and arrays
    * - code error, 16 conversions of a -1 dBFS 6.25 kHz sine
      - ≤ 1 LSB
      - 1 LSB
      -
      -
-     - schematic, extracted comparator
+     - schematic, extracted comparator and arrays
    * - model codes less transistor codes, 8 inputs a quarter LSB from an
        edge
      - ≤ 1 LSB
      - 0 LSB (no point differs)
      - 0 LSB (no point differs)
      - 0 LSB (no point differs)
-     - model and schematic, extracted comparator, without mismatch
+     - model and schematic, extracted comparator and arrays, without
+       mismatch
    * - analog power at 100 kS/s, AVDD and VREF
      - ≤ 10 uW
-     - 3.36 uW
+     - 3.56 uW
      -
      -
-     - schematic, extracted comparator
+     - schematic, extracted comparator and arrays
    * - power-down current, AVDD and VREF, the larger of from reset and
        10 us to 20 us after a conversion
      - ≤ 50 nA (≤ 10 nA at typical, stretch)
-     - 0.711 nA
-     - 0.172 nA
+     - 0.712 nA
+     - 0.173 nA
      - 9.88 nA (26.9 nA at 1.08 V)
-     - schematic, extracted comparator
+     - schematic, extracted comparator and arrays
    * - wake-up, release to the first sampling instant whose code is
        within 2 LSB
      - ≤ 10 us
      - 6.59 us
      - 6.59 us
      - 6.59 us
-     - schematic, extracted comparator
+     - schematic, extracted comparator and arrays
    * - comparator offset, \|mean\| + 3 sigma of 30 samples
      - ≤ 12 mV
      - 3.45 mV
@@ -339,7 +341,8 @@ figures come from the run of ``.ci/run`` on a clean clone of commit
      - 4.88 ns
      -
      - extracted
-   * - comparator noise, input-referred
+   * - comparator noise at its own input, which the top plates' loads raise
+       by 1.26 when referred to VINP - VINN
      -
      - 0.16 mV to 0.17 mV rms
      - 0.14 mV rms (0.17 mV to 0.18 mV at 70 C)
@@ -356,27 +359,37 @@ figures come from the run of ``.ci/run`` on a clean clone of commit
      - 16.6 ns
      - 112.5 ns
      - 6.3 ns
-     - schematic, extracted comparator
+     - schematic arrays, extracted comparator (``signoff sim``, before the
+       arrays were drawn)
    * - comparator area
      -
      - 558 um2
      -
      -
      - layout
+   * - capacitor array area, one side
+     -
+     - 4667 um2
+     -
+     -
+     - layout
 
 .. figure:: model_sndr_samples.png
 
-   SNDR of each mismatch sample of the two SNDR rows (model, ``make plots``).
+   SNDR of each mismatch sample of the two SNDR rows (model of the
+   extracted arrays, clean-clone CI run of ``dc0bb3e``, drawn by
+   ``tools/datasheet_plots.py``).
 
 .. figure:: model_spectrum.png
 
    Spectrum of mismatch sample 1 at slow, 70 C, and its SNDR over the input
-   frequency (model, ``make model-records``).
+   frequency (model of the extracted arrays, ``make model-records`` at
+   ``dc0bb3e``).
 
 .. figure:: model_linearity.png
 
    DNL and INL of mismatch sample 1 at slow, 70 C, without noise draws
-   (model, ``make model-records``).
+   (model of the extracted arrays, ``make model-records`` at ``dc0bb3e``).
 
 The model has no tracking, aperture or settling terms, so its SNDR does not
 change with the input frequency. The aperture delay above bounds what the
@@ -385,26 +398,42 @@ transistors add.
 Layout
 ------
 
-The comparator is the one block drawn so far, 27.1 um by 20.6 um (558 um2),
-with its input pair interdigitated ABBA, edge dummies, matched FP and FN
-routing and a substrate tie ring. It is clean in the kit's DRC and matches
-its schematic in LVS, and every converter bench simulates its extracted
-netlist.
+The comparator and the capacitor arrays are drawn so far. The comparator is
+27.1 um by 20.6 um (558 um2), with its input pair interdigitated ABBA, edge
+dummies, matched FP and FN routing and a substrate tie ring.
 
 .. figure:: comparator_layout.png
 
    The comparator's layout (``make layout-png``).
 
+Each side's array is 89.54 um by 52.12 um (4667 um2): 512 unit MIMs in 32
+columns of 16, in a ring of 100 dummy units whose top plates are on TOP
+and whose lower plates are on VSS. Bits 8 to 5 take whole columns in
+common-centroid order, and bits 4 to 0 and the dummy unit share the two
+centre columns. One TopMetal1 sheet is the top plate, and the bottom-plate
+lines run under the lower plates with VSS under every gap between rows.
+The bottom-plate pins are on Metal3 along the lower edge, TOP is on the
+sheet at the inner side, and VSS is on the ring. Two arrays and the
+comparator add up to 9892 um2. Both blocks are clean in the kit's DRC and
+match their schematics in LVS, and every converter bench and the model's
+block decks simulate their extracted netlists.
+
+.. figure:: cdac_layout.png
+
+   One side's capacitor array (``make layout-png``).
+
 Application notes
 -----------------
 
 Source impedance
-  Each input charges 1.1 pF of array through its bottom-plate switches
-  during the sampling phase, two cycles (1.67 us) in steady conversion. All
-  runs used a 1 kohm source on each input. To settle a full-scale step to
-  a tenth of an LSB the source and switch time constant must stay below
-  about 190 ns, which allows about 150 kohm of source resistance. That is
-  an estimate from the time constant and was not simulated. Keep the source
+  Each input charges about 1.5 pF through its bottom-plate switches during
+  the sampling phase, two cycles (1.67 us) in steady conversion: 1.2 pF of
+  array and about 0.3 pF of the array's bottom-plate wiring to VSS in its
+  extraction. All runs used a 1 kohm source on each input. To settle a
+  full-scale step to a tenth of an LSB the source and switch time constant
+  must stay below about 190 ns, which allows about 120 kohm of source
+  resistance. That is an estimate from the time constant and was not
+  simulated. Keep the source
   low-impedance at the sampling instant, because a source that still moves
   then adds its own aperture error.
 
@@ -489,8 +518,8 @@ A deck that instantiates the macro needs the following.
      - written by ``make rtl`` (Icarus Verilog 13) from ``rtl/sar_ctrl.sv``,
        loaded by d_cosim with ngspice's ``ivlng`` library
    * - block netlists
-     - ``spice/vcm_gen.spice``, ``cdac.spice``, ``bp_switch.spice``,
-       ``bp_driver.spice``, ``top_switch.spice``
+     - ``spice/vcm_gen.spice``, ``bp_switch.spice``, ``bp_driver.spice``,
+       ``top_switch.spice``
      - instantiated by ``sar_core`` but not included by it
    * - comparator, extracted
      - ``build/signoff/comparator/netlists/comparator.spice``
@@ -498,6 +527,13 @@ A deck that instantiates the macro needs the following.
        capacitance only) from the drawn comparator. Its subcircuit has the
        schematic's name and ports, so include it in place of
        ``spice/comparator.spice``. Every figure of this datasheet uses it.
+   * - capacitor array, extracted
+     - ``build/signoff/cdac/netlists/cdac.spice``
+     - written by ``signoff run signoff/cdac.toml`` (Magic, capacitance
+       only) from the drawn array, one device for each of its 612 units.
+       Include it in place of ``spice/cdac.spice``, whose subcircuit has
+       the same name and ports. The figures of this datasheet name the
+       runs that used it.
    * - standard cells
      - ``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice``
      - sg13g2_buf_1 and sg13g2_buf_2
@@ -546,8 +582,8 @@ so the path resolves through a link named ``$root`` in the folder that
 ngspice starts from (``ln -s /path/to/project '$root'``). The sign-off
 replaces that path itself. ngspice also reads no title line in an
 included file, and ``spice/vcm_gen.spice`` and the others begin with one,
-so ``make example`` gathers the extracted comparator and the five block
-netlists into ``build/example/blocks.spice`` with those lines turned into
+so ``make example`` gathers the extracted comparator and array and the
+four other block netlists into ``build/example/blocks.spice`` with those lines turned into
 comments.
 
 Pins in simulation
@@ -626,8 +662,8 @@ them. PD falls 0.3 of a cycle after a rising edge, DOUT is taken at the
 19th rising edge, PD rises 0.3 of a cycle later and stays high for four
 cycles while the next input is applied. Run it with ``make example``
 (``EXAMPLE_CORNER=slow`` or ``fast`` for the other corners), which builds
-the controller, runs the comparator's sign-off for its extracted netlist,
-gathers the block netlists, writes ``corner.spice``, a ``.spiceinit`` and
+the controller, runs the comparator's and the array's sign-offs for their
+extracted netlists, gathers the block netlists, writes ``corner.spice``, a ``.spiceinit`` and
 the ``$root`` link, and runs the deck in ``build/example``. It prints each
 code with its ideal value and the code that DOUT still holds just before
 the next release, and fails unless all three codes are exact and held.
@@ -635,18 +671,19 @@ The deck lives in ``examples/`` rather than ``benches/`` because it loads
 the kit itself and runs in plain ngspice, while the sign-off supplies the
 models and cells of every deck in ``benches/``.
 
-In the run of ``make example EXAMPLE_CORNER=slow`` made for this section
-(ss, 1.08 V, 0 C, wcs passives, schematic with the extracted comparator)
-the codes were 68, 261 and 429, each equal to the ideal code and each held
-through the power-down that followed, in 6.4 min of wall time on one
-thread.
+In the run of ``make example EXAMPLE_CORNER=slow`` at commit ``dc0bb3e``
+(ss, 1.08 V, 0 C, wcs passives, schematic with the extracted comparator
+and arrays) the codes were 68, 261 and 429, each equal to the ideal code
+and each held through the power-down that followed, in about 7 min of wall
+time on one thread.
 
 What is not verified
 --------------------
 
-* Only the comparator is drawn and extracted. The arrays, switches,
-  drivers, VCM generator and controller are simulated from their schematics
-  with estimated wire loads, and the macro as a whole has no layout yet.
+* The comparator and the capacitor arrays are drawn and extracted. The
+  switches, drivers, VCM generator and controller are simulated from their
+  schematics with estimated wire loads, as are the routes between the drawn
+  blocks, and the macro as a whole has no layout yet.
 * Noise is not simulated in transient. The comparator noise is an estimate
   from .noise on the input pair at its integration's operating point, and
   kT/C is added in the model.
@@ -655,7 +692,7 @@ What is not verified
 * The model has no tracking, aperture or settling terms. Its top-plate
   leakage comes from a deck of the converter's own top-plate netlist. The
   charge that a far top plate loses in one conversion was measured on
-  transistors at -0.003 LSB, -0.005 LSB and 0.054 LSB (typical, slow,
+  transistors at 0.013 LSB, -0.009 LSB and 0.036 LSB (typical, slow,
   fast). The model's SNDR rows leave that leakage out, since it moves
   their SNDR by at most 0.02 dB.
 * The transistor benches start from an operating point that ngspice

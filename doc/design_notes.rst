@@ -3,9 +3,9 @@ Design notes
 
 These notes keep each design failure met while the converter was built,
 with its cause and its fix, and each attempt at a limit not yet met. Every
-figure names the run that made it. The comparator is drawn, and since its
-layout landed the benches simulate its extracted netlist. Every other block
-is simulated from its schematic.
+figure names the run that made it. The comparator and the capacitor arrays
+are drawn, and since their layouts landed the benches simulate their
+extracted netlists. Every other block is simulated from its schematic.
 
 Runs are named by the command that made them, for example
 ``signoff sim signoff/sar_adc.toml converter --corner typical``. The run
@@ -278,6 +278,26 @@ CI within 9,000 s of CPU
   falling one, where the drivers and the comparator switch. Eight of
   these decks at once took 144 s to 152 s each against 117 s alone, and
   four at once 132 s.
+
+  The clean-clone run of ``.ci/run`` at ``dc0bb3e``, the first with the
+  drawn arrays, ended green with all three configurations at ``SIGNOFF
+  PASS`` in 43 min 55 s of wall time, and used 15,997 s of CPU (15,901 s
+  user and 96 s system, ``/usr/bin/time -v``, empty HOME, nothing else
+  running). The runs of ``signoff/sar_adc.toml`` add up to 266.7 min, against
+  251 min at ``50b7e6f``: wakeup 53.3 min (52.9), converter 51.1 (50.7),
+  model_agreement 54.6 (49.8), sine 33.1 (31.3), model_sndr 14.9 (11.0),
+  comparator_offset 13.6 (13.6), powerdown 12.7 (12.2), pd_pulse 8.4 (7.4),
+  residue 7.7 (7.2), clock_stop 5.2 (4.6), the planted faults 10.1 (8.0)
+  and the rest 1.9. The transistor decks simulate the same transistors
+  with 1224 unit capacitors in place of 1024 and 132 wiring capacitors,
+  and took 1 % to 14 % longer. The model's capacitance deck now runs 22 ac
+  analyses instead of 3, which added about 6 s to each model run. The
+  extraction itself is cheap: ``signoff/cdac.toml`` ran whole, DRC, LVS,
+  extraction, its bench at three corners, the rule check and its layout
+  fault, in about 12 s of wall time (DRC 7 s, LVS and extraction 1 s
+  each), and the converter's configuration extracts the array once more
+  in about as long. The run stays above 9,000 s, so
+  ``ci_cpu`` stays in ``signoff/pending``.
 
 Comparator offset over 300 samples
 ----------------------------------
@@ -635,6 +655,335 @@ SG13G2 process specification (Rhigh section) gives no voltage rating for
 rhigh, only a current density of at most 0.6 mA/um, against 1.6 uA/um in
 rbias in operation. The bias is therefore left as it is.
 
+Capacitor arrays
+----------------
+
+Each side's array is the cell ``cdac``, drawn by ``layout/cdac.py`` from
+the placement in ``tools/gen_cdac.py``. The same placement writes the
+schematic, so the netlist and the layout give every unit the same group,
+and each unit is named by its column and row (``XCB8_C1R1``). The 512
+active units stand in 32 columns of 16, inside a ring of 100 dummy units,
+612 cap_cmim units of 1.14 um x 1.145 um in all.
+
+Every unit has its own Metal5 lower plate, 0.6 um round its MIM (MIM.c),
+and the plates keep 0.24 um between them (Mn.e), so the pitch is 2.58 um
+across and 2.585 um along a column. One TopMetal1 sheet covers the array
+and its ring and is the top plate. Each unit reaches its group's line with
+two stacked vias to Metal3. The lines run down under the plates, one in an
+outer column and up to five in a centre column, and never under a gap
+between columns. A VSS strip on Metal4 under every gap between rows
+screens the lines there, so the top plate sees only the lower plates. The
+lines end on Metal2 buses below the ring, and one line of each group goes
+on to the cell's lower edge as its pin on Metal3. A P+ substrate tie runs
+beside the ring's left and right sides and is tied to it. The top plate's pin is on
+the sheet at the inner side, towards the comparator.
+
+The array is 89.54 um x 52.12 um (4667 um2). Two arrays and the comparator
+add up to 9892 um2 of drawn blocks, before the switches, drivers, VCM
+generator and the assembly's routing.
+
+.. figure:: cdac_layout.png
+
+   One side's array, drawn by ``layout/cdac.py`` (``make layout-png``)
+
+Placement
+~~~~~~~~~
+
+Bits 8 to 5 take whole columns, set by each column's distance d from the
+two centre columns: odd d for bit 8, d of 2, 6, 10 and 14 for bit 7, 4 and
+12 for bit 6, and 8 for bit 5. Every group then has its columns at a mean
+distance of 8 on each side, and each of its columns spans every row, so
+bits 8 to 5 are in common-centroid order on both axes. Bits 4 to 0 and the
+dummy unit share the two centre columns: the four units next to the middle
+hold bit 1 on one diagonal and bit 0 and the dummy unit on the other, then
+come bit 2, bit 3 and bit 4 outward in rows mirrored about the middle.
+``python3 tools/gen_cdac.py --placement`` prints the array (top row
+first, ``.`` a ring dummy, ``D`` the dummy unit):
+
+.. code-block:: text
+
+   . . . . . . . . . . . . . . . . . . . . . . . . . . . . . . . . . .
+   . 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8 4 4 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8 .
+   . 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8 4 4 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8 .
+   . 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8 4 4 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8 .
+   . 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8 4 4 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8 .
+   . 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8 3 3 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8 .
+   . 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8 3 3 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8 .
+   . 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8 2 2 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8 .
+   . 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8 1 D 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8 .
+   . 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8 0 1 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8 .
+   . 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8 2 2 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8 .
+   . 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8 3 3 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8 .
+   . 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8 3 3 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8 .
+   . 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8 4 4 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8 .
+   . 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8 4 4 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8 .
+   . 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8 4 4 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8 .
+   . 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8 4 4 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8 .
+   . . . . . . . . . . . . . . . . . . . . . . . . . . . . . . . . . .
+
+Bits 8 to 1 have their centroid exactly at the array's centre. Bit 0 and
+the dummy unit sit half a pitch from it on each axis.
+
+The ring's dummies
+~~~~~~~~~~~~~~~~~~
+
+Each dummy's top plate is on TOP, under the same sheet, and its lower plate
+is on VSS. With the top plate on TOP every active unit, the outer ones
+included, has the same top-plate surroundings as its inner neighbours: the
+sheet above, MIMs on every side and lower plates 0.24 um away. The lower
+plates on VSS sample no input and hold no trial, so the ring adds a fixed
+capacitance to the top plate and moves no charge onto it during a
+conversion. That capacitance, 214 fF at typical, scales the input and the
+DAC alike and leaves the codes where they are, but it divides the
+differential step that reaches the comparator. Together with the wiring
+it raises each top plate's other load in the model from 90 fF to 337 fF
+(slow, 70 C, mismatch sample 1, ``make model-records``), and the
+comparator's noise and offset, referred to the input, grow by 17 %.
+
+Extraction
+~~~~~~~~~~
+
+Magic extracts capacitance only. The netlist keeps one cap_cmim device for
+each of the 612 units, with no ``m`` and none merged, and adds 66 wiring
+capacitors between the nets. The wiring is the same at every corner. Its
+couplings to the top plate, and each group's weight error from
+``benches/cdac.sp`` (``signoff run signoff/cdac.toml``), at typical:
+
+.. list-table:: Top-plate couplings of the extracted array
+   :header-rows: 1
+
+   * - Net
+     - Units
+     - Wiring to TOP
+     - A unit
+     - Weight error
+   * - B8
+     - 256
+     - 59.38 fF
+     - 0.2320 fF
+     - -0.019 LSB
+   * - B7
+     - 128
+     - 29.72 fF
+     - 0.2322 fF
+     - +0.003 LSB
+   * - B6
+     - 64
+     - 14.89 fF
+     - 0.2327 fF
+     - +0.014 LSB
+   * - B5
+     - 32
+     - 7.47 fF
+     - 0.2333 fF
+     - +0.016 LSB
+   * - B4
+     - 16
+     - 3.71 fF
+     - 0.2318 fF
+     - -0.003 LSB
+   * - B3
+     - 8
+     - 1.83 fF
+     - 0.2282 fF
+     - -0.013 LSB
+   * - B2
+     - 4
+     - 0.92 fF
+     - 0.2290 fF
+     - -0.005 LSB
+   * - B1
+     - 2
+     - 0.46 fF
+     - 0.2307 fF
+     - -0.001 LSB
+   * - B0
+     - 1
+     - 0.24 fF
+     - 0.2422 fF
+     - +0.004 LSB
+   * - BD
+     - 1
+     - 0.24 fF
+     - 0.2445 fF
+     - +0.005 LSB
+   * - VSS
+     - 100
+     - 43.39 fF
+     -
+     -
+
+The wiring to the top plate is each lower plate's fringe to the sheet,
+about 0.23 fF a unit beside the MIM's 2.14 fF, so a unit weighs 2.373 fF
+at typical and the array 1214.92 fF against 1096.06 fF in the schematic.
+Because it is nearly the same for every unit, the worst group is 0.019 LSB
+off its binary weight at typical, 0.018 LSB at slow and 0.021 LSB at
+fast (row ``bit_weight_error``, the project's own limit of 0.05 LSB). The
+array's own gain from the lower plates to the top plate is 0.825 at
+typical, 0.826 at slow and 0.824 at fast (0.837 for the schematic with
+its ring). The top plate's capacitance to VSS is the ring's 214 fF and
+43.4 fF of wiring.
+
+The largest couplings lie between the buses and to VSS: B7 to B8
+158.8 fF, B6 to B8 73.8 fF, B5 to B8 37.0 fF, B3 to B4 19.2 fF, and B8 to
+VSS 169.7 fF, mostly side walls of neighbouring lower plates and the VSS
+strips under the row gaps. A bus that couples to another bus or to VSS
+loads its switch and driver but moves no charge onto the top plate, so it
+changes no weight. These loads replace the estimate of 5 fF and 0.25 fF a
+unit that sar_core carried for the wiring inside the array. sar_core keeps
+5 fF on each bottom-plate net for the route from the array's edge to its
+switches and drivers, and 10 fF on each top plate for the route to the
+comparator and top switch, which are not drawn yet.
+
+One device for each unit
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cdac bench ran with three fixed-seed mismatch samples at typical on
+both views (``signoff sim signoff/cdac.toml cdac --corner typical
+--samples 3`` on the extracted array, and the same on a scratch copy of
+the configuration without the layout key). Each group's sigma over the
+three samples:
+
+.. list-table:: Spread of each group's capacitance, three samples at typical
+   :header-rows: 1
+
+   * - Group
+     - Schematic
+     - Extracted
+     - Expected, 0.875 % a unit
+   * - B8
+     - 0.360 fF
+     - 0.201 fF
+     - 0.300 fF
+   * - B7
+     - 0.092 fF
+     - 0.221 fF
+     - 0.212 fF
+   * - B6
+     - 0.375 fF
+     - 0.201 fF
+     - 0.150 fF
+   * - B5
+     - 0.018 fF
+     - 0.069 fF
+     - 0.106 fF
+   * - B4
+     - 0.112 fF
+     - 0.065 fF
+     - 0.075 fF
+   * - B3
+     - 0.018 fF
+     - 0.091 fF
+     - 0.053 fF
+   * - B2
+     - 0.020 fF
+     - 0.052 fF
+     - 0.037 fF
+   * - B1
+     - 0.013 fF
+     - 0.012 fF
+     - 0.026 fF
+   * - B0
+     - 0.020 fF
+     - 0.023 fF
+     - 0.019 fF
+   * - BD
+     - 0.020 fF
+     - 0.005 fF
+     - 0.019 fF
+
+Three samples give a sigma only to within a factor of about two, and both
+views scatter about the expected figure by that much. A group whose units
+shared one draw would spread by the group's size times the unit's 0.019 fF,
+4.8 fF for bit 8, which neither view shows.
+
+What the drawn arrays changed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table sets the figures that the arrays move against those of the
+schematic arrays, which had no ring and an estimated 40 fF of top-plate
+wiring. The schematic column comes from the clean-clone CI run of
+``50b7e6f`` and from ``make model-records`` at ``fa1a3a5``, the extracted
+column from the clean-clone CI run of ``dc0bb3e`` and from ``make
+model-records`` at ``dc0bb3e``. The model's mismatch samples of the two
+netlists are different draws, because ngspice draws the kit's mismatch in
+device order and the units are in a new order.
+
+.. list-table:: Figures with the schematic and with the extracted arrays
+   :header-rows: 1
+
+   * - Figure
+     - Schematic arrays
+     - Extracted arrays
+   * - a unit of weight, typical (cdac bench)
+     - 2.141 fF
+     - 2.373 fF
+   * - worst group's weight error, typical (cdac bench)
+     - 0 LSB
+     - 0.019 LSB (bit 8)
+   * - array's own gain to its top plate, typical (cdac bench)
+     - 1 (no ring)
+     - 0.825
+   * - top-plate load beside the groups, slow, 70 C, sample 1 (model)
+     - 90.4 fF
+     - 337.2 fF
+   * - share of a plate's step that reaches the comparator, same run
+     - 0.930
+     - 0.796
+   * - SNDR, worst of 20 samples, slow, 70 C (model)
+     - 54.27 dB
+     - 54.46 dB
+   * - SNDR, worst of 20 samples, typical (model)
+     - 54.28 dB
+     - 54.43 dB
+   * - SNDR over 0.56 kHz to 49.8 kHz, sample 1, slow, 70 C (model)
+     - 54.82 dB to 54.86 dB
+     - 54.78 dB to 54.81 dB
+   * - SNDR with 0.4, 0.7 and 1.0 mV rms of comparator noise, same sample
+     - 54.36, 53.28 and 52.06 dB
+     - 54.14, 52.81 and 51.29 dB
+   * - largest DNL, samples 1 and 2, slow, 70 C (model)
+     - 0.080 and 0.159 LSB
+     - 0.102 and 0.179 LSB
+   * - largest INL, same samples (model)
+     - 0.083 and 0.098 LSB
+     - 0.070 and 0.137 LSB
+   * - DC sweep code error, typical, slow, fast
+     - 0, 0 and 0 LSB
+     - 0, 0 and 0 LSB
+   * - residue at -231 LSB, typical, slow, fast
+     - -0.003, -0.005 and 0.054 LSB
+     - 0.013, -0.009 and 0.036 LSB
+   * - analog power, typical
+     - 3.356 uW
+     - 3.561 uW
+
+The ring's capacitance on the top plates costs the SNDR through the
+comparator's noise and kT/C only. Without mismatch at typical the model
+read 55.03 dB without its noise draws and 54.835 dB with them
+(``signoff sim signoff/sar_adc.toml model_sndr --corner typical
+--samples 0``), so the noise costs about 0.2 dB, against about 0.15 dB
+with the schematic arrays. The codes do not move, because the ring scales
+the input and the DAC alike.
+The analog power rose with the bottom-plate wiring that the drivers now
+charge from VREF.
+
+The figures that rest on a fraction of an LSB of charge were run once more
+at fast at one tighter setting, reltol = 1e-5, on a scratch copy of the
+configuration (``signoff sim`` of the residue and agreement benches at
+``dc0bb3e``). The residue read 0.0388 LSB against 0.0359 LSB, 0.003 LSB
+away, a seventieth of its margin, in 3.4 min against 2.5 min. The
+agreement bench again read 0 LSB with no point differing, in 27.7 min
+against 17.7 min.
+
+Cost in CI
+~~~~~~~~~~
+
+``signoff run signoff/cdac.toml`` took 12 s of wall time and 23 s of CPU:
+DRC 8 s, LVS and the extraction 1 s each, and the bench at three corners
+with the rule check and the planted fault the rest. The converter's
+configuration extracts the array once more, in about the same time.
+
 Error and noise model
 ---------------------
 
@@ -644,12 +993,16 @@ bench takes its parameters from three block decks that it runs itself
 through signoff's header and netlist, at the corner, temperature and
 mismatch sample that signoff sets:
 
-* ``benches/model/caps.sp`` drives every bit group of both arrays from its
-  own ac source with the top plates at ac ground, so each unit keeps its
-  own mismatch draw. A second ac run reads each top plate's whole load with
-  the open top switch and the comparator in reset. The loads beyond the
-  arrays (about 50 fF a side) and the estimated top-plate wiring of
-  ``sar_core`` (40 fF) form the parasitic.
+* ``benches/model/caps.sp`` drives one bit group of both arrays at a time
+  from its own ac source, with the top plates at ac ground, and reads the
+  group's capacitance from the current into its top plate, so a bus's
+  wiring to VSS or to another bus is not counted as weight. Each unit keeps
+  its own mismatch draw. A second ac run reads each top plate's whole load
+  with the open top switch and the comparator in reset. The loads beyond
+  the groups (the ring's dummies and the array's wiring to VSS, about
+  260 fF a side, and about 50 fF of switch and comparator) and the
+  estimated route of ``sar_core`` to the comparator (10 fF) form the
+  parasitic.
 * ``benches/comparator_offset.sp``, the offset row's own search, gives the
   offset of the same sample.
 * ``benches/model/noise.sp`` gives the comparator noise. This is an
@@ -700,10 +1053,12 @@ included. The same deck checks that the kit's poly resistors make noise. A
 10 um rhigh fed by an ac current must show its 4kTR, and every run so far
 read 1.000 of it.
 
-At slow, 70 C, mismatch sample 1, the model read arrays of 1196.57 fF and
-1196.76 fF, loads of 90.4 fF and 90.1 fF, an offset of -0.447 mV, a
-comparator noise of 0.174 mV rms over a 1.56 ns window and kT/C of
-0.061 mV rms a side (``make model-records``). Without mismatch the window
+At slow, 70 C, mismatch sample 1, the model read extracted arrays of
+1315.52 fF and 1315.02 fF, loads of 337.2 fF and 337.6 fF, an offset of
+-0.447 mV, a comparator noise of 0.174 mV rms over a 1.56 ns window and
+kT/C of 0.054 mV rms a side (``make model-records`` at ``dc0bb3e``). The
+schematic arrays had read 1196.57 fF and 1196.76 fF with loads of 90.4 fF
+and 90.1 fF. Without mismatch the window
 is 0.94 ns at typical, 1.59 ns at slow and 0.65 ns at fast, and the noise
 0.168 mV, 0.140 mV and 0.204 mV rms. The plan's budget is 0.4 mV.
 
@@ -715,16 +1070,18 @@ is 0.94 ns at typical, 1.59 ns at slow and 0.65 ns at fast, and the noise
      - SNDR
    * - slow, 70 C (row ``sndr``)
      - 20
-     - 54.26 dB to 54.87 dB
+     - 54.46 dB to 54.82 dB
    * - typical, 27 C (row ``sndr_typical``)
      - 20
-     - 54.26 dB to 54.87 dB
+     - 54.43 dB to 54.83 dB
 
-Both come from the clean-clone CI run at commit ``d483a1d``. The worst sample at
-slow is 4.3 dB above the 50 dB limit. Without the noise draws the same
-parameters gave 54.41 dB to 55.01 dB at slow, 70 C, and an ideal 9-bit
-converter gives 54.94 dB at -1 dBFS, so the capacitor mismatch costs up to
-about half a dB on the worst sample and the noise about 0.15 dB.
+Both come from the clean-clone CI run at commit ``dc0bb3e``, on the
+extracted arrays. The worst sample at slow is 4.5 dB above the 50 dB
+limit. Without the noise draws the same parameters gave 54.63 dB to
+54.98 dB at slow, 70 C, and an ideal 9-bit converter gives 54.94 dB at
+-1 dBFS, so the noise costs about 0.2 dB. With the schematic arrays the
+clean-clone CI run of ``d483a1d`` gave 54.26 dB to 54.87 dB on both rows,
+from other mismatch draws.
 
 The SNDR bench leaves out the top-plate leakage and does not simulate its
 deck, which took three quarters of each run's CPU (48 s of 62 s at slow,
@@ -736,19 +1093,27 @@ typical (``signoff sim`` of a scratch bench that ran the block decks of
 ``model.blocks.parameters``, then the model on their logs).
 
 The make target ``model-records`` writes the records that CI does not run.
-At slow, 70 C, the largest DNL was 0.080 LSB on mismatch sample 1 and
-0.159 LSB on sample 2, and the largest INL 0.083 LSB and 0.098 LSB. On
-sample 1 the SNDR stayed between 54.82 dB and 54.86 dB from 0.56 kHz to 49.8 kHz. That
-flatness is a property of the model, which has no tracking, aperture or
-settling terms; the transistor runs of Aperture delay cover those. With the
-comparator noise raised to 0.4 mV, 0.7 mV and 1.0 mV rms the SNDR read
-54.36 dB, 53.28 dB and 52.06 dB on sample 1, so the 50 dB row holds even
-at 2.5 times the plan's noise budget.
+At ``dc0bb3e``, on the extracted arrays at slow, 70 C, the largest DNL was
+0.102 LSB on mismatch sample 1 and 0.179 LSB on sample 2, and the largest
+INL 0.070 LSB and 0.137 LSB. On sample 1 the SNDR stayed between 54.78 dB
+and 54.81 dB from 0.56 kHz to 49.8 kHz. That flatness is a property of the
+model, which has no tracking, aperture or settling terms; the transistor
+runs of Aperture delay cover those. With the comparator noise raised to
+0.4 mV, 0.7 mV and 1.0 mV rms the SNDR read 54.14 dB, 52.81 dB and
+51.29 dB on sample 1, so the 50 dB row holds even at 2.5 times the plan's
+noise budget. The schematic arrays had given 54.36 dB, 53.28 dB and
+52.06 dB there, because the ring's load on the top plates raises the
+comparator's noise referred to the input.
 
-The model fault ``cdac_bit6_short`` takes four units out of bit 6's group
-on both sides. The model reads the short group from the netlist, and in the
-CI run the fault's 20 samples at slow, 70 C gave 38.23 dB to 38.59 dB, so
-the sndr row failed as it must.
+The model fault ``cdac_ladder_swap`` swaps two return lines of the
+generator's column ladder, so that bit 5 takes the columns of bit 6 and
+bit 6 the column of bit 5 (64 and 32 units), in the netlist and in the
+drawn array alike. LVS still matches and the model reads the wrong groups
+from the extracted arrays. In the clean-clone CI run of ``dc0bb3e`` its
+20 samples at slow, 70 C gave 21.08 dB to 21.11 dB, so the sndr row
+failed as it must. Before the arrays were drawn
+the fault took four units out of bit 6 in the schematic netlist, which the
+benches no longer simulate.
 
 Simulator setting and the top plates' charge
 --------------------------------------------
@@ -1936,3 +2301,36 @@ Wake-up bench at its time-out
   each corner of the wake-up bench, eight runs at once. Its VCM error at
   the first sampling instant at typical read -0.256 mV against -0.301 mV
   from the fallback's start; slow and fast kept -0.055 mV and -0.342 mV.
+
+Substrate left floating under the drawn array
+  The first extraction of the array named the substrate under it as a node
+  of its own, tied to ground by 1e15 ohm, because the array held no tie.
+  Each bus and the top plate coupled to that node (bit 8 28.5 fF, TOP
+  12.9 fF), so every bus reached the top plate through it in series,
+  about 4.6 fF for bit 8, a weight error that the schematic never had
+  (``signoff run signoff/cdac.toml --only drc,lvs,pex``, the netlist read
+  by hand). A P+ tie now runs beside the ring's left and right sides and
+  is joined to the ring's VSS lower plates, so the substrate is VSS in the
+  extraction.
+
+Lines under the gaps of the first drawn array
+  The first drawn array ran its bottom-plate lines on Metal4 with nothing
+  under the 0.24 um gaps between rows, where the lines faced the top-plate
+  sheet. The centre columns, with five lines each, coupled 0.2355 fF a
+  unit of bit 8 against 0.2399 fF a unit of bit 4, and bit 8 read about
+  0.07 LSB light. Moving the lines to Metal3 and laying a VSS strip on
+  Metal4 under every row gap brought bit 8 to 0.032 LSB. Narrowing the
+  lines to 0.2 um on a 0.41 um pitch, so the outer tracks of a centre
+  column keep 0.25 um inside the lower plates' edge, brought it to
+  0.019 LSB, the worst group at typical. Each step is an extraction
+  through ``signoff run signoff/cdac.toml --only drc,lvs,pex`` and the
+  couplings to TOP read from its netlist.
+
+Groups read from their own sources
+  The cdac bench and the model's capacitance deck drove every bottom-plate
+  group at once and read each group from its own source's current. On the
+  schematic that is each group's MIM alone. On the extracted array it also
+  counts the bus's wiring to VSS and to the substrate, 170 fF on bit 8,
+  which is no weight. Both decks now drive one group at a time and read
+  the group's charge from the top plate's source, and the cdac bench's
+  wiring figures equal the extracted netlist's couplings to TOP.

@@ -474,3 +474,88 @@ reltol = 1e-5. The findings below were then fixed or covered.
        results with the run that made them, the build and test commands
        and the files.
      - Read.
+
+Findings while the arrays were drawn
+------------------------------------
+
+The capacitor arrays were drawn, extracted and put back into every
+converter bench and the model's block decks. The findings below were met
+while that was done, each with a run that showed it, and were then fixed
+or covered. No reader outside the work read the drawn arrays.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A1
+     - The first extraction left the substrate under the array as a node
+       of its own, tied to ground by 1e15 ohm. Every bus and the top plate
+       coupled to it (B8 28.5 fF, TOP 12.9 fF), so each bus reached the
+       top plate through it in series, about 4.6 fF for bit 8.
+     - high
+     - A P+ substrate tie beside the ring's left and right sides, tied to its
+       VSS lower plates, so the substrate is VSS.
+     - The extracted netlist holds no floating node. Row
+       ``bit_weight_error`` of ``signoff/cdac.toml`` at every corner.
+   * - A2
+     - With the bottom-plate lines on Metal4 and nothing under the gaps
+       between rows, the lines faced the top-plate sheet at every gap. The
+       centre columns, with five lines each, coupled more per unit than
+       the outer ones, and bit 8 read 0.07 LSB light.
+     - medium
+     - Lines on Metal3 under the lower plates, and a VSS strip on Metal4
+       under every gap between rows. Bit 8 is now 0.019 LSB light at
+       typical, the worst group.
+     - Row ``bit_weight_error`` (own limit 0.05 LSB) at every corner, and
+       the coupling table of the design notes (Capacitor arrays).
+   * - A3
+     - The cdac bench and the model's capacitance deck drove every group at
+       once and read each group from its own source's current. On the
+       extracted array that counts a bus's wiring to VSS and to the
+       substrate as weight (170 fF on bit 8).
+     - high
+     - Both decks drive one group at a time and read its charge from the
+       top plate's source.
+     - The cdac bench's ``wiring_b8_ff`` to ``wiring_bd_ff`` equal the
+       extracted netlist's couplings to TOP, to the digit, at typical.
+   * - A4
+     - The ring's 100 dummies put 214 fF on each top plate at typical. The
+       differential step at the comparator falls by 14 %, and the
+       comparator's noise and offset referred to the input grow by 17 %.
+     - medium
+     - Kept, so that the outer units see the inner units' top-plate
+       surroundings. The model reads the ring with the other top-plate
+       loads, so the SNDR rows include it.
+     - ``model_sndr`` at slow, 70 C and typical with 20 samples in the
+       clean-clone CI run of ``dc0bb3e`` (54.46 dB and 54.43 dB at
+       worst); the noise sweep of ``make model-records``.
+   * - A5
+     - The model's planted fault took four units out of bit 6 in
+       ``spice/cdac.spice``. With the arrays extracted, the benches
+       simulate the drawn array, so that patch no longer reaches a
+       simulation and LVS would fail first.
+     - medium
+     - The fault now swaps two lines of the generator's column ladder,
+       from which both the netlist and the layout are built, so LVS still
+       matches and bits 5 and 6 carry 64 and 32 units.
+     - Fault ``cdac_ladder_swap`` (row ``sndr``) in the clean-clone CI
+       run of ``dc0bb3e``: 21.08 dB to 21.11 dB. The layout fault
+       ``cdac_track_clash`` of ``signoff/cdac.toml`` shorts B3 and B4 and
+       fails LVS there.
+   * - A6
+     - The extracted wiring loads the bottom plates far more than the
+       estimate of 5 fF and 0.25 fF a unit: bit 8 sees about 170 fF to VSS
+       and 270 fF to the other buses beside its 548 fF of MIM.
+     - medium
+     - None needed in the drivers and switches, which settle within their
+       half cycles with the extracted loads. The analog power at typical
+       rose from 3.36 uW to 3.56 uW.
+     - ``converter``, ``sine``, ``wakeup`` and ``residue`` at every corner
+       on the extracted arrays, in the clean-clone CI run of ``dc0bb3e``:
+       the DC sweep and wake-up codes exact, the sine within 1 LSB,
+       3.561 uW at typical.

@@ -28,39 +28,42 @@ sg13g2_buf_2.
 
 ## Results
 
-The comparator is drawn (`layout/comparator.py`) and every converter and
-comparator bench simulates its extracted netlist (capacitance only). The
+The comparator and the capacitor arrays are drawn (`layout/comparator.py`,
+`layout/cdac.py`), and every converter bench, comparator bench and model
+block deck simulates their extracted netlists (capacitance only). The
 other blocks are simulated from their schematics, in ngspice with the kit's
 models, junction areas on every transistor and estimated wire loads, the
 controller running in d_cosim under Icarus. The limits are the
 specification's, except the rows marked as the project's own.
 
 The figures come from one run of `.ci/run` on a clean clone of commit
-`50b7e6f`, whose `signoff run signoff/sar_adc.toml` and
-`signoff run signoff/comparator.toml` simulated each bench at each corner
-(typical: tt, 1.2 V, 27 °C; slow: ss, 1.08 V, 0 °C, wcs passives; fast: ff,
-1.32 V, 70 °C, bcs passives). Both configurations ended `SIGNOFF PASS`
-(the comparator DRC clean and its LVS a match, 41 devices).
+`dc0bb3e`, whose `signoff run` on `signoff/sar_adc.toml`,
+`signoff/comparator.toml` and `signoff/cdac.toml` simulated each bench at
+each corner (typical: tt, 1.2 V, 27 °C; slow: ss, 1.08 V, 0 °C, wcs
+passives; fast: ff, 1.32 V, 70 °C, bcs passives). All three configurations
+ended `SIGNOFF PASS`, the comparator and the array each DRC clean and their
+LVS a match (41 devices and 612 MIM units).
 
 | row | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|
-| code error, 8-point DC sweep at mid-code inputs (`converter`) | ≤ 1 LSB | 0 LSB | 0 LSB | 0 LSB | schematic, extracted comparator |
-| code error, 16 conversions of a -1 dBFS 6.25 kHz sine (`sine`) | ≤ 1 LSB | 1 LSB | | | schematic, extracted comparator |
-| analog power at 100 kS/s, AVDD and VREF (`converter`) | ≤ 10 µW | 3.356 µW | | | schematic, extracted comparator |
-| power-down current, AVDD and VREF, the larger of from reset and 10 µs to 20 µs after a conversion (`powerdown`) | ≤ 50 nA (stretch ≤ 10 nA at typical) | 0.711 nA | 0.172 nA | 9.88 nA | schematic, extracted comparator |
-| the same at ff, 70 °C, 1.08 V (`powerdown`, own row) | ≤ 50 nA | | | 26.9 nA | schematic, extracted comparator |
-| wake-up, release to the first sampling instant whose code is within 2 LSB (`wakeup`) | ≤ 10 µs | 6.59 µs | 6.59 µs | 6.59 µs | schematic, extracted comparator |
-| VCM error at the first sampling instant after release (`wakeup`) | ± 20 mV (plan) | -0.26 mV | -0.06 mV | -0.34 mV | schematic, extracted comparator |
+| code error, 8-point DC sweep at mid-code inputs (`converter`) | ≤ 1 LSB | 0 LSB | 0 LSB | 0 LSB | schematic, extracted comparator and arrays |
+| code error, 16 conversions of a -1 dBFS 6.25 kHz sine (`sine`) | ≤ 1 LSB | 1 LSB | | | schematic, extracted comparator and arrays |
+| analog power at 100 kS/s, AVDD and VREF (`converter`) | ≤ 10 µW | 3.561 µW | | | schematic, extracted comparator and arrays |
+| power-down current, AVDD and VREF, the larger of from reset and 10 µs to 20 µs after a conversion (`powerdown`) | ≤ 50 nA (stretch ≤ 10 nA at typical) | 0.712 nA | 0.173 nA | 9.88 nA | schematic, extracted comparator and arrays |
+| the same at ff, 70 °C, 1.08 V (`powerdown`, own row) | ≤ 50 nA | | | 26.9 nA | schematic, extracted comparator and arrays |
+| wake-up, release to the first sampling instant whose code is within 2 LSB (`wakeup`) | ≤ 10 µs | 6.59 µs | 6.59 µs | 6.59 µs | schematic, extracted comparator and arrays |
+| VCM error at the first sampling instant after release (`wakeup`) | ± 20 mV (plan) | -0.26 mV | -0.09 mV | -0.33 mV | schematic, extracted comparator and arrays |
 | comparator offset, \|mean\| + 3σ of 30 samples (`comparator_offset`) | ≤ 12 mV | 3.45 mV | 3.46 mV | 3.46 mV | extracted |
 | comparator decision at 2 mV (`comparator_delay`) | ≤ 20 ns | | 4.88 ns | | extracted |
 | Vcm loop phase margin, worse load (`vcm_loop`) | ≥ 60° | 74.9° | 77.3° | 73.0° | schematic |
-| charge lost from a far top plate, one conversion at -231 LSB (`residue`, own row) | ± 0.25 LSB | -0.003 LSB | -0.005 LSB | 0.054 LSB | schematic, extracted comparator |
-| PD pulse in cycle 1 and PD mid-conversion: bad flagged codes (`pd_pulse`, own row) | 0 | 0 | | | schematic, extracted comparator |
-| LU.b and wide-metal spacing violations (`rule_check`, own rows) | 0 | 0 and 0 | | | layout |
-| SNDR, -1 dBFS 6.27 kHz sine, worst of 20 mismatch samples (`model_sndr`) | ≥ 50 dB at slow, 70 °C (stretch ≥ 53 dB at typical) | 54.28 dB | 54.27 dB at 70 °C | | model, comparator noise an estimate from .noise |
-| model code less transistor code, 8 inputs a quarter LSB from an edge (`model_agreement`) | ≤ 1 LSB | 0 LSB | 0 LSB | 0 LSB | model and schematic, extracted comparator |
-| points of those 8 whose codes differ (`model_agreement`, own row, without mismatch) | 0 | 0 | 0 | 0 | model and schematic, extracted comparator |
-| code less ideal after a 15 µs clock stop in cycle 3 at -250 LSB (`clock_stop`, own row) | ≤ 1 LSB | | | 1 LSB | schematic, extracted comparator, no node shunt |
+| charge lost from a far top plate, one conversion at -231 LSB (`residue`, own row) | ± 0.25 LSB | 0.013 LSB | -0.009 LSB | 0.036 LSB | schematic, extracted comparator and arrays |
+| PD pulse in cycle 1 and PD mid-conversion: bad flagged codes (`pd_pulse`, own row) | 0 | 0 | | | schematic, extracted comparator and arrays |
+| LU.b and wide-metal spacing violations of the comparator and of the array (`rule_check`, own rows) | 0 | 0 and 0, 0 and 0 | | | layout |
+| worst bit group's capacitance to the top plate against its binary weight, without mismatch (`cdac`, own row of `signoff/cdac.toml`) | ≤ 0.05 LSB | 0.019 LSB | 0.018 LSB | 0.021 LSB | extracted array |
+| SNDR, -1 dBFS 6.27 kHz sine, worst of 20 mismatch samples (`model_sndr`) | ≥ 50 dB at slow, 70 °C (stretch ≥ 53 dB at typical) | 54.43 dB | 54.46 dB at 70 °C | | model of the extracted arrays, comparator noise an estimate from .noise |
+| model code less transistor code, 8 inputs a quarter LSB from an edge (`model_agreement`) | ≤ 1 LSB | 0 LSB | 0 LSB | 0 LSB | model and schematic, extracted comparator and arrays |
+| points of those 8 whose codes differ (`model_agreement`, own row, without mismatch) | 0 | 0 | 0 | 0 | model and schematic, extracted comparator and arrays |
+| code less ideal after a 15 µs clock stop in cycle 3 at -250 LSB (`clock_stop`, own row) | ≤ 1 LSB | | | 1 LSB | schematic, extracted comparator and arrays, no node shunt |
 | controller bench failures and unknown outputs after reset (`logic`) | 0 and 0 | 0 and 0 | | | RTL in Icarus |
 | controller route violations, derate (`flow`) | 0, ≥ 5 % | 0, 5 % | | | stock OpenROAD flow |
 | controller setup and hold slack, slow and fast Liberty (`flow`) | ≥ 0 ns | | 28.87 ns, 0.271 ns | 29.53 ns, 0.114 ns | routed, OpenRCX wiring |
@@ -74,9 +77,23 @@ its input pair no longer sits in inversion with a gate on a far top plate.
 Every converter bench runs at `method=gear reltol=1e-4 rshunt=1e13
 itl1=1000 pivtol=1e-18 pivrel=1e-6`, and the residue, the figure that
 rests most on a fraction of an LSB of charge, read 0.054 LSB at fast and
-0.0595 LSB at reltol = 1e-5 (design notes, CI time). The drawn comparator is 27.1 µm × 20.6 µm (558 µm²).
+0.0595 LSB at reltol = 1e-5 with the schematic arrays (design notes, CI
+time), and 0.036 LSB at fast with the extracted arrays and 0.0388 LSB
+there at reltol = 1e-5 (design notes, Capacitor arrays). The drawn
+comparator is 27.1 µm × 20.6 µm (558 µm²).
 
 ![comparator layout](doc/comparator_layout.png)
+
+Each side's capacitor array is 89.54 µm × 52.12 µm (4667 µm²): 512 unit
+MIMs in 32 columns of 16 inside a ring of 100 dummy units, bits 8 to 5 in
+whole columns in common-centroid order and bits 4 to 0 and the dummy unit
+in the two centre columns. The dummies' top plates are on TOP, so every
+active unit has the same surroundings, and their lower plates are on VSS.
+Two arrays and the comparator add up to 9892 µm² of drawn blocks. The
+design notes (Capacitor arrays) give the placement, the extracted
+couplings and what the arrays changed in the figures.
+
+![capacitor array layout](doc/cdac_layout.png)
 
 The numpy model (`model/`) converts with the charge equations of both
 arrays and takes each bit group's capacitance, the top-plate loads, the
@@ -95,9 +112,8 @@ clock-stop sweep (`make clock-stop`) and the model's records
 floating top plates leak, and the datasheet gives the longest stop and the
 lowest clock rate that keep the code within 1 LSB.
 
-`signoff/pending`, which CI prints, lists what is still open: the
-capacitor arrays are not drawn yet, and CI's CPU is above the 9,000 s that
-the plan holds it to.
+`signoff/pending`, which CI prints, lists what is still open: CI's CPU is
+above the 9,000 s that the plan holds it to.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide to
 the macro: ports, timing, power-down and wake-up, the electrical table,
@@ -127,10 +143,12 @@ conversion.
 Include `benches/include/sar_adc.spice` and place the subcircuit `sar_adc`
 with its ports in this order: VINP, VINN, VREF, AVDD, DVDD, VSS, CLK,
 RST_N, PD, DOUT8 to DOUT0, VALID. The deck also needs the controller built
-by `make rtl`, the five block netlists of `spice/` other than the
-comparator, the comparator's extracted netlist that
+by `make rtl`, the four block netlists of `spice/` other than the
+comparator and the array, the comparator's extracted netlist that
 `signoff run signoff/comparator.toml` writes to
-`build/signoff/comparator/netlists/comparator.spice`, the kit's
+`build/signoff/comparator/netlists/comparator.spice`, the array's
+extracted netlist that `signoff run signoff/cdac.toml` writes to
+`build/signoff/cdac/netlists/cdac.spice`, the kit's
 sg13g2_stdcell netlist and device models, and the parameter `vdd`, equal
 to DVDD. The macro reads no other parameter. Start ngspice in a folder
 that holds a `.spiceinit` with `set num_threads=1` and the kit's OSDI
@@ -152,13 +170,13 @@ Yosys (read_slang built in), and Python 3 with numpy and pytest.
 
 | command | what it does |
 |---|---|
-| `make` | builds the controller and the comparator's layout and runs the converter's DC sweep at typical, printing each code (about 20 min, with a line each minute) |
-| `make example` | the example deck in plain ngspice (datasheet, Integration): three single conversions with power-down between them, at `EXAMPLE_CORNER` (typical, slow or fast), printing each code, its ideal value and the code held through power-down, in about 7 min |
-| `make test` | the test command of CI: builds the controller and the layout, runs the controller's Icarus test and the pytest tests, then `signoff run` on `signoff/sar_adc.toml` and `signoff/comparator.toml`, and prints `signoff/pending` |
+| `make` | builds the controller and the layouts and runs the converter's DC sweep at typical, printing each code (about 20 min, with a line each minute) |
+| `make example` | the example deck in plain ngspice (datasheet, Integration): three single conversions with power-down between them, at `EXAMPLE_CORNER` (typical, slow or fast), on the extracted comparator and arrays, printing each code, its ideal value and the code held through power-down, in about 7 min |
+| `make test` | the test command of CI: builds the controller and the layout, runs the controller's Icarus test and the pytest tests, then `signoff run` on `signoff/sar_adc.toml`, `signoff/comparator.toml` and `signoff/cdac.toml`, and prints `signoff/pending` |
 | `make rtl-test` | the controller test with an ideal comparator |
-| `make layout` | draws the comparator into `build/layout/comparator.gds` |
-| `make layout-png` | writes `doc/comparator_layout.png` from that GDS |
-| `make cdac` | writes `spice/cdac.spice` again from `tools/gen_cdac.py` |
+| `make layout` | draws the comparator and one side's capacitor array into `build/layout/comparator.gds` and `build/layout/cdac.gds` |
+| `make layout-png` | writes `doc/comparator_layout.png` and `doc/cdac_layout.png` from those GDS files |
+| `make cdac` | writes `spice/cdac.spice` again from `tools/gen_cdac.py`; `python3 tools/gen_cdac.py --placement` prints the array's placement |
 | `make residue` | the residue bench at fast, printing the input implied before each decision |
 | `make clock-stop` | the clock-stop bench at fast: stops in cycle 5 at -231 LSB and in cycle 3 at -250 LSB, and steady clocks from 400 kHz to 50 kHz, printing each code (19 runs, about 30 min) |
 | `make crossings`, `make mismatch`, `make latch-terms` | the once-off runs outside CI (crossings, converter mismatch, offset terms) through `tools/corner_runs.py` |
@@ -172,8 +190,8 @@ Yosys (read_slang built in), and Python 3 with numpy and pytest.
 `.ci/run` installs what CI needs (Debian's make, patch and python3-venv,
 numpy, pytest and klayout from PyPI into `build/venv`), calls `make test`
 and prints the CPU time of the whole run. It checks that OpenROAD, Yosys
-and `$FLOW_HOME` are there but does not install them. The run of `50b7e6f`
-took 40 min 6 s of wall time and 15,026 s of CPU on 8 cores. The design notes
+and `$FLOW_HOME` are there but does not install them. The run of `dc0bb3e`
+took 43 min 55 s of wall time and 15,997 s of CPU on 8 cores. The design notes
 (CI time) give each bench's time at each corner and the CPU of earlier
 runs.
 
@@ -181,15 +199,15 @@ runs.
 
 | folder | contents |
 |---|---|
-| `spice/` | one subcircuit a block: `comparator` (with its self-timed reset), `vcm_gen`, `cdac` (written by `tools/gen_cdac.py`), `bp_switch`, `bp_driver`, `top_switch`, and `sar_core`, which wires both sides, the interface cells, decoupling and wire loads |
+| `spice/` | one subcircuit a block: `comparator` (with its self-timed reset), `vcm_gen`, `cdac` (written by `tools/gen_cdac.py`, with its ring of dummies), `bp_switch`, `bp_driver`, `top_switch`, and `sar_core`, which wires both sides, the interface cells, decoupling and wire loads |
 | `rtl/` | the controller `sar_ctrl` |
-| `layout/` | the comparator's layout script, its picture writer and the project's own rule check (LU.b and wide-metal spacing) |
+| `layout/` | the layout scripts of the comparator and of the capacitor array, the picture writer and the project's own rule check (LU.b and wide-metal spacing) |
 | `benches/` | ngspice testbenches, one for each row of the specification on transistors, and the blocks' own checks; `benches/model` holds the model's block decks and `benches/logic` the controller's bench |
 | `model/` | the numpy model of errors and noise, with its SNDR, agreement and records benches |
 | `flow/` | the controller's stock OpenROAD flow: configuration, constraints and the script that reports violations and slack |
 | `measure/` | the scripts that turn the benches' waveforms into figures |
-| `signoff/` | the converter's and the comparator's configurations, the locked limits and the list of open items |
-| `tests/` | pytest and Icarus tests, and the planted faults (two circuit faults, a layout fault and a logic fault) |
+| `signoff/` | the configurations of the converter, the comparator and the capacitor array, the locked limits and the list of open items |
+| `tests/` | pytest and Icarus tests, and the planted faults (two circuit faults, two layout faults and a logic fault) |
 | `examples/` | a deck that instantiates the macro in plain ngspice, with its post script |
-| `tools/` | the capacitor array's netlist writer, the once-off corner runs, the datasheet's plot script and the run-time table |
+| `tools/` | the capacitor array's netlist and placement writer, the once-off corner runs, the datasheet's plot script and the run-time table |
 | `doc/` | the datasheet, the design review table and the design notes |
