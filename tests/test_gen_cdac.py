@@ -126,3 +126,10 @@ def test_summary_counts_the_placement(tmp_path, capsys, monkeypatch):
     out = capsys.readouterr().out
     assert "B8  240 units" in out
     assert "B6    0 units" in out
+
+
+def test_group_comments_count_the_placement(monkeypatch):
+    monkeypatch.setattr(gen_cdac, "outer_group", lambda column: "B7" if column % 2 else "B8")
+    text = gen_cdac.netlist()
+    assert "* B8, 240 units\n" in text
+    assert "* B6, 0 units\n" in text

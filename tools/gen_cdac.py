@@ -91,10 +91,11 @@ def netlist():
         "* Units are named by group and by column and row in the drawn array.",
         f".subckt cdac TOP {pins} {DUMMY}",
     ]
-    for name, count in GROUPS:
+    for name, _ in GROUPS:
+        units = sorted(place for place, group in places.items() if group == name)
         lines.append("")
-        lines.append(f"* {name}, {count} unit{'s' if count != 1 else ''}")
-        for column, row in sorted(place for place, group in places.items() if group == name):
+        lines.append(f"* {name}, {len(units)} unit{'s' if len(units) != 1 else ''}")
+        for column, row in units:
             lines.append(f"XC{name}_C{column}R{row} TOP {name} cap_cmim w={UNIT_WIDTH} l={UNIT_LENGTH}")
 
     dummies = sorted(place for place, group in places.items() if group == DUMMY)
