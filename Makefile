@@ -63,7 +63,7 @@ example: rtl $(EXTRACTED_COMPARATOR) $(EXTRACTED_CDAC)
 	  echo ".lib $(MODELS)/cornerCAP.lib $$3"; \
 	  echo ".temp $$4"; \
 	  echo ".param vdd=$$5"; } > $(EXAMPLE)/corner.spice
-	{ echo "set num_threads=1"; for model in $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $$model"; done; } > $(EXAMPLE)/.spiceinit
+	{ echo "set num_threads=1"; echo "set xtrtol=7"; for model in $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $$model"; done; } > $(EXAMPLE)/.spiceinit
 	ln -sfn $(CURDIR) '$(EXAMPLE)/$$root'
 	rm -f $(EXAMPLE)/example.txt
 	$(call minutes,$(EXAMPLE_RUN),6,\
@@ -130,6 +130,12 @@ mismatch: rtl layout
 
 latch-terms:
 	$(PYTHON) tools/corner_runs.py latch-terms
+
+# Shortest duty-cycled wake hold at the corners and crossings, plus one cycle
+# About 10 wake-up runs of 6 CPU min for each hold tried, four at once.
+.PHONY: hold-search
+hold-search: rtl layout
+	$(PYTHON) tools/hold_search.py -j 4
 
 # Top-plate residues of one conversion at fast
 residue: rtl layout

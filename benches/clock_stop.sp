@@ -33,7 +33,7 @@ rdiff vdiff_s 0 1meg
 .include $ROOT/benches/include/inputs.spice
 
 * Converter
-xadc vinp vinn vref avdd dvdd 0 clk rst_n pd
+xadc vinp vinn vref avdd dvdd 0 clk rst_n pd rate2 rate1 rate0
 + d8 d7 d6 d5 d4 d3 d2 d1 d0 valid sar_adc
 
 * Stop the clock once
@@ -44,11 +44,14 @@ vclk_hold clk_a clk_b pulse(0 {vdd*high} {period/2+held*period} 1n 1n {period/2-
 vclk_resume clk_b 0 pulse(0 {vdd} {period/2+(held+1)*period+stop} 1n 1n {period/2-1n} {period})
 rclk clk_s clk 50
 
-* Reset and power-down through 50 ohm
+* Reset, power-down and rate through 50 ohm
 vrst rst_n_s 0 pwl(0 0 {1.44*period} 0 {1.44*period+1n} {vdd})
 rrst rst_n_s rst_n 50
 vpd pd_s 0 0
 rpd pd_s pd 50
+vrate2 rate2 0 0
+vrate1 rate1 0 0
+vrate0 rate0 0 0
 
 * Start the comparator's SR latch low
 * Its operating point is bistable, and left free ngspice solves it near the

@@ -24,7 +24,7 @@ rdiff vdiff_s 0 1meg
 .include $ROOT/benches/include/inputs.spice
 
 * Converter
-xadc vinp vinn vref avdd dvdd 0 clk rst_n pd
+xadc vinp vinn vref avdd dvdd 0 clk rst_n pd rate2 rate1 rate0
 + d8 d7 d6 d5 d4 d3 d2 d1 d0 valid sar_adc
 
 * Controls
@@ -32,6 +32,7 @@ xadc vinp vinn vref avdd dvdd 0 clk rst_n pd
 vrst rst_n_s 0 pwl(0 0 0.5u 0 0.501u {vdd})
 vpd pd_s 0 pwl(0 {vdd} {release} {vdd} {release+1n} 0 {asserted} 0 {asserted+1n} {vdd})
 .include $ROOT/benches/include/controls.spice
+.include $ROOT/benches/include/rate_zero.spice
 
 .save i(vavdd) i(vvref) v(valid)
 .tran 20n {asserted+settle+span}

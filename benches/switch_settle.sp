@@ -59,20 +59,9 @@ CTOPLOAD TOP 0 50f
 XTOP TOP VCM TOP_EN TOP_EN_B AVDD 0 top_switch
 
 * Sample the input on every group
-XS8_0 INP B8 SW_EN SW_EN_B AVDD 0 bp_switch
-XS8_1 INP B8 SW_EN SW_EN_B AVDD 0 bp_switch
-XS8_2 INP B8 SW_EN SW_EN_B AVDD 0 bp_switch
-XS8_3 INP B8 SW_EN SW_EN_B AVDD 0 bp_switch
-XS8_4 INP B8 SW_EN SW_EN_B AVDD 0 bp_switch
-XS8_5 INP B8 SW_EN SW_EN_B AVDD 0 bp_switch
-XS8_6 INP B8 SW_EN SW_EN_B AVDD 0 bp_switch
-XS8_7 INP B8 SW_EN SW_EN_B AVDD 0 bp_switch
-XS7_0 INP B7 SW_EN SW_EN_B AVDD 0 bp_switch
-XS7_1 INP B7 SW_EN SW_EN_B AVDD 0 bp_switch
-XS7_2 INP B7 SW_EN SW_EN_B AVDD 0 bp_switch
-XS7_3 INP B7 SW_EN SW_EN_B AVDD 0 bp_switch
-XS6_0 INP B6 SW_EN SW_EN_B AVDD 0 bp_switch
-XS6_1 INP B6 SW_EN SW_EN_B AVDD 0 bp_switch
+XS8 INP B8 SW_EN SW_EN_B AVDD 0 bp_switch n=8
+XS7 INP B7 SW_EN SW_EN_B AVDD 0 bp_switch n=4
+XS6 INP B6 SW_EN SW_EN_B AVDD 0 bp_switch n=2
 XS5 INP B5 SW_EN SW_EN_B AVDD 0 bp_switch
 XS4 INP B4 SW_EN SW_EN_B AVDD 0 bp_switch
 XS3 INP B3 SW_EN SW_EN_B AVDD 0 bp_switch

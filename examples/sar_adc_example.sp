@@ -40,7 +40,7 @@ rdiff vdiff_s 0 1meg
 .include $ROOT/benches/include/inputs.spice
 
 * Converter
-xadc vinp vinn vref avdd dvdd 0 clk rst_n pd
+xadc vinp vinn vref avdd dvdd 0 clk rst_n pd rate2 rate1 rate0
 + d8 d7 d6 d5 d4 d3 d2 d1 d0 valid sar_adc
 
 * Controls
@@ -50,6 +50,7 @@ vpd pd_s 0 pwl(0 {vdd} {release1} {vdd} {release1+1n} 0
 + {release2+sleep} 0 {release2+sleep+1n} {vdd} {release3} {vdd} {release3+1n} 0
 + {release3+sleep} 0 {release3+sleep+1n} {vdd})
 .include $ROOT/benches/include/controls.spice
+.include $ROOT/benches/include/rate_zero.spice
 
 .control
 let period = 833.333n

@@ -59,7 +59,7 @@ set_multicycle_path -hold -1 -to $gate_enable_pin
 
 # Drivers
 # The sg13g2_buf_1 is the macro's own buffer on the SR latch output.
-set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk rst_n pd}]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk rst_n pd rate[*]}]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports cmp]
 
 # Loads of one sg13g2_buf_2 input (2.5 fF) and about 7.5 fF of wiring
@@ -78,6 +78,14 @@ set_input_delay -clock cmp_clk -min 0.0 [get_ports cmp]
 # pd also reaches vcm_pd through one gate, which fits in the controls' 40 ns.
 set_input_delay -clock clk -max 10.0 [get_ports {rst_n pd}]
 set_input_delay -clock clk -min 0.0 [get_ports {rst_n pd}]
+
+# Rate
+# RATE is asynchronous and reaches only the first stage of its synchroniser,
+# so it takes no clocked setup or hold check. The controls' 40 ns bound keeps
+# the skew between its bits far below a cycle, so a mix of old and new bits
+# never lasts the two samples that must agree before a new rate is taken.
+set_max_delay 40.0 -from [get_ports rate[*]]
+set_false_path -hold -from [get_ports rate[*]]
 
 # Analog controls
 # Every control must switch within 40 ns of its clock edge, a tenth of the

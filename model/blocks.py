@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +16,7 @@ from .converter import BITS, BOLTZMANN, Parameters
 from .spectrum import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "sar_adc.toml"
 GROUPS = [str(bit) for bit in range(BITS - 1, -1, -1)] + ["d"]
 # Slowest wander that one record of the SNDR bench can see
 RECORD_SECONDS = 4096 / 100e3
@@ -45,14 +47,24 @@ def run_folder():
     return folder
 
 
+def configuration_init():
+    """The start-up lines of the converter's configuration, so the model's decks run as its benches do."""
+    try:
+        config = tomllib.loads(CONFIG.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SimulationError(f"{CONFIG}: {error}") from None
+    return [str(line) for line in config.get("spice", {}).get("init", [])]
+
+
 def write_spiceinit(folder):
-    """One thread a run and the kit's compiled device models."""
+    """One thread a run, the kit's compiled device models and the configuration's start-up lines."""
     osdi = Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     for model in ("psp103.osdi", "r3_cmc.osdi", "mosvar.osdi"):
         if not (osdi / model).is_file():
             raise SimulationError(f"{osdi / model}: no such file")
         lines.append(f"osdi {osdi / model}")
+    lines += configuration_init()
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 

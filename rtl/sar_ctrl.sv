@@ -5,6 +5,7 @@ module sar_ctrl (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       pd,
+    input  logic [2:0] rate,      // 0 converts every frame; r converts one frame in 2^r
     input  logic       cmp,       // high keeps the trial bit
     output logic       top_en,
     output logic       top_en_b,
@@ -22,14 +23,30 @@ module sar_ctrl (
 );
 
     localparam logic [3:0] LAST_CYCLE = 4'd11;
-    // Cycle 1 lasts four cycles longer after a wake-up, so six of sampling in all
-    localparam logic [2:0] WAKE_HOLD = 3'd4;
+    // Wake from the PD pin or reset: cycle 1 lasts WAKE_HOLD cycles longer,
+    // so the core samples for WAKE_HOLD + 2 cycles
+    parameter int WAKE_HOLD = 4;
+    // Duty-cycled wake: the core is released this many cycles before the
+    // conversion frame's cycle 0, so it samples for DUTY_HOLD + 2 cycles.
+    // One cycle more than the shortest hold that gave settled codes and VCM
+    // at every corner and crossing (make hold-search).
+    parameter int DUTY_HOLD = 1;
+
+    // Check the holds
+    // At least two idle cycles at r = 1 keep the switch controls clean.
+    if (WAKE_HOLD < 0 || WAKE_HOLD > 7)
+        $error("WAKE_HOLD must lie between 0 and 7");
+    if (DUTY_HOLD < 0 || DUTY_HOLD > 10)
+        $error("DUTY_HOLD must lie between 0 and 10");
 
     logic       pd_set, pd_meta, pd_sync;
     logic [3:0] cycle, next_cycle;
     logic [2:0] hold;
     logic [8:0] trial;
     logic       sample_q, sample_late_q, convert_q, ready;
+    logic [2:0] rate_meta, rate_sync, rate_last, r;
+    logic [6:0] left, next_left;
+    logic       period_end, next_awake, next_converting, idle_q, core_pd;
 
     // Synchronise power-down
     // Both stages are set asynchronously so that a pulse shorter than a
@@ -46,6 +63,47 @@ module sar_ctrl (
         end
     end
 
+    // Synchronise the rate
+    // RATE may come from another clock domain. A new rate is taken at a
+    // period's end only when two successive synchronised samples agree.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            rate_meta <= 3'd0;
+            rate_sync <= 3'd0;
+            rate_last <= 3'd0;
+        end else begin
+            rate_meta <= rate;
+            rate_sync <= rate_meta;
+            rate_last <= rate_sync;
+        end
+    end
+
+    // Count the frames left before the conversion frame
+    // A period is 2^r frames of twelve cycles: idle frames, then the
+    // conversion frame, whose last cycle ends the period.
+    assign period_end = cycle == LAST_CYCLE && left == 7'd0;
+
+    always_comb begin
+        if (!period_end)
+            next_left = cycle == LAST_CYCLE ? left - 7'd1 : left;
+        else if (rate_sync == rate_last)
+            next_left = 7'((8'd1 << rate_sync) - 8'd1);
+        else
+            next_left = 7'((8'd1 << r) - 8'd1);
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            r <= 3'd0;
+        else if (!pd_sync && period_end && rate_sync == rate_last)
+            r <= rate_sync;
+    end
+
+    // Wake the core DUTY_HOLD cycles before the conversion frame
+    assign next_converting = next_left == 7'd0;
+    assign next_awake = next_converting
+                      || (next_left == 7'd1 && 32'(next_cycle) >= 32'(12 - DUTY_HOLD));
+
     // Step the cycle counter
     always_comb begin
         if (cycle == 4'd1 && hold != 3'd0)
@@ -60,21 +118,28 @@ module sar_ctrl (
     always_ff @(posedge clk or posedge pd_sync) begin
         if (pd_sync) begin
             cycle     <= 4'd0;
-            hold      <= WAKE_HOLD;
+            hold      <= 3'(WAKE_HOLD);
             trial     <= 9'd0;
             sample_q  <= 1'b1;
             convert_q <= 1'b0;
             ready     <= 1'b0;
+            left      <= 7'd0;
+            idle_q    <= 1'b0;
         end else begin
             cycle     <= next_cycle;
-            sample_q  <= next_cycle <= 4'd1;
-            convert_q <= next_cycle >= 4'd3;
-            ready     <= cycle == LAST_CYCLE;
+            left      <= next_left;
+            idle_q    <= !next_awake;
+            // Entering an idle stretch, the sampling and driving states
+            // change a cycle after the core is powered down, so no switch
+            // control changes at the edge where the core's state does.
+            sample_q  <= next_converting ? next_cycle <= 4'd1 : !period_end;
+            convert_q <= next_converting ? next_cycle >= 4'd3 : period_end;
+            ready     <= period_end;
             if (cycle == 4'd1 && hold != 3'd0)
                 hold <= hold - 3'd1;
-            if (cycle == 4'd2)
+            if (left == 7'd0 && cycle == 4'd2)
                 trial <= 9'b1_0000_0000;
-            if (cycle >= 4'd3 && cycle < LAST_CYCLE) begin
+            if (left == 7'd0 && cycle >= 4'd3 && cycle < LAST_CYCLE) begin
                 trial[LAST_CYCLE - cycle]        <= cmp;
                 trial[LAST_CYCLE - cycle - 4'd1] <= 1'b1;
             end
@@ -95,28 +160,30 @@ module sar_ctrl (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             dout <= 9'd0;
-        else if (!pd_sync && cycle == LAST_CYCLE)
+        else if (!pd_sync && period_end)
             dout <= {trial[8:1], cmp};
     end
 
     // Drive the analog core
-    // In power-down the top plates stay on VCM, every bottom plate is held
-    // at VSS and the comparator stays in reset.
+    // In power-down, from the pin or between duty-cycled conversions, the
+    // top plates stay on VCM, every bottom plate is held at VSS and the
+    // comparator stays in reset.
     // The drivers' enable pmos is off in power-down too. At 1.08 V the gate of
     // the input pmos sits only 80 mV above VREF, and alone it let 60 nA through
     // the 42 drivers at ff and 70 C.
-    assign top_en   = pd_sync | sample_q;
-    assign bp_en    = ~pd_sync & (sample_q | sample_late_q);
-    assign drv_en   = pd_sync | convert_q;
-    assign drv_p    = pd_sync ? 9'h1ff : ~trial;
-    assign drv_n    = pd_sync ? 9'h1ff : trial;
-    assign cmp_clk  = convert_q & ~clk;
-    assign vcm_pd   = pd | pd_sync;
+    assign core_pd  = pd_sync | idle_q;
+    assign top_en   = core_pd | sample_q;
+    assign bp_en    = ~core_pd & (sample_q | sample_late_q);
+    assign drv_en   = core_pd | convert_q;
+    assign drv_p    = core_pd ? 9'h1ff : ~trial;
+    assign drv_n    = core_pd ? 9'h1ff : trial;
+    assign cmp_clk  = convert_q & ~clk & ~core_pd;
+    assign vcm_pd   = pd | core_pd;
     assign valid    = ready;
 
     assign top_en_b = ~top_en;
     assign bp_en_b  = ~bp_en;
-    assign drv_en_b = ~drv_en | pd_sync;
+    assign drv_en_b = ~drv_en | core_pd;
     assign vcm_pd_b = ~vcm_pd;
 
 endmodule

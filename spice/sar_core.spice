@@ -7,7 +7,7 @@
 + CMP_CLK_I VCM_PD_I VCM_PD_B_I CMP_O
 
 * Interface cells from the controller
-* One buf_2 drives each control net. BP_EN fans out to 42 transmission
+* One buf_2 drives each control net. BP_EN fans out to 42 transmission-gate fingers
 * gates, about 0.2 pF with wiring, so its edge is the slowest at some 1 ns.
 xbuf_top_en TOP_EN TOP_EN_I DVDD VSS sg13g2_buf_2
 xbuf_top_en_b TOP_EN_B TOP_EN_B_I DVDD VSS sg13g2_buf_2
@@ -57,102 +57,62 @@ xcdacp TOPP BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BPD VSS cdac
 xcdacn TOPN BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 BND VSS cdac
 
 * P-side sampling switches
-* One switch serves at most 32 units, so every bit tracks with the same time constant.
-xswp8_0 VINP BP8 BP_EN BP_EN_B AVDD VSS bp_switch
-xswp8_1 VINP BP8 BP_EN BP_EN_B AVDD VSS bp_switch
-xswp8_2 VINP BP8 BP_EN BP_EN_B AVDD VSS bp_switch
-xswp8_3 VINP BP8 BP_EN BP_EN_B AVDD VSS bp_switch
-xswp8_4 VINP BP8 BP_EN BP_EN_B AVDD VSS bp_switch
-xswp8_5 VINP BP8 BP_EN BP_EN_B AVDD VSS bp_switch
-xswp8_6 VINP BP8 BP_EN BP_EN_B AVDD VSS bp_switch
-xswp8_7 VINP BP8 BP_EN BP_EN_B AVDD VSS bp_switch
-xswp7_0 VINP BP7 BP_EN BP_EN_B AVDD VSS bp_switch
-xswp7_1 VINP BP7 BP_EN BP_EN_B AVDD VSS bp_switch
-xswp7_2 VINP BP7 BP_EN BP_EN_B AVDD VSS bp_switch
-xswp7_3 VINP BP7 BP_EN BP_EN_B AVDD VSS bp_switch
-xswp6_0 VINP BP6 BP_EN BP_EN_B AVDD VSS bp_switch
-xswp6_1 VINP BP6 BP_EN BP_EN_B AVDD VSS bp_switch
-xswp5_0 VINP BP5 BP_EN BP_EN_B AVDD VSS bp_switch
-xswp4_0 VINP BP4 BP_EN BP_EN_B AVDD VSS bp_switch
-xswp3_0 VINP BP3 BP_EN BP_EN_B AVDD VSS bp_switch
-xswp2_0 VINP BP2 BP_EN BP_EN_B AVDD VSS bp_switch
-xswp1_0 VINP BP1 BP_EN BP_EN_B AVDD VSS bp_switch
-xswp0_0 VINP BP0 BP_EN BP_EN_B AVDD VSS bp_switch
+* One finger serves at most 32 units, so every bit tracks with the same time constant.
+* Bits 8, 7 and 6 take 8, 4 and 2 fingers in one device, which tracks as as many
+* separate switches would and leaves the simulator fewer devices to solve.
+xswp8 VINP BP8 BP_EN BP_EN_B AVDD VSS bp_switch n=8
+xswp7 VINP BP7 BP_EN BP_EN_B AVDD VSS bp_switch n=4
+xswp6 VINP BP6 BP_EN BP_EN_B AVDD VSS bp_switch n=2
+xswp5 VINP BP5 BP_EN BP_EN_B AVDD VSS bp_switch
+xswp4 VINP BP4 BP_EN BP_EN_B AVDD VSS bp_switch
+xswp3 VINP BP3 BP_EN BP_EN_B AVDD VSS bp_switch
+xswp2 VINP BP2 BP_EN BP_EN_B AVDD VSS bp_switch
+xswp1 VINP BP1 BP_EN BP_EN_B AVDD VSS bp_switch
+xswp0 VINP BP0 BP_EN BP_EN_B AVDD VSS bp_switch
 xswpd VINP BPD BP_EN BP_EN_B AVDD VSS bp_switch
 
 * P-side drivers
-* One driver serves at most 32 units, as the switches do, so every plate is held
+* One finger serves at most 32 units, as in the switches, so every plate is held
 * at least as hard as bit 8's plates while the comparator's kick passes through the top plate.
-xdrvp8_0 DP8 DRV_EN DRV_EN_B BP8 VREF VSS bp_driver
-xdrvp8_1 DP8 DRV_EN DRV_EN_B BP8 VREF VSS bp_driver
-xdrvp8_2 DP8 DRV_EN DRV_EN_B BP8 VREF VSS bp_driver
-xdrvp8_3 DP8 DRV_EN DRV_EN_B BP8 VREF VSS bp_driver
-xdrvp8_4 DP8 DRV_EN DRV_EN_B BP8 VREF VSS bp_driver
-xdrvp8_5 DP8 DRV_EN DRV_EN_B BP8 VREF VSS bp_driver
-xdrvp8_6 DP8 DRV_EN DRV_EN_B BP8 VREF VSS bp_driver
-xdrvp8_7 DP8 DRV_EN DRV_EN_B BP8 VREF VSS bp_driver
-xdrvp7_0 DP7 DRV_EN DRV_EN_B BP7 VREF VSS bp_driver
-xdrvp7_1 DP7 DRV_EN DRV_EN_B BP7 VREF VSS bp_driver
-xdrvp7_2 DP7 DRV_EN DRV_EN_B BP7 VREF VSS bp_driver
-xdrvp7_3 DP7 DRV_EN DRV_EN_B BP7 VREF VSS bp_driver
-xdrvp6_0 DP6 DRV_EN DRV_EN_B BP6 VREF VSS bp_driver
-xdrvp6_1 DP6 DRV_EN DRV_EN_B BP6 VREF VSS bp_driver
-xdrvp5_0 DP5 DRV_EN DRV_EN_B BP5 VREF VSS bp_driver
-xdrvp4_0 DP4 DRV_EN DRV_EN_B BP4 VREF VSS bp_driver
-xdrvp3_0 DP3 DRV_EN DRV_EN_B BP3 VREF VSS bp_driver
-xdrvp2_0 DP2 DRV_EN DRV_EN_B BP2 VREF VSS bp_driver
-xdrvp1_0 DP1 DRV_EN DRV_EN_B BP1 VREF VSS bp_driver
-xdrvp0_0 DP0 DRV_EN DRV_EN_B BP0 VREF VSS bp_driver
+xdrvp8 DP8 DRV_EN DRV_EN_B BP8 VREF VSS bp_driver n=8
+xdrvp7 DP7 DRV_EN DRV_EN_B BP7 VREF VSS bp_driver n=4
+xdrvp6 DP6 DRV_EN DRV_EN_B BP6 VREF VSS bp_driver n=2
+xdrvp5 DP5 DRV_EN DRV_EN_B BP5 VREF VSS bp_driver
+xdrvp4 DP4 DRV_EN DRV_EN_B BP4 VREF VSS bp_driver
+xdrvp3 DP3 DRV_EN DRV_EN_B BP3 VREF VSS bp_driver
+xdrvp2 DP2 DRV_EN DRV_EN_B BP2 VREF VSS bp_driver
+xdrvp1 DP1 DRV_EN DRV_EN_B BP1 VREF VSS bp_driver
+xdrvp0 DP0 DRV_EN DRV_EN_B BP0 VREF VSS bp_driver
 * The dummy unit is sampled with the rest and then held at VSS.
 xdrvpd AVDD DRV_EN DRV_EN_B BPD VREF VSS bp_driver
 
 * N-side sampling switches
-* One switch serves at most 32 units, so every bit tracks with the same time constant.
-xswn8_0 VINN BN8 BP_EN BP_EN_B AVDD VSS bp_switch
-xswn8_1 VINN BN8 BP_EN BP_EN_B AVDD VSS bp_switch
-xswn8_2 VINN BN8 BP_EN BP_EN_B AVDD VSS bp_switch
-xswn8_3 VINN BN8 BP_EN BP_EN_B AVDD VSS bp_switch
-xswn8_4 VINN BN8 BP_EN BP_EN_B AVDD VSS bp_switch
-xswn8_5 VINN BN8 BP_EN BP_EN_B AVDD VSS bp_switch
-xswn8_6 VINN BN8 BP_EN BP_EN_B AVDD VSS bp_switch
-xswn8_7 VINN BN8 BP_EN BP_EN_B AVDD VSS bp_switch
-xswn7_0 VINN BN7 BP_EN BP_EN_B AVDD VSS bp_switch
-xswn7_1 VINN BN7 BP_EN BP_EN_B AVDD VSS bp_switch
-xswn7_2 VINN BN7 BP_EN BP_EN_B AVDD VSS bp_switch
-xswn7_3 VINN BN7 BP_EN BP_EN_B AVDD VSS bp_switch
-xswn6_0 VINN BN6 BP_EN BP_EN_B AVDD VSS bp_switch
-xswn6_1 VINN BN6 BP_EN BP_EN_B AVDD VSS bp_switch
-xswn5_0 VINN BN5 BP_EN BP_EN_B AVDD VSS bp_switch
-xswn4_0 VINN BN4 BP_EN BP_EN_B AVDD VSS bp_switch
-xswn3_0 VINN BN3 BP_EN BP_EN_B AVDD VSS bp_switch
-xswn2_0 VINN BN2 BP_EN BP_EN_B AVDD VSS bp_switch
-xswn1_0 VINN BN1 BP_EN BP_EN_B AVDD VSS bp_switch
-xswn0_0 VINN BN0 BP_EN BP_EN_B AVDD VSS bp_switch
+* One finger serves at most 32 units, so every bit tracks with the same time constant.
+* Bits 8, 7 and 6 take 8, 4 and 2 fingers in one device, which tracks as as many
+* separate switches would and leaves the simulator fewer devices to solve.
+xswn8 VINN BN8 BP_EN BP_EN_B AVDD VSS bp_switch n=8
+xswn7 VINN BN7 BP_EN BP_EN_B AVDD VSS bp_switch n=4
+xswn6 VINN BN6 BP_EN BP_EN_B AVDD VSS bp_switch n=2
+xswn5 VINN BN5 BP_EN BP_EN_B AVDD VSS bp_switch
+xswn4 VINN BN4 BP_EN BP_EN_B AVDD VSS bp_switch
+xswn3 VINN BN3 BP_EN BP_EN_B AVDD VSS bp_switch
+xswn2 VINN BN2 BP_EN BP_EN_B AVDD VSS bp_switch
+xswn1 VINN BN1 BP_EN BP_EN_B AVDD VSS bp_switch
+xswn0 VINN BN0 BP_EN BP_EN_B AVDD VSS bp_switch
 xswnd VINN BND BP_EN BP_EN_B AVDD VSS bp_switch
 
 * N-side drivers
-* One driver serves at most 32 units, as the switches do, so every plate is held
+* One finger serves at most 32 units, as in the switches, so every plate is held
 * at least as hard as bit 8's plates while the comparator's kick passes through the top plate.
-xdrvn8_0 DN8 DRV_EN DRV_EN_B BN8 VREF VSS bp_driver
-xdrvn8_1 DN8 DRV_EN DRV_EN_B BN8 VREF VSS bp_driver
-xdrvn8_2 DN8 DRV_EN DRV_EN_B BN8 VREF VSS bp_driver
-xdrvn8_3 DN8 DRV_EN DRV_EN_B BN8 VREF VSS bp_driver
-xdrvn8_4 DN8 DRV_EN DRV_EN_B BN8 VREF VSS bp_driver
-xdrvn8_5 DN8 DRV_EN DRV_EN_B BN8 VREF VSS bp_driver
-xdrvn8_6 DN8 DRV_EN DRV_EN_B BN8 VREF VSS bp_driver
-xdrvn8_7 DN8 DRV_EN DRV_EN_B BN8 VREF VSS bp_driver
-xdrvn7_0 DN7 DRV_EN DRV_EN_B BN7 VREF VSS bp_driver
-xdrvn7_1 DN7 DRV_EN DRV_EN_B BN7 VREF VSS bp_driver
-xdrvn7_2 DN7 DRV_EN DRV_EN_B BN7 VREF VSS bp_driver
-xdrvn7_3 DN7 DRV_EN DRV_EN_B BN7 VREF VSS bp_driver
-xdrvn6_0 DN6 DRV_EN DRV_EN_B BN6 VREF VSS bp_driver
-xdrvn6_1 DN6 DRV_EN DRV_EN_B BN6 VREF VSS bp_driver
-xdrvn5_0 DN5 DRV_EN DRV_EN_B BN5 VREF VSS bp_driver
-xdrvn4_0 DN4 DRV_EN DRV_EN_B BN4 VREF VSS bp_driver
-xdrvn3_0 DN3 DRV_EN DRV_EN_B BN3 VREF VSS bp_driver
-xdrvn2_0 DN2 DRV_EN DRV_EN_B BN2 VREF VSS bp_driver
-xdrvn1_0 DN1 DRV_EN DRV_EN_B BN1 VREF VSS bp_driver
-xdrvn0_0 DN0 DRV_EN DRV_EN_B BN0 VREF VSS bp_driver
+xdrvn8 DN8 DRV_EN DRV_EN_B BN8 VREF VSS bp_driver n=8
+xdrvn7 DN7 DRV_EN DRV_EN_B BN7 VREF VSS bp_driver n=4
+xdrvn6 DN6 DRV_EN DRV_EN_B BN6 VREF VSS bp_driver n=2
+xdrvn5 DN5 DRV_EN DRV_EN_B BN5 VREF VSS bp_driver
+xdrvn4 DN4 DRV_EN DRV_EN_B BN4 VREF VSS bp_driver
+xdrvn3 DN3 DRV_EN DRV_EN_B BN3 VREF VSS bp_driver
+xdrvn2 DN2 DRV_EN DRV_EN_B BN2 VREF VSS bp_driver
+xdrvn1 DN1 DRV_EN DRV_EN_B BN1 VREF VSS bp_driver
+xdrvn0 DN0 DRV_EN DRV_EN_B BN0 VREF VSS bp_driver
 * The dummy unit is sampled with the rest and then held at VSS.
 xdrvnd AVDD DRV_EN DRV_EN_B BND VREF VSS bp_driver
 

@@ -1,5 +1,7 @@
 """Tests of the converter's measurements."""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -22,8 +24,9 @@ def converter_table(path, words, step=2e-9, extra=None):
     """A bench table with one conversion a word of (code, input in volts).
 
     The input is held at its value only while the top switches are open, so a
-    reader that took the wrong edge of TOP_EN would see another input.
-    extra(time) may give more columns as {name: values}.
+    reader that took the wrong edge of TOP_EN would see another input. A word
+    of None leaves its frame idle. extra(time) may give more columns as
+    {name: values}.
     """
     frame = 12 * PERIOD
     time = np.arange(0, (len(words) + 1) * frame, step)
@@ -31,7 +34,10 @@ def converter_table(path, words, step=2e-9, extra=None):
     valid = np.zeros(time.size)
     bits = np.zeros((9, time.size))
     vdiff = np.full(time.size, -0.7)
-    for number, (code, volts) in enumerate(words):
+    for number, word in enumerate(words):
+        if word is None:
+            continue
+        code, volts = word
         start = number * frame
         instant = start + 2 * PERIOD
         ready = start + frame
@@ -154,16 +160,44 @@ def test_wake_time_takes_first_code_near_the_settled_one():
         wakeup_post.wake_time([], 0.0)
 
 
-def wakeup_table(path, episodes):
-    """One wake-up episode of two conversions for each (codes, Vcm error in volts) pair.
+# Supply currents of the synthetic wake-up tables (A)
+ACTIVE_AVDD = 2e-6
+ACTIVE_VREF = 1e-6
+IDLE_VREF = 1e-9
+TAIL_AVDD = 100e-9
+
+
+def wakeup_table(path, episodes, duty=None, gaps=(1, 1, 1)):
+    """One wake-up episode of two conversions for each (codes, Vcm error in volts) pair, then three duty-cycled periods.
 
     PD is asserted half a cycle after each episode's second VALID and
     released a cycle later, half a cycle before the next instant. Vcm sits
     at VSS while PD is asserted.
+
+    RATE0 rises during the last episode's second conversion. Each duty
+    period is (code, input in LSB, Vcm error in volts, idle AVDD current,
+    active AVDD current), and its conversion follows gaps[k] idle frames.
+    The core wakes four cycles before that frame. From the VALID that
+    starts a period, AVDD draws TAIL_AVDD for a cycle and then the period's
+    idle current, VREF draws IDLE_VREF, and Vcm sits at VSS. From 20 ns
+    after the wake both draw their active currents and Vcm sits at the
+    settled level plus the period's error. The default periods repeat the
+    last settled conversion with no error.
     """
     frame = 12 * PERIOD
+    last_code = episodes[-1][0][-1]
+    duty = duty or [(last_code, last_code - 255, 0.0, 2e-9, ACTIVE_AVDD)] * 3
     words = [(code, (code - 255) * LSB) for codes_in_order, _error in episodes for code in codes_in_order]
     releases = [1.5 * PERIOD + 2 * number * frame for number in range(len(episodes))]
+    settled_end = len(words) * frame
+    vcm_settled = 0.5 + episodes[-1][1]
+
+    # Place the duty conversions after their idle frames
+    starts = []
+    for gap, (code, input_lsb, *_rest) in zip(gaps, duty):
+        words += [None] * gap
+        starts.append(len(words) * frame)
+        words.append((code, input_lsb * LSB))
 
     def extra(time):
         pd = time < releases[0]
@@ -172,7 +206,28 @@ def wakeup_table(path, episodes):
             if number:
                 pd |= (time >= releases[number] - PERIOD) & (time < releases[number])
             vcm[(time >= releases[number]) & (time < releases[number] + 2 * frame - PERIOD)] = 0.5 + error
-        return {"v(pd_s)": np.where(pd, VDD, 0.0), "v(xadc.xcore.vcm)": vcm}
+        vcm_pd = np.where(pd, VDD, 0.0)
+        avdd, vref = np.full(time.size, ACTIVE_AVDD), np.full(time.size, ACTIVE_VREF)
+
+        # Power the core down between the duty conversions
+        period_start = settled_end
+        for start, (_code, _input, error, idle, active) in zip(starts, duty):
+            wake, end = start - 4 * PERIOD, start + frame
+            down = (time >= period_start) & (time < wake)
+            vcm_pd[down] = VDD
+            vcm[down] = 0.0
+            vcm[(time >= wake) & (time < end)] = vcm_settled + error
+            avdd[(time >= period_start) & (time < end)] = TAIL_AVDD
+            avdd[(time >= period_start + PERIOD) & (time < end)] = idle
+            avdd[(time >= wake + 20e-9) & (time < end)] = active
+            vref[(time >= period_start) & (time < wake + 20e-9)] = IDLE_VREF
+            period_start = end
+
+        return {"v(pd_s)": np.where(pd, VDD, 0.0), "v(xadc.xcore.vcm)": vcm,
+                "v(rate0_s)": np.where(time >= settled_end - 6 * PERIOD, VDD, 0.0),
+                "v(xadc.xcore.vcm_pd)": vcm_pd, "v(xadc.xcore.bp_en)": np.zeros(time.size),
+                "i(vavdd)": -avdd, "i(vvref)": -vref,
+                "v(avdd_s)": np.full(time.size, VDD), "v(vref_s)": np.full(time.size, VREF)}
 
     converter_table(path, words, extra=extra)
 
@@ -228,3 +283,75 @@ def test_wakeup_fails_on_a_missing_or_garbled_table(tmp_path, run_folder):
     (tmp_path / "wakeup.txt").write_text("time v(pd_s)\n0 1.2\n1e-9 x\n2e-9 0\n")
     with pytest.raises(WaveformError):
         wakeup_post.main()
+
+
+# Duty-cycled periods at +250, -250 and +250 LSB after settled codes 505 and 5
+# Energy of a period: (TAIL_AVDD - idle) * 1.2 V for a cycle, plus the active
+# power less the idle power over the 16 cycles from the wake, less 20 ns.
+# (2 nA, 2.5 uA): 0.098 pJ + 3.9966 uW * 13.3133 us = 53.306 pJ
+# (3 nA, 2.2 uA): 48.497 pJ, and (4 nA, 2.0 uA): 45.285 pJ
+DUTY_EPISODES = [([505, 505], 1e-3), ([5, 5], -2e-3)]
+MOST_ENERGY = (505, 250, -5e-3, 2e-9, 2.5e-6)
+MIDDLE = (4, -250, 3e-3, 3e-9, 2.2e-6)
+MOST_IDLE = (507, 250, 4e-3, 4e-9, 2.0e-6)
+
+
+def duty_figures(tmp_path, capsys, duty, gaps=(1, 1, 1)):
+    wakeup_table(tmp_path / "wakeup.txt", DUTY_EPISODES, duty, gaps)
+    wakeup_post.main()
+    return capsys.readouterr().out.strip().splitlines()
+
+
+def test_duty_figures_known_answers_in_both_orders(tmp_path, capsys, run_folder):
+    for duty in ([MOST_ENERGY, MIDDLE, MOST_IDLE], [MOST_IDLE, MIDDLE, MOST_ENERGY]):
+        lines = duty_figures(tmp_path, capsys, duty)
+        assert "duty_code_error_lsb = 2" in lines
+        assert "duty_vcm_error_mv = -5.000" in lines
+        assert figure(lines, "duty_energy_pj") == pytest.approx(53.306, rel=1e-3)
+        # The cycle before the wake, not the tail after VALID: 4 nA AVDD plus 1 nA VREF
+        assert figure(lines, "duty_idle_na") == pytest.approx(5.0, rel=1e-3)
+        # 53.306 pJ * 781.25 S/s + 4 nA * 1.2 V + 1 nA * 1.0 V
+        assert figure(lines, "duty_power_r7_nw") == pytest.approx(47.445, rel=1e-3)
+        assert sum(line.startswith("period ") for line in lines) == 3
+
+
+def test_duty_errors_keep_their_sign_in_both_orders(tmp_path, capsys, run_folder):
+    low = (502, 250, 6e-3, 2e-9, ACTIVE_AVDD)
+    high = (507, 250, -5e-3, 2e-9, ACTIVE_AVDD)
+    middle = (5, -250, 0.0, 2e-9, ACTIVE_AVDD)
+    for duty in ([low, middle, high], [high, middle, low]):
+        lines = duty_figures(tmp_path, capsys, duty)
+        assert "duty_code_error_lsb = 3" in lines
+        assert "duty_vcm_error_mv = 6.000" in lines
+
+
+def test_duty_conversion_needs_a_settled_one_at_its_input(tmp_path, capsys, run_folder):
+    with pytest.raises(WaveformError, match="no settled conversion at -200"):
+        duty_figures(tmp_path, capsys, [MOST_ENERGY, (55, -200, 0.0, 2e-9, ACTIVE_AVDD), MOST_IDLE])
+
+
+def test_duty_spacing_must_be_24_cycles(tmp_path, capsys, run_folder):
+    with pytest.raises(WaveformError, match="are not 20.000 us apart"):
+        duty_figures(tmp_path, capsys, [MOST_ENERGY, MIDDLE, MOST_IDLE], gaps=(1, 2, 1))
+
+
+def test_rate0_must_rise_once(tmp_path, run_folder):
+    wakeup_table(tmp_path / "wakeup.txt", DUTY_EPISODES, [MOST_ENERGY, MIDDLE, MOST_IDLE])
+    table = read_table(tmp_path / "wakeup.txt")
+    time = table["time"]
+    dip = (time > 60e-6) & (time < 61e-6)
+    for rate0, count in ((np.zeros(time.size), 0), (np.where(dip, 0.0, table["v(rate0_s)"]), 2)):
+        write_table(tmp_path / "wakeup.txt", list(table), [rate0 if name == "v(rate0_s)" else values
+                                                          for name, values in table.items()])
+        with pytest.raises(WaveformError, match=f"RATE0 rises {count} times"):
+            wakeup_post.main()
+
+
+def test_duty_part_fails_on_a_missing_signal(tmp_path, run_folder):
+    wakeup_table(tmp_path / "wakeup.txt", DUTY_EPISODES, [MOST_ENERGY, MIDDLE, MOST_IDLE])
+    table = read_table(tmp_path / "wakeup.txt")
+    for missing in ("v(rate0_s)", "v(xadc.xcore.vcm_pd)", "i(vavdd)", "i(vvref)", "v(avdd_s)", "v(vref_s)"):
+        names = [name for name in table if name != missing]
+        write_table(tmp_path / "wakeup.txt", names, [table[name] for name in names])
+        with pytest.raises(WaveformError, match=re.escape(missing)):
+            wakeup_post.main()

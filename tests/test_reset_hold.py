@@ -63,10 +63,11 @@ module reset_levels;
     logic clk, rst_n, pd, cmp;
     logic top_en, top_en_b, bp_en, bp_en_b, drv_en, drv_en_b, cmp_clk, vcm_pd, vcm_pd_b, valid;
     logic [8:0] drv_p, drv_n, dout;
+    logic [2:0] rate;
     sar_ctrl dut(.*);
     // Inputs arrive as events, as the bridges deliver them
     initial begin
-        #1 clk = 0; rst_n = 0; pd = {pd}; cmp = 0;
+        #1 clk = 0; rst_n = 0; pd = {pd}; cmp = 0; rate = 0;
         #5;
         $display("top_en=%b top_en_b=%b bp_en=%b bp_en_b=%b drv_en=%b drv_en_b=%b", top_en, top_en_b, bp_en, bp_en_b, drv_en, drv_en_b);
         $display("drv_p=%b drv_n=%b cmp_clk=%b vcm_pd=%b vcm_pd_b=%b", drv_p, drv_n, cmp_clk, vcm_pd, vcm_pd_b);

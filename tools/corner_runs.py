@@ -69,8 +69,11 @@ def row_text(row, corners, samples=None):
     return "\n".join(lines)
 
 
-def write_config(name, corners, benches, rows, cells=None):
-    """A configuration of its own under build/, with the converter's cells and the chosen benches."""
+def write_config(name, corners, benches, rows, cells=None, folder=OUT, decks=None):
+    """A configuration of its own under build/, with the converter's cells and the chosen benches.
+
+    cells maps a cell to another schematic, and decks a bench to another deck.
+    """
     project = tomllib.loads(CONFIG.read_text())
     limits = tomllib.loads(LIMITS.read_text())
     chosen = [bench for bench in project["bench"] if bench["name"] in benches]
@@ -78,9 +81,12 @@ def write_config(name, corners, benches, rows, cells=None):
     if missing:
         raise SystemExit(f"corner_runs: no bench {', '.join(sorted(missing))} in {CONFIG}")
     parts = [f"# {name}: written by tools/corner_runs.py", f"kind = {quoted(limits['kind'])}",
-             f"kit = {quoted(limits['kit'])}", "",
+             f"kit = {quoted(limits['kit'])}", f"patience = {project.get('patience', 1)}", "",
              "[models]", f"no_liberty = {quoted(limits['models']['no_liberty'])}", "",
-             "[spice]", f"options = {quoted(project['spice']['options'])}", ""]
+             "[spice]", f"options = {quoted(project['spice']['options'])}"]
+    if "init" in project["spice"]:
+        parts.append("init = [" + ", ".join(quoted(line) for line in project["spice"]["init"]) + "]")
+    parts.append("")
     parts += [corner_text(*corner) + "\n" for corner in corners]
     for cell in project["cell"]:
         text = f"[[cell]]\nname = {quoted(cell['name'])}\n"
@@ -90,12 +96,13 @@ def write_config(name, corners, benches, rows, cells=None):
             text += "".join(f"{key} = {quoted(cell[key])}\n" for key in ("layout", "schematic") if key in cell)
         parts.append(text)
     for bench in chosen:
+        settings = bench | {"deck": decks[bench["name"]]} if bench["name"] in (decks or {}) else bench
         lines = ["[[bench]]"] + [f"{key} = {quoted(value) if isinstance(value, str) else value}"
-                                 for key, value in bench.items()]
+                                 for key, value in settings.items()]
         parts.append("\n".join(lines) + "\n")
     parts += [text + "\n" for text in rows]
-    path = OUT / f"{name}.toml"
-    OUT.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.toml"
+    folder.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(parts))
     return path
 

@@ -132,6 +132,40 @@ def wakeup(runs, out):
     save(figure, out, "wakeup.png")
 
 
+def duty_period(runs, out):
+    """One duty-cycled period at RATE = 1, typical, from the wakeup bench."""
+    path = Path(runs) / "typical" / "wakeup.txt"
+    if not path.is_file():
+        sys.exit(f"datasheet_plots: no {path}")
+    table = read_table(path)
+    time = signal(table, "time")
+    valid = signal(table, "v(valid)")
+    rises = time[1:][(valid[1:] > 0.6) & (valid[:-1] <= 0.6)]
+    if rises.size < 2:
+        sys.exit(f"datasheet_plots: {path} holds fewer than two VALID pulses")
+
+    # Last whole period, from the VALID before it to a cycle after its own
+    start, end = rises[-2], rises[-1] + 1 / 1.2e6
+    shown = (time >= start) & (time <= end)
+    micro = (time[shown] - start) * 1e6
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(SIZE[0], 4.0), sharex=True)
+    top.plot(micro, signal(table, "v(xadc.xcore.vcm)")[shown], lw=0.8, label="VCM")
+    top.set_ylabel("VCM (V)")
+    top.set_title("Transistors at typical, RATE = 1, one period of 24 cycles", fontsize=9)
+    traces = [("v(xadc.xcore.vcm_pd)", "power-down"), ("v(xadc.xcore.top_en)", "top switches"),
+              ("v(xadc.xcore.bp_en)", "bottom switches"), ("v(valid)", "VALID")]
+    for number, (name, label) in enumerate(traces):
+        bottom.plot(micro, signal(table, name)[shown] + 1.5 * (len(traces) - 1 - number), lw=0.7,
+                    color=f"C{number + 1}", label=label)
+    bottom.set_yticks([])
+    bottom.set_ylabel("controls (offset)")
+    bottom.set_xlabel("time after VALID (us)")
+    bottom.legend(fontsize=7, loc="upper left", ncol=4)
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
+    save(figure, out, "duty_period.png")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--records", type=Path, required=True, help="run folder of model_records")
@@ -143,6 +177,7 @@ def main():
     spectrum(args.records, args.out)
     sndr_samples(args.sndr, args.out)
     wakeup(args.wakeup, args.out)
+    duty_period(args.wakeup, args.out)
 
 
 if __name__ == "__main__":

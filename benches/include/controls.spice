@@ -4,9 +4,12 @@
 vclk clk_s 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
 rclk clk_s clk 50
 
-* Reset and power-down through 50 ohm
+* Reset, power-down and rate through 50 ohm
 rrst rst_n_s rst_n 50
 rpd pd_s pd 50
+rrate2 rate2_s rate2 50
+rrate1 rate1_s rate1 50
+rrate0 rate0_s rate0 50
 
 * Start the comparator's SR latch low
 * Its operating point is bistable. Left free, ngspice solves it near the

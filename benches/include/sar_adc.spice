@@ -10,14 +10,14 @@
 
 .include $ROOT/spice/sar_core.spice
 
-.subckt sar_adc VINP VINN VREF AVDD DVDD VSS CLK RST_N PD
+.subckt sar_adc VINP VINN VREF AVDD DVDD VSS CLK RST_N PD RATE2 RATE1 RATE0
 + DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VALID
 
 * Read the pins and the decision
-abridge_in [CLK RST_N PD CMP] [clk_d rst_n_d pd_d cmp_d] to_logic
+abridge_in [CLK RST_N PD RATE2 RATE1 RATE0 CMP] [clk_d rst_n_d pd_d rate2_d rate1_d rate0_d cmp_d] to_logic
 
 * Run the controller
-actrl [clk_d rst_n_d pd_d cmp_d]
+actrl [clk_d rst_n_d pd_d rate2_d rate1_d rate0_d cmp_d]
 + [top_en top_en_b bp_en bp_en_b drv_en drv_en_b dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 cmp_clk vcm_pd vcm_pd_b
 + dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d valid_d] sar_ctrl_cosim
 

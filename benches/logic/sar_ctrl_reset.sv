@@ -9,6 +9,7 @@ module sar_ctrl_reset;
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic       pd = 1'b0;
+    logic [2:0] rate = 3'd0;
     logic       cmp = 1'b0;
     logic       top_en, top_en_b, bp_en, bp_en_b, drv_en, drv_en_b;
     logic [8:0] drv_p, drv_n, dout;
@@ -20,11 +21,12 @@ module sar_ctrl_reset;
 
     // Power up a second controller with PD high and RST_N never asserted
     logic       power_up_pd = 1'b1;
+    logic [2:0] power_up_rate = 3'd5;
     logic       power_up_cmp = 1'b0;
     wire [36:0] power_up_outputs;
 
     sar_ctrl power_up (
-        .clk, .rst_n(1'b1), .pd(power_up_pd), .cmp(power_up_cmp),
+        .clk, .rst_n(1'b1), .pd(power_up_pd), .rate(power_up_rate), .cmp(power_up_cmp),
         .top_en(power_up_outputs[36]), .top_en_b(power_up_outputs[35]),
         .bp_en(power_up_outputs[34]), .bp_en_b(power_up_outputs[33]),
         .drv_en(power_up_outputs[32]), .drv_en_b(power_up_outputs[31]),
@@ -122,33 +124,57 @@ module sar_ctrl_reset;
             power_up_known = $realtime;
     end
 
-    initial begin
-        // Run the clock before any reset
-        #(3.3 * PERIOD);
-        $display("before reset: unknown %s, not counted", unknown_ports(outputs));
+    // Reset, power down and release at one rate
+    // A duty-cycled rate watches a whole period after each release.
+    task automatic run_sequence(logic [2:0] value);
+        string at = $sformatf(" at RATE %0d", value);
+        int    after = 30 + 12 * (1 << value);
+
+        rate = value;
 
         // Reset with the clock running
         rst_n = 1'b0;
-        watch("in reset", 3);
+        watch({"in reset", at}, 3);
         rst_n = 1'b1;
-        watch("after reset", 30);
+        watch({"after reset", at}, after);
 
         // Power down and release
         #(0.3 * PERIOD);
         pd = 1'b1;
-        watch("PD asserted", 5);
+        watch({"PD asserted", at}, 5);
         pd = 1'b0;
-        watch("after PD release", 30);
+        watch({"after PD release", at}, after);
 
         // Assert both and release both
         #(0.6 * PERIOD);
         pd = 1'b1;
         rst_n = 1'b0;
-        watch("PD and RST_N asserted", 5);
+        watch({"PD and RST_N asserted", at}, 5);
         rst_n = 1'b1;
-        watch("RST_N released with PD high", 3);
+        watch({"RST_N released with PD high", at}, 3);
         pd = 1'b0;
-        watch("after PD and RST_N release", 30);
+        watch({"after PD and RST_N release", at}, after);
+    endtask
+
+    initial begin
+        // Run the clock before any reset
+        #(3.3 * PERIOD);
+        $display("before reset: unknown %s, not counted", unknown_ports(outputs));
+
+        // Run the sequence converting every frame, then duty-cycled
+        run_sequence(3'd0);
+        run_sequence(3'd3);
+
+        // Release RST_N 2 ns before a rising edge with RATE moving
+        rst_n = 1'b0;
+        watch("in reset with RATE changing", 2);
+        rate = 3'd6;
+        @(posedge clk);
+        #(PERIOD - 2.0);
+        rst_n = 1'b1;
+        #4.0;
+        rate = 3'd1;
+        watch("after reset with RATE changing", 60);
 
         // Report the controller that powered up with PD high
         $display("power-up with PD high and RST_N never asserted, not counted");

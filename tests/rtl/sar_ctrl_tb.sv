@@ -8,6 +8,7 @@ module sar_ctrl_tb;
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       pd = 1'b0;
+    logic [2:0] rate = 3'd0;
     logic       cmp = 1'b0;
     logic       top_en, top_en_b, bp_en, bp_en_b, drv_en, drv_en_b;
     logic [8:0] drv_p, drv_n, dout;
