@@ -5,18 +5,18 @@ Converter code after a clock stop in cycle 3 near full scale
 
 * Timing
 * The wake-up conversion of a zero input is followed by one conversion of
-* the input under test. Clock pulse 20 is its sampling instant, so pulse 21
-* opens its cycle 3, the bit-8 trial, and pulse 23 its cycle 5.
+* the input under test. Clock pulse 17 is its sampling instant, so pulse 18
+* opens its cycle 3, the bit-8 trial, and pulse 20 its cycle 5.
 * Stop
 * Cycle 3 at -250 LSB holds a 250 LSB residue on the plates, near the
 * largest a stop can meet (255.5 LSB), and 15 us is the datasheet's longest
 * stop.
 .param period=833.333n
 .param lsb={2*vref/512}
-.param first={8.5*period}
+.param first={5.5*period}
 .param step={first+1.2*period}
 .param k=-250
-.param held=21
+.param held=18
 .param stop=15u
 
 * Hold the clock high, so the stop falls before the held cycle's decision.
@@ -69,7 +69,7 @@ vrate0 rate0 0 0
 * The plates' drift over a long stop depends on the step: for 100 us in
 * cycle 5 at -231 LSB it read 0.18, 0.48, 0.76 and 0.69 LSB at 40, 20, 10
 * and 5 ns, with the code 24 at 40 ns and 25 at the others.
-.tran 10n {31.8*period+stop} 0 10n
+.tran 10n {28.8*period+stop} 0 10n
 
 .control
 save v(vdiff_s) v(clk) v(xadc.xcore.top_en) v(xadc.xcore.cmp_clk) v(xadc.xcore.topp) v(xadc.xcore.topn) v(valid) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)

@@ -4,12 +4,12 @@ Converter DC sweep on transistors
 .include $ROOT/benches/include/supplies.spice
 
 * Timing
-* The first sampling instant falls 6 cycles after the synchronised reset
-* falls, at 7.083 us. Each input steps 1 us after the previous instant,
+* The first sampling instant falls 3 cycles after the synchronised reset
+* falls, at 4.583 us. Each input steps 1 us after the previous instant,
 * while the bottom switches are open.
 .param period=833.333n
 .param lsb={2*vref/512}
-.param first=7.083u
+.param first=4.583u
 .param frame=10u
 .param step={first+1u}
 
@@ -40,16 +40,16 @@ vpd pd_s 0 0
 
 .control
 save v(avdd_s) v(vref_s) v(vdiff_s) v(xadc.xcore.top_en) v(valid) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) i(vavdd) i(vvref)
-tran 20n 87.2u
+tran 20n 84.7u
 
 * Measure analog power over eight whole conversions
 * The window runs from the first to the ninth sampling instant. The
 * measures stay in this block because a .meas param is evaluated a second
 * time after the run, where it fails.
-meas tran iavdd avg i(vavdd) from=7.083u to=87.083u
-meas tran ivref avg i(vvref) from=7.083u to=87.083u
-meas tran vavdd avg v(avdd_s) from=7.083u to=87.083u
-meas tran vvref avg v(vref_s) from=7.083u to=87.083u
+meas tran iavdd avg i(vavdd) from=4.583u to=84.583u
+meas tran ivref avg i(vvref) from=4.583u to=84.583u
+meas tran vavdd avg v(avdd_s) from=4.583u to=84.583u
+meas tran vvref avg v(vref_s) from=4.583u to=84.583u
 let analog_power_uw = -(iavdd*vavdd+ivref*vvref)*1e6
 print analog_power_uw
 set wr_singlescale

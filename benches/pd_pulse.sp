@@ -5,15 +5,15 @@ Converter power-down pulse and power-down mid-conversion
 
 * Timing
 * Rising clock edge n falls at (n + 0.5) periods. The wake-up conversion is
-* sampled at edge 8 and flagged at edge 18. A 200 ns PD pulse inside the next
-* cycle 1 (edges 19 to 20) restarts the wake-up, whose conversion is sampled
-* at edge 27 and flagged at edge 37. The next conversion, sampled at edge 39,
+* sampled at edge 5 and flagged at edge 15. A 200 ns PD pulse inside the next
+* cycle 1 (edges 16 to 17) restarts the wake-up, whose conversion is sampled
+* at edge 21 and flagged at edge 31. The next conversion, sampled at edge 33,
 * is cut by PD in its bit cycles (cycle 5) and must never be flagged. After
 * the release, 3 us later, one more conversion is sampled and flagged.
 .param period=833.333n
 .param lsb={2*vref/512}
-.param pulse={19.75*period} width=200n
-.param cut={43.2*period} held=3u
+.param pulse={16.75*period} width=200n
+.param cut={37.2*period} held=3u
 
 * Inputs
 * A DC input in the middle of code 332
@@ -34,7 +34,7 @@ vpd pd_s 0 pwl(0 0 {pulse} 0 {pulse+1n} {vdd} {pulse+width} {vdd} {pulse+width+1
 
 .control
 save v(vdiff_s) v(pd_s) v(xadc.xcore.vcm) v(xadc.xcore.top_en) v(valid) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-tran 20n 54.5u
+tran 20n 47u
 set wr_singlescale
 set wr_vecnames
 wrdata pd_pulse.txt v(vdiff_s) v(pd_s) v(xadc.xcore.vcm) v(xadc.xcore.top_en) v(valid) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)

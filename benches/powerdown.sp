@@ -5,9 +5,9 @@ Converter power-down current
 
 * Timing
 * PD is high from reset, is released 0.6 of a cycle after a rising edge, and
-* rises again in cycle 1 after the first VALID (edge 21.5).
+* rises again in cycle 1 after the first VALID (at 18.5 periods).
 .param period=833.333n
-.param release={4.1*period} asserted={23*period}
+.param release={4.1*period} asserted={20*period}
 * Wait 10 us before the second window
 * When PD rises, each bottom-plate driver whose input selects VREF has the node
 * between its two pull-up pmos kicked up to 0.2 V above VREF. Those nodes leak

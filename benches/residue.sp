@@ -5,7 +5,7 @@ Converter residues through one conversion
 
 * Timing
 * One conversion of the input under test, the first after reset, sampled
-* at 7.083 us.
+* at 4.583 us.
 .param period=833.333n
 .param lsb={2*vref/512}
 .param k=-231
@@ -27,7 +27,7 @@ vpd pd_s 0 0
 
 .control
 save v(vdiff_s) v(xadc.xcore.top_en) v(xadc.xcore.cmp_clk) v(xadc.xcore.topp) v(xadc.xcore.topn) v(valid) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-tran 20n 16.5u
+tran 20n 14u
 set wr_singlescale
 set wr_vecnames
 wrdata residue.txt v(vdiff_s) v(xadc.xcore.top_en) v(xadc.xcore.cmp_clk) v(xadc.xcore.topp) v(xadc.xcore.topn) v(valid) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)

@@ -5,14 +5,16 @@ Converter on a slow sine on transistors
 
 * Timing
 * Sixteen judged instants, 10 us apart from the first after reset at
-* 7.083 us, span exactly one period of the 6.25 kHz sine.
+* 4.583 us, span exactly one period of the 6.25 kHz sine.
 .param period=833.333n
-.param first=7.083u
+.param first=4.583u
 .param frame=10u
 
 * Inputs
 * -1 dBFS of the 2 VREF differential span
-vdiff vdiff_s 0 sin(0 {vref*0.891251} 6.25k)
+* The phase of 5.625 degrees, three clock cycles of the sine, samples the
+* same sixteen points as when the first instant fell at 7.083 us.
+vdiff vdiff_s 0 sin(0 {vref*0.891251} 6.25k 0 0 5.625)
 rdiff vdiff_s 0 1meg
 .include $ROOT/benches/include/inputs.spice
 
@@ -28,7 +30,7 @@ vpd pd_s 0 0
 
 .control
 save v(vdiff_s) v(xadc.xcore.top_en) v(valid) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-tran 20n 166u
+tran 20n 163.5u
 set wr_singlescale
 set wr_vecnames
 wrdata sine.txt v(vdiff_s) v(xadc.xcore.top_en) v(valid) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)

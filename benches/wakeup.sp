@@ -6,7 +6,7 @@ Converter wake-up from power-down
 * Timing
 * Four releases, each followed by its first conversion and one settled
 * conversion: inputs near both ends of the range, each released 0.1 and 0.6
-* of a cycle after a rising edge. The second VALID comes about 30 cycles
+* of a cycle after a rising edge. The second VALID comes about 27 cycles
 * after a release, and PD is asserted once that VALID has fallen, which
 * abandons the third conversion.
 .param period=833.333n
@@ -16,12 +16,12 @@ Converter wake-up from power-down
 
 * Duty-cycled periods at RATE = 1
 * RATE rises during the fourth release's settled conversion and is taken
-* when that conversion ends, at 134.5 periods. Three periods of 24 cycles
-* follow, ending at 158.5, 182.5 and 206.5 periods, and the run ends at
-* 173 us. Each input steps half a cycle after a VALID, while the core is
+* when that conversion ends, at 131.5 periods. Three periods of 24 cycles
+* follow, ending at 155.5, 179.5 and 203.5 periods, and the run ends at
+* 171 us. Each input steps half a cycle after a VALID, while the core is
 * idle.
-.param duty_rate={128*period}
-.param duty1={135*period} duty2={159*period} duty3={183*period}
+.param duty_rate={release4+20*period}
+.param duty1={release4+27*period} duty2={duty1+24*period} duty3={duty1+48*period}
 
 * Hold PD high for 1 us before each later release
 * The clamp takes Vcm within 1 uV of VSS in 0.5 us at typical and slow, as
@@ -56,7 +56,7 @@ vrate0 rate0_s 0 pwl(0 0 {duty_rate} 0 {duty_rate+1n} {vdd})
 
 .control
 save v(vdiff_s) v(pd_s) v(rate0_s) v(xadc.xcore.vcm) v(xadc.xcore.vcm_pd) v(xadc.xcore.top_en) v(xadc.xcore.bp_en) v(valid) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) i(vavdd) i(vvref) v(avdd_s) v(vref_s)
-tran 20n 173u
+tran 20n 171u
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup.txt v(vdiff_s) v(pd_s) v(rate0_s) v(xadc.xcore.vcm) v(xadc.xcore.vcm_pd) v(xadc.xcore.top_en) v(xadc.xcore.bp_en) v(valid) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) i(vavdd) i(vvref) v(avdd_s) v(vref_s)

@@ -20,15 +20,15 @@ sar_adc example: three single conversions with power-down between them
 
 * Timing
 * PD falls 0.3 of a cycle after a rising edge of CLK. The sampling instant
-* is the 8th rising edge after that, VALID rises at the 18th, DOUT is taken
-* at the 19th and PD rises 0.3 of a cycle later. PD stays high for four
+* is the 5th rising edge after that, VALID rises at the 15th, DOUT is taken
+* at the 16th and PD rises 0.3 of a cycle later. PD stays high for four
 * cycles, while the next input is applied.
 .param period=833.333n
 .param lsb={2*vref/512}
 .param release1={2.8*period}
-.param release2={release1+23*period}
-.param release3={release2+23*period}
-.param sleep={19*period}
+.param release2={release1+20*period}
+.param release3={release2+20*period}
+.param sleep={16*period}
 
 * Inputs
 * An input of k LSB sits in the middle of code 255+k.
@@ -54,7 +54,7 @@ vpd pd_s 0 pwl(0 {vdd} {release1} {vdd} {release1+1n} 0
 
 .control
 let period = 833.333n
-let length = 70 * period
+let length = 61 * period
 save v(vdiff_s) v(vref_s) v(dvdd_s) v(pd_s) v(xadc.xcore.top_en) v(valid) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 tran 20n $&length
 set wr_singlescale

@@ -24,12 +24,12 @@ module sar_ctrl (
 
     localparam logic [3:0] LAST_CYCLE = 4'd11;
     // Wake from the PD pin or reset: cycle 1 lasts WAKE_HOLD cycles longer,
-    // so the core samples for WAKE_HOLD + 2 cycles
-    parameter int WAKE_HOLD = 4;
+    // so the core samples for WAKE_HOLD + 2 cycles. Both holds are one cycle
+    // more than the shortest that gave settled codes and VCM at every corner
+    // and crossing (make hold-search-pin and make hold-search).
+    parameter int WAKE_HOLD = 1;
     // Duty-cycled wake: the core is released this many cycles before the
-    // conversion frame's cycle 0, so it samples for DUTY_HOLD + 2 cycles.
-    // One cycle more than the shortest hold that gave settled codes and VCM
-    // at every corner and crossing (make hold-search).
+    // conversion frame's cycle 0, so it samples for DUTY_HOLD + 2 cycles
     parameter int DUTY_HOLD = 1;
 
     // Check the holds
@@ -124,14 +124,12 @@ module sar_ctrl (
             convert_q <= 1'b0;
             ready     <= 1'b0;
             left      <= 7'd0;
-            idle_q    <= 1'b0;
         end else begin
             cycle     <= next_cycle;
             left      <= next_left;
-            idle_q    <= !next_awake;
             // Entering an idle stretch, the sampling and driving states
             // change a cycle after the core is powered down, so no switch
-            // control changes at the edge where the core's state does.
+            // control can pulse at the edge where the core powers down.
             sample_q  <= next_converting ? next_cycle <= 4'd1 : !period_end;
             convert_q <= next_converting ? next_cycle >= 4'd3 : period_end;
             ready     <= period_end;
@@ -144,6 +142,17 @@ module sar_ctrl (
                 trial[LAST_CYCLE - cycle - 4'd1] <= 1'b1;
             end
         end
+    end
+
+    // Power the core down between duty-cycled conversions
+    // The flop clears at a clock edge while pd_sync is high, which comes
+    // before every release, rather than with pd_sync itself. An asynchronous
+    // clear racing pd_sync to the controls' gates could pulse them.
+    always_ff @(posedge clk) begin
+        if (pd_sync)
+            idle_q <= 1'b0;
+        else
+            idle_q <= !next_awake;
     end
 
     // Hold the bottom switches half a cycle past the top switches

@@ -49,9 +49,9 @@ def judge(path):
 
 # The bench's own sequence: a wake-up conversion, a pulse in the next cycle 1,
 # the restarted conversion, one cut by PD in its bit cycles, and one after.
-FIRST, SECOND, CUT, LAST = 7.083e-6, 22.917e-6, 32.917e-6, 45.417e-6
-PULSE = (16.458e-6, 16.658e-6)
-HELD = (36.0e-6, 39.0e-6)
+FIRST, SECOND, CUT, LAST = 4.583e-6, 17.917e-6, 27.917e-6, 37.917e-6
+PULSE = (13.958e-6, 14.158e-6)
+HELD = (31.0e-6, 34.0e-6)
 
 
 def test_exact_codes_and_unflagged_cut_pass(tmp_path):

@@ -160,7 +160,7 @@ def duty_period(runs, out):
     bottom.set_yticks([])
     bottom.set_ylabel("controls (offset)")
     bottom.set_xlabel("time after VALID (us)")
-    bottom.legend(fontsize=7, loc="upper left", ncol=4)
+    bottom.legend(fontsize=7, loc="lower center", bbox_to_anchor=(0.5, 0.98), ncol=4, frameon=False)
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
     save(figure, out, "duty_period.png")

@@ -2,6 +2,7 @@
 `timescale 1ns / 1ps
 
 module sar_ctrl_bench #(
+    parameter int WAKE_HOLD = 1,
     parameter int DUTY_HOLD = 1
 );
 
@@ -87,8 +88,8 @@ module sar_ctrl_bench #(
 
     // Track the expected state from the pins that the bench drives
     // Release lets the synchroniser clear at the first and second rising
-    // edges, and the sampling state then lasts six cycles, so the first
-    // sampling instant is the eighth rising edge after release.
+    // edges, and the sampling state then lasts WAKE_HOLD + 2 cycles, so the
+    // first sampling instant is rising edge WAKE_HOLD + 4 after release.
     // At RATE r above 0 each period ends with the core powered down for
     // 12 * 2^r - 12 - DUTY_HOLD cycles, then sampling for DUTY_HOLD cycles
     // before the conversion frame's cycle 0.
@@ -115,7 +116,8 @@ module sar_ctrl_bench #(
     logic [2:0] rate_last_seen = 3'd0;
     int         rate_taken = 0;
     int         expected_period = 12;
-    int         expected_track = 6;
+    int         expected_track = WAKE_HOLD + 2;
+    bit         expected_release = 1;
 
     realtime last_clock_edge = 0.0;
     realtime last_pin_edge = 0.0;
@@ -167,7 +169,8 @@ module sar_ctrl_bench #(
         end else if (was_asserted) begin
             state = RELEASING;
             edges = 0;
-            expected_track = 6;
+            expected_track = WAKE_HOLD + 2;
+            expected_release = 1;
         end
     endtask
 
@@ -190,6 +193,7 @@ module sar_ctrl_bench #(
             rate_taken = rate_sync_seen;
         expected_period = 12 << rate_taken;
         expected_track = rate_taken == 0 ? 2 : DUTY_HOLD + 2;
+        expected_release = rate_taken != 0;
         if (rate_taken != 0) begin
             state = IDLE;
             idle_left = expected_period - 12 - DUTY_HOLD;
@@ -210,7 +214,7 @@ module sar_ctrl_bench #(
                     edges = 0;
                 end
             WAKING:
-                if (edges++ == 5) begin
+                if (edges++ == WAKE_HOLD + 1) begin
                     state = CONVERTING;
                     cycle = 2;
                     take_sample();
@@ -425,6 +429,8 @@ module sar_ctrl_bench #(
     // Measure each period and wake of the controller from its own outputs
     // Every sampling instant must follow the previous one by 12 * 2^r cycles
     // and follow the closing of the bottom switches by the expected wake.
+    // The core's release is checked after every wake, even one as short as
+    // a continuous frame's two cycles (a hold of 0).
     always @(negedge top_en) begin
         realtime moved;
         moved = $realtime;
@@ -439,7 +445,7 @@ module sar_ctrl_bench #(
             check(DUTY, edge_count - bottom_close_edge == expected_track,
                   $sformatf("bottom plates tracked for %0d cycles before the sampling instant, expected %0d",
                             edge_count - bottom_close_edge, expected_track));
-            if (expected_track != 2)
+            if (expected_release)
                 check(DUTY, edge_count - core_release_edge == expected_track,
                       $sformatf("core released %0d cycles before the sampling instant, expected %0d",
                                 edge_count - core_release_edge, expected_track));
@@ -625,10 +631,12 @@ module sar_ctrl_bench #(
             else
                 check(group, dout === kept, $sformatf("%s: DOUT changed before the first VALID", what));
         end
-        check(group, sample_edge == 8,
-              $sformatf("%s: first sampling instant at rising edge %0d after release, expected 8", what, sample_edge));
-        check(group, valid_edge == 18,
-              $sformatf("%s: first VALID at rising edge %0d after release, expected 18", what, valid_edge));
+        check(group, sample_edge == WAKE_HOLD + 4,
+              $sformatf("%s: first sampling instant at rising edge %0d after release, expected %0d",
+                        what, sample_edge, WAKE_HOLD + 4));
+        check(group, valid_edge == WAKE_HOLD + 14,
+              $sformatf("%s: first VALID at rising edge %0d after release, expected %0d",
+                        what, valid_edge, WAKE_HOLD + 14));
         check(group, valid_edge != 0 && dout === expected,
               $sformatf("%s: first code %0d, expected %0d", what, dout, expected));
     endtask
@@ -777,7 +785,7 @@ module sar_ctrl_bench #(
         fork
             check_wake_up(DUTY, what);
             begin
-                repeat (15) @(posedge clk);
+                repeat (WAKE_HOLD + 11) @(posedge clk);
                 #(PERIOD / 2.0);
                 rate = 3'd3;
             end
@@ -890,13 +898,13 @@ module sar_ctrl_bench #(
                                                     pulse_widths[k], pulse_phases[j], pulse_cycles[i]));
                 end
 
-        // Pulse PD while the synchroniser clears and during the wake-up hold
-        for (int edge_count = 1; edge_count <= 6; edge_count += 5) begin
+        // Pulse PD while the synchroniser clears and in every cycle of the wake
+        for (int pulse_edge = 1; pulse_edge <= WAKE_HOLD + 3; pulse_edge++) begin
             #(0.5 * PERIOD);
             drive_pins(1'b1, 1'b1);
             #(2.35 * PERIOD);
             drive_pins(1'b0, 1'b1);
-            repeat (edge_count) @(posedge clk);
+            repeat (pulse_edge) @(posedge clk);
             #(0.35 * PERIOD);
             kept = dout;
             drive_pins(1'b1, 1'b1);
@@ -904,7 +912,7 @@ module sar_ctrl_bench #(
             drive_pins(1'b0, 1'b1);
             #1;
             check(PULSES, dout === kept && vcm_pd === 1'b1, "pulse during wake-up not seen");
-            check_wake_up(PULSES, $sformatf("pulse %0d edges after release", edge_count));
+            check_wake_up(PULSES, $sformatf("pulse %0d edges after release", pulse_edge));
         end
         report_progress("short PD pulses");
 
@@ -977,9 +985,11 @@ module sar_ctrl_bench #(
         finish_bench();
     end
 
-    // Check the hold against the controller's own
+    // Check the holds against the controller's own
     initial begin
         #1;
+        check(WAKE_UP, dut.WAKE_HOLD == WAKE_HOLD, $sformatf("the controller's WAKE_HOLD is %0d, the bench expects %0d",
+                                                            dut.WAKE_HOLD, WAKE_HOLD));
         check(DUTY, dut.DUTY_HOLD == DUTY_HOLD, $sformatf("the controller's DUTY_HOLD is %0d, the bench expects %0d",
                                                          dut.DUTY_HOLD, DUTY_HOLD));
     end

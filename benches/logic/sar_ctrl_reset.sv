@@ -1,7 +1,9 @@
 // Controller reset test
 `timescale 1ns / 1ps
 
-module sar_ctrl_reset;
+module sar_ctrl_reset #(
+    parameter int WAKE_HOLD = 1
+);
 
     localparam real PERIOD = 1000.0 / 1.2;
     localparam int PORTS = 13;
@@ -81,11 +83,14 @@ module sar_ctrl_reset;
     endfunction
 
     int    reset_unknowns = 0;
+    bit    hold_differs = 0;
     int    phase_points;
     int    phase_unknowns;
     string power_up_first = "";
     string power_up_seen = "none";
     real   power_up_known = -1.0;
+    int    power_up_edges = 0;
+    int    power_up_known_edge = 0;
 
     task automatic check_known(string phase);
         int count = unknown_count(outputs);
@@ -112,6 +117,10 @@ module sar_ctrl_reset;
     endtask
 
     // Follow the controller that never saw RST_N
+    always @(posedge clk)
+        if (!power_up_pd)
+            power_up_edges++;
+
     always @(clk) begin
         #(PERIOD / 4.0);
         if (power_up_first == "")
@@ -120,8 +129,10 @@ module sar_ctrl_reset;
             power_up_seen = unknown_ports(power_up_outputs);
         if (unknown_count(power_up_outputs) > 0)
             power_up_known = -1.0;
-        else if (power_up_known < 0.0)
+        else if (power_up_known < 0.0) begin
             power_up_known = $realtime;
+            power_up_known_edge = power_up_edges;
+        end
     end
 
     // Reset, power down and release at one rate
@@ -156,6 +167,18 @@ module sar_ctrl_reset;
         watch({"after PD and RST_N release", at}, after);
     endtask
 
+    // Check the wake hold against the controller's own
+    // A mismatch ends the run with an error after the figure line, because
+    // it is not an unknown output.
+    initial begin
+        #1;
+        if (dut.WAKE_HOLD != WAKE_HOLD) begin
+            hold_differs = 1;
+            $display("FAIL at %0.3f ns: the controller's WAKE_HOLD is %0d, the test expects %0d",
+                     $realtime, dut.WAKE_HOLD, WAKE_HOLD);
+        end
+    end
+
     initial begin
         // Run the clock before any reset
         #(3.3 * PERIOD);
@@ -188,9 +211,12 @@ module sar_ctrl_reset;
         if (unknown_count(power_up_outputs) > 0)
             $display("  still unknown 30 cycles after release: %s", unknown_ports(power_up_outputs));
         else
-            $display("  every output known from %0.3f ns (first VALID after release at cycle 0)", power_up_known);
+            $display("  every output known from %0.3f ns, rising edge %0d after release (first VALID expected at %0d)",
+                     power_up_known, power_up_known_edge, WAKE_HOLD + 14);
 
         $display("reset_unknowns = %0d", reset_unknowns);
+        if (hold_differs)
+            $fatal(1, "the wake hold differs from the controller's own");
         $finish;
     end
 

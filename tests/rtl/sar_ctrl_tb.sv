@@ -1,7 +1,9 @@
 // Controller test with an ideal comparator
 `timescale 1ns / 1ps
 
-module sar_ctrl_tb;
+module sar_ctrl_tb #(
+    parameter int WAKE_HOLD = 1
+);
 
     localparam real PERIOD = 1000.0 / 1.2;
 
@@ -102,11 +104,12 @@ module sar_ctrl_tb;
     // Count sampling cycles after a wake-up
     task automatic check_wake(string what);
         real sampled;
+        real expected = WAKE_HOLD + 2;
         @(negedge top_en);
         sampled = $realtime - bp_close_time;
-        report(sampled > 5.9 * PERIOD && sampled < 6.1 * PERIOD,
-               $sformatf("%s: bottom plates tracked %0.2f cycles before the sampling instant, expected 6",
-                         what, sampled / PERIOD));
+        report(sampled > (expected - 0.1) * PERIOD && sampled < (expected + 0.1) * PERIOD,
+               $sformatf("%s: bottom plates tracked %0.2f cycles before the sampling instant, expected %0.0f",
+                         what, sampled / PERIOD, expected));
     endtask
 
     int codes[$] = '{0, 511, 1, 510, 255, 256, 341, 170, 85, 426, 2, 509, 128, 383};
@@ -115,6 +118,10 @@ module sar_ctrl_tb;
     real phase;
 
     initial begin
+        // Check the wake hold against the controller's own
+        report(dut.WAKE_HOLD == WAKE_HOLD,
+               $sformatf("the controller's WAKE_HOLD is %0d, the test expects %0d", dut.WAKE_HOLD, WAKE_HOLD));
+
         // Reset
         #(3.3 * PERIOD);
         check_no_unknowns("in reset");
