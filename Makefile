@@ -137,6 +137,11 @@ latch-terms:
 hold-search: rtl layout
 	$(PYTHON) tools/hold_search.py -j 4
 
+# Shortest wake hold after the PD pin's release at the same cases, plus one cycle
+.PHONY: hold-search-pin
+hold-search-pin: rtl layout
+	$(PYTHON) tools/hold_search.py --hold pin -j 4
+
 # Top-plate residues of one conversion at fast
 residue: rtl layout
 	signoff sim $(CONFIG) residue --corner fast
@@ -150,7 +155,7 @@ residue: rtl layout
 CLOCK_STOP := $(BUILD)/clockstop
 clock-stop: rtl layout
 	@echo "clock-stop: 19 converter runs at fast, three at once, about 30 min"
-	signoff sim $(CONFIG) clock_stop --corner fast --at k=-231 --at held=23 --at stop=30u,50u,100u,150u,175u,200u,300u -j 3 --out $(CLOCK_STOP)/mid || true
+	signoff sim $(CONFIG) clock_stop --corner fast --at k=-231 --at held=20 --at stop=30u,50u,100u,150u,175u,200u,300u -j 3 --out $(CLOCK_STOP)/mid || true
 	signoff sim $(CONFIG) clock_stop --corner fast --at stop=5u,10u,15u,20u,40u -j 3 --out $(CLOCK_STOP)/full || true
 	signoff sim $(CONFIG) clock_stop --corner fast --at k=-231 --at period=5u,10u,16u,20u --at stop=0 -j 3 --out $(CLOCK_STOP)/mid_slow || true
 	signoff sim $(CONFIG) clock_stop --corner fast --at period=2.5u,5u,10u --at stop=0 -j 3 --out $(CLOCK_STOP)/full_slow || true

@@ -21,14 +21,14 @@ Block diagram
 
 ::
 
-   VINP ──[bp_switch x21]──┐                    ┌──[bp_driver x21]── VREF/VSS
+   VINP ──[bp_switch x10]──┐                    ┌──[bp_driver x10]── VREF/VSS
                            ├─ cdac (p) ─ TOPP ──┤
                            │               │    └─ top_switch ─┐
                            │          comparator ─ CMP ─┐      ├── VCM ── vcm_gen ── PD
                            │               │            │      │
-   VINN ──[bp_switch x21]──┴─ cdac (n) ─ TOPN ── top_switch ───┘
+   VINN ──[bp_switch x10]──┴─ cdac (n) ─ TOPN ── top_switch ───┘
                                                         │
-   CLK, RST_N, PD ────────────────────────────── sar_ctrl ── DOUT8..0, VALID
+   CLK, RST_N, PD, RATE2..0 ──────────────────── sar_ctrl ── DOUT8..0, VALID
 
 The input is sampled on the bottom plates of two binary-weighted arrays of
 512 cap_cmim units each while both top plates sit at VCM. The top switches
@@ -95,6 +95,12 @@ Ports
      - in
      - DVDD
      - power-down, active high
+   * - RATE2 to RATE0
+     - in
+     - DVDD
+     - rate, held static: 0 converts every frame, r from 1 to 7 converts
+       one frame in every 2^r and powers the core down in between
+       (Duty-cycled mode)
    * - DOUT8 to DOUT0
      - out
      - DVDD
@@ -181,7 +187,7 @@ next VALID or RST_N.
 
 PD enters a two-stage synchroniser whose stages are set asynchronously, so
 a PD pulse shorter than a cycle still restarts the whole wake-up sequence.
-Once the synchronised PD falls, the controller samples for six cycles
+Once the synchronised PD falls, the controller samples for three cycles
 instead of two while VCM comes up, then converts as usual. The release of
 RST_N with PD low starts the same sequence.
 
@@ -192,16 +198,16 @@ RST_N with PD low starts the same sequence.
      - Rising edge after PD falls
      - Time after PD falls at 1.2 MHz
    * - first sampling instant (top switches open)
-     - 8th
-     - 5.83 us to 6.67 us
+     - 5th
+     - 3.33 us to 4.17 us
    * - first VALID, DOUT holds the first code
-     - 18th
-     - 14.17 us to 15.00 us
+     - 15th
+     - 11.67 us to 12.50 us
    * - end of that VALID, take DOUT here
-     - 19th
-     - 15.00 us to 15.83 us
+     - 16th
+     - 12.50 us to 13.33 us
    * - each later VALID in continuous conversion
-     - 18th + 12 k
+     - 15th + 12 k
      -
 
 If PD falls a fraction f of a period after a rising edge, the nth edge
@@ -213,7 +219,7 @@ next edge, one period later.
 PD may rise at any time. It clears VALID at once through the synchroniser's
 asynchronous set, and it never changes DOUT. To read every result of
 single conversions, raise PD at or after the rising edge that ends VALID
-(the 19th), take DOUT at that edge, and note that DOUT stays valid while
+(the 16th), take DOUT at that edge, and note that DOUT stays valid while
 the macro is powered down. If PD rises while VALID is high, the VALID pulse
 is cut short but DOUT still holds the code.
 
@@ -239,10 +245,12 @@ edge of CLK, in the wake-up bench of the clean-clone CI run of commit
 settled conversion. The waveform below is the first release of that run.
 The specification's limit is 10 us from release to the first conversion
 within 2 LSB of a settled one, and the wake-up row under Electrical
-characteristics counts to that conversion's sampling instant. At the first
-sampling instant VCM is within 0.1 LSB of its settled value and the first
-code equals the settled one at every corner, so the six-cycle hold leaves
-about 3.4 us of the limit unused.
+characteristics counts to that conversion's sampling instant. The hold of
+three sampling cycles is one cycle more than the shortest that gave a
+first code equal to the settled code and VCM within 20 mV of its settled
+level at every corner and at seven crossings of the ranges (design notes,
+Duty-cycled mode), so the first sampling instant comes about 6 us before
+the limit.
 
 The power-down current is measured from reset and again 10 us to 20 us
 after PD rises following a conversion, and the electrical table gives the
@@ -257,6 +265,135 @@ figure holds from 10 us after PD rises.
    corner, traces set apart by 1.5 V (schematic with the extracted
    comparator and arrays, wake-up bench of the clean-clone CI run of
    ``dc0bb3e``, drawn by ``tools/datasheet_plots.py``).
+
+Duty-cycled mode
+----------------
+
+A monitor rarely needs 100 kS/s, so the rate pins let the macro convert
+one frame of twelve cycles in every 2^r and hold the analog core in the PD
+pin's power-down state in between. Every sample is then the first
+conversion after a wake, and it is as accurate as a continuous one: the
+core is released early enough that VCM has settled and the code equals
+the settled code.
+
+.. list-table:: Rates at a 1.2 MHz clock, typical (tt, 1.2 V, 27 C)
+   :header-rows: 1
+
+   * - RATE
+     - Period
+     - Sample rate
+     - Energy per conversion
+     - Average analog power
+   * - 0
+     - 12 cycles
+     - 100 kS/s
+     - @E0@ pJ
+     - @P0@ uW, measured
+@RATEROWS@
+
+At RATE = 0 the energy is the analog power divided by the sample rate. At
+RATE = 1 to 7 the energy of one conversion, its wake included, and the
+idle power come from the wake-up bench's three periods at RATE = 1 on
+transistors. The average power at each rate is computed from them as
+energy x sample rate + idle power. The idle power is read in the last
+cycle before a wake at RATE = 1, only 8.3 us after a conversion, where
+the drivers' inner nodes still leak back from VREF. After a longer idle it
+falls towards the power-down current of a macro that never woke
+(@PDNA@ nA at typical), so the figures at the slower rates are
+conservative. The figures are analog power, AVDD and VREF. The
+controller's DVDD power is not simulated, since the controller runs in
+Icarus, and is not included. It keeps clocking at 1.2 MHz through the idle
+stretches.
+
+A period of 2^r frames runs as follows, with the hold H = 1 cycle.
+
+.. list-table:: One period at RATE = r, in rising edges of CLK after VALID
+   :header-rows: 1
+
+   * - Step
+     - Edges after VALID
+     - Core
+   * - idle
+     - 0 to 12 x 2^r - 12 - H
+     - powered down as with PD high: VCM at VSS, comparator in reset,
+       bottom plates at VSS, top switches closed
+   * - wake and sample
+     - from 12 x 2^r - 12 - H
+     - VCM generator on, top and bottom switches closed, drivers released
+   * - sampling instant
+     - 12 x 2^r - 10
+     - top switches open
+   * - conversion
+     - 12 x 2^r - 9 to 12 x 2^r - 1
+     - as in continuous conversion
+   * - VALID, DOUT loads
+     - 12 x 2^r
+     - powered down again at the same edge
+
+The sampling instants are exactly 12 x 2^r cycles apart, and DOUT holds
+each result until the next VALID. The core wakes H + 2 = 3 cycles before
+the sampling instant, where the PD pin's release needs two edges of its
+synchroniser as well.
+
+RATE is meant to be static, but it may come from another clock domain.
+Change its three bits within half a CLK period of each other. It passes a
+two-stage synchroniser, and a new rate is taken at the edge that
+ends a period only if the last two synchronised samples agree, so hold a
+new RATE for at least three rising edges before a period ends to have it
+taken there. Otherwise the period repeats at the old rate and the new one
+is taken at the next period's end. A RATE whose bits change at different
+times can therefore never start a period of a rate that was never set.
+After RST_N the rate is 0 until the first period ends.
+
+PD and RST_N keep their meaning at every rate and in every step. PD high
+powers the core down at once and abandons a conversion, and its release
+starts the pin's wake-up sequence: the first conversion comes as under
+Power-down and wake-up, and the periods at the current rate follow from
+its VALID.
+
+.. list-table:: Duty-cycled conversions on transistors, RATE = 1, inputs at +250, -250 and +250 LSB
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+   * - code less the settled code at the same input
+     - 0 (own)
+     - @DC_T@
+     - @DC_S@
+     - @DC_F@
+   * - VCM at the sampling instant less its settled level
+     - ± 20 mV (own)
+     - @DV_T@
+     - @DV_S@
+     - @DV_F@
+   * - energy per conversion, wake included, AVDD and VREF
+     - ≤ 45 pJ at typical (own)
+     - @EN_T@
+     - @EN_S@
+     - @EN_F@
+   * - idle current, AVDD and VREF
+     -
+     - @ID_T@
+     - @ID_S@
+     - @ID_F@
+   * - average analog power at RATE = 7, computed
+     - ≤ 36 nW at typical (own)
+     - @PW_T@
+     - @PW_S@
+     - @PW_F@
+
+The figures come from the wake-up bench of @RUN@ (schematic, extracted
+comparator and arrays).
+
+.. figure:: duty_period.png
+
+   One period at RATE = 1 at typical: VCM, and the core's power-down, top
+   switch, bottom switch and VALID controls, from the VALID that starts the
+   period (schematic with the extracted comparator and arrays, wake-up
+   bench of @RUN@, drawn by ``tools/datasheet_plots.py``).
 
 Electrical characteristics
 --------------------------
@@ -493,9 +630,11 @@ code models. The ports are in this order:
      - VINP, VINN, VREF, AVDD, DVDD, VSS
    * - 7 to 9
      - CLK, RST_N, PD
-   * - 10 to 18
+   * - 10 to 12
+     - RATE2, RATE1, RATE0
+   * - 13 to 21
      - DOUT8, DOUT7, DOUT6, DOUT5, DOUT4, DOUT3, DOUT2, DOUT1, DOUT0
-   * - 19
+   * - 22
      - VALID
 
 The benches connect the ports by position and keep net names of their own
@@ -544,8 +683,11 @@ A deck that instantiates the macro needs the following.
        cap_wcs at slow, mos_ff, res_bcs and cap_bcs at fast
    * - ``.spiceinit``
      - the folder you start ngspice from
-     - ``set num_threads=1`` and one ``osdi`` line for each file of
-       ``$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi``. ngspice reads it
+     - ``set num_threads=1``, ``set xtrtol=7`` and one ``osdi`` line for
+       each file of ``$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi``. With
+       the controller's XSPICE devices in the deck ngspice otherwise drops
+       its truncation-error factor from 7 to 1, and the sign-off's figures
+       use 7. ngspice reads it
        before the deck (from that folder, from ``$SPICE_USERINIT_DIR`` or
        from your home folder).
    * - ``$root``
@@ -589,7 +731,7 @@ comments.
 Pins in simulation
 ~~~~~~~~~~~~~~~~~~
 
-The logic pins are not transistors at the pin. CLK, RST_N and PD are read
+The logic pins are not transistors at the pin. CLK, RST_N, PD and RATE2 to RATE0 are read
 by an XSPICE adc_bridge with its threshold at vdd/2 and its default 1 ns of
 delay, each pin loaded by 5 fF, and the controller then runs in Icarus.
 The controller's outputs come back through dac_bridge outputs that switch
@@ -627,7 +769,7 @@ The benches drive the pins as follows.
      - 1 ns
      - 5 fF
      - ``controls.spice``, ``sar_adc.spice``
-   * - RST_N, PD
+   * - RST_N, PD, RATE2 to RATE0
      - PWL source from 0 V to vdd through 50 ohm
      - 1 ns
      - 5 fF
@@ -659,7 +801,7 @@ kit's models and cells for one corner, the macro and the benches' supply,
 input, control and output-load files, and makes three single conversions
 of -187, 6 and 174 LSB, each in the middle of a code, with PD high between
 them. PD falls 0.3 of a cycle after a rising edge, DOUT is taken at the
-19th rising edge, PD rises 0.3 of a cycle later and stays high for four
+16th rising edge, PD rises 0.3 of a cycle later and stays high for four
 cycles while the next input is applied. Run it with ``make example``
 (``EXAMPLE_CORNER=slow`` or ``fast`` for the other corners), which builds
 the controller, runs the comparator's and the array's sign-offs for their
@@ -700,8 +842,17 @@ What is not verified
   outputs at its reset levels for the first 2 ns, because the
   co-simulated controller drives every output low at the operating
   point.
-* DVDD current of the controller is not counted in the analog power or the
-  power-down current.
+* DVDD current of the controller is not counted in the analog power, the
+  power-down current or the duty-cycled power, and the controller keeps
+  clocking through the idle stretches.
+* The duty-cycled mode was simulated on transistors at RATE = 1 only,
+  three periods at each corner. Every rate, rate changes and RATE bits
+  skewed around a period's end were simulated in Icarus in the
+  controller's bench, and the power at the other rates is computed.
+* The clock-stop sweep (``make clock-stop``) and the converter's mismatch
+  runs (``make mismatch``) were made with the PD pin's earlier hold of six
+  sampling cycles and were not run again with the hold of three. The
+  clock-stop row of CI runs with the hold of three.
 * The controller is placed and routed by the stock OpenROAD flow and timed
   at the kit's slow and fast Liberty corners, but its layout is not joined
   to the analog core.

@@ -299,6 +299,42 @@ CI within 9,000 s of CPU
   in about as long. The run stays above 9,000 s, so
   ``ci_cpu`` stays in ``signoff/pending``.
 
+  A fourth attempt cut the cost of a conversion itself, in two changes
+  that leave the circuit and every case as they were:
+
+  * ngspice drops its truncation-error factor ``trtol`` from 7 to 1
+    whenever a deck holds XSPICE devices (its log says "Reducing trtol to
+    1 for xspice 'A' devices"), and the controller's bridges and d_cosim
+    are such devices. So every converter deck ran at trtol = 1, and the
+    ``trtol=14`` tried above never reached the simulator. The control
+    variable ``xtrtol`` overrides it, and ``signoff/sar_adc.toml`` now
+    sets ``set xtrtol=7``, ngspice's own default, through its ``init``
+    lines. The model's decks read the same lines from that file, and
+    ``make example`` writes the same line into its ``.spiceinit``.
+  * The sampling switches and the drivers of bits 8, 7 and 6 were 8, 4
+    and 2 separate instances each, one for every 32 units, 42 switches
+    and 42 drivers in all. Each bit now has one instance with that many
+    fingers (``n`` in ``bp_switch`` and ``bp_driver``, ``ng`` and the
+    widths and junction areas scaled), 20 of each. The fingers have the
+    separate instances' width each, so the device model sees the same
+    fingers; only their mismatch is drawn once for the bit. No subcircuit
+    takes ``m=``: the fingers are the devices' own ``ng`` and width. The
+    converter holds 368 sg13_lv devices in place of 522.
+
+  On this machine, one run alone at typical (``signoff sim``, user time):
+  the residue deck took 72 s before, 53 s with the fingers and 39 s with
+  both; the converter deck 226 s (8 conversions), the sine 462 s
+  (16 conversions) and the wake-up deck 335 s (173 us with the duty-cycled
+  periods). The residue at -231 LSB, the figure that rests most on a
+  fraction of an LSB of charge, read 0.0135 LSB with the fingers at
+  trtol = 1 and 0.0110 LSB at 7 at typical, and at fast 0.0293 LSB at 7
+  against 0.0372 LSB at trtol = 1 (``signoff sim`` on a scratch copy of
+  the configuration with ``set xtrtol=1``, 51 s against 31 s), 0.008 LSB
+  apart on a 0.25 LSB row. The DC sweep at typical read the same eight
+  exact codes and 3.556 uW against 3.561 uW, the sine the same two misses
+  of 1 LSB at ±62.68 LSB, and the clock stop at fast 1 LSB (drift
+  0.79 LSB).
+
 Comparator offset over 300 samples
 ----------------------------------
 
@@ -1611,6 +1647,157 @@ fast), so the gate's hold check, with its 0.1 ns margin, is no longer the
 worst hold. The worst is now the PD synchroniser's second stage, where
 pd_meta reaches pd_sync through no logic at all.
 
+Duty-cycled mode
+----------------
+
+RATE2 to RATE0 pass a two-stage synchroniser (``rate_meta``,
+``rate_sync``) and one more flop (``rate_last``), all reset by RST_N. A
+register ``r`` holds the rate in use and changes only at a period's end,
+the edge that ends a conversion frame's cycle 11, and only when
+``rate_sync`` equals ``rate_last``, so a word is taken only after two
+successive synchronised samples agree. One down-counter ``left`` counts the
+frames before the conversion frame, and it is loaded with 2^r - 1 at each
+period's end. ``idle_q`` powers the core down through the same gates as
+the synchronised PD (``core_pd``), and it falls H cycles before the
+conversion frame's cycle 0. Entering an idle stretch, ``sample_q`` and
+``convert_q`` move a cycle after the core powers down, and ``idle_q``
+clears at a clock edge while the synchronised PD is high, not with it, so
+no control can pulse when the core powers down or PD arrives. The flow
+bounds the RATE ports' paths at 40 ns and takes no hold check on them.
+
+The holds were searched on the transistors, with the comparator and the
+arrays extracted from their layouts and the other blocks from their
+schematics, at the three corners and the seven crossings of Crossings. A
+case passes a hold when the first code after each wake equals the settled
+code at the same input and VCM is within ±20 mV of its settled level at
+the sampling instant. Each hold is the shortest that passed everywhere,
+plus one cycle.
+
+``make hold-search`` varied the duty-cycled hold (``DUTY_HOLD``) with the
+pin's hold at 4, and read the wake-up bench's three periods at RATE = 1
+(each entry is the code error in LSB and the VCM error in mV):
+
+.. list-table:: Duty-cycled hold search
+   :header-rows: 1
+
+   * - Case
+     - Hold 0
+     - Hold 1
+   * - typical
+     - 0, -1.767
+     - 0, -0.185
+   * - slow
+     - 0, -10.836
+     - 0, -2.868
+   * - fast
+     - 0, -0.137
+     - 0, -0.017
+   * - ss, 1.32 V, 0 C, wcs
+     - 0, -3.595
+     - 0, -0.468
+   * - ff, 1.08 V, 70 C, bcs
+     - 0, -0.578
+     - 0, -0.053
+   * - ss, 1.08 V, 70 C, wcs
+     - 0, -9.588
+     - 0, -2.203
+   * - tt, wcs
+     - 0, -4.603
+     - 0, -0.684
+   * - tt, bcs
+     - 0, -0.442
+     - 0, -0.043
+   * - ss, 1.08 V, 0 C, bcs
+     - 0, -2.384
+     - 0, -0.352
+   * - ff, 1.32 V, 70 C, wcs
+     - 0, -2.184
+     - 0, -0.239
+
+Every case passed at 0, so H = 1, confirmed at every case.
+``make hold-search-pin`` then varied the pin's hold (``WAKE_HOLD``) with H
+at 1, and read the first code and VCM after each of the wake-up bench's
+four PD releases:
+
+.. list-table:: Pin hold search
+   :header-rows: 1
+
+   * - Case
+     - Hold 0
+     - Hold 1
+   * - typical
+     - 0, -2.005
+     - 0, -0.419
+   * - slow
+     - 0, -10.930
+     - 0, -2.912
+   * - fast
+     - 0, -0.466
+     - 0, -0.339
+   * - ss, 1.32 V, 0 C, wcs
+     - 0, -3.327
+     - 0, -0.191
+   * - ff, 1.08 V, 70 C, bcs
+     - 0, -1.201
+     - 0, -0.672
+   * - ss, 1.08 V, 70 C, wcs
+     - 0, -9.750
+     - 0, -2.353
+   * - tt, wcs
+     - 0, -5.122
+     - 0, -1.199
+   * - tt, bcs
+     - 0, -0.329
+     - 0, 0.083
+   * - ss, 1.08 V, 0 C, bcs
+     - 0, -1.991
+     - 0, 0.050
+   * - ff, 1.32 V, 70 C, wcs
+     - 0, -3.521
+     - 0, -1.564
+
+The VCM error of the pin's path is read against VREF/2, as the wake-up
+bench has always read it, which lies about 0.2 mV above the settled level
+at typical. Every case passed at 0 again, so the pin's hold is 1, confirmed
+at every case. The duty-cycled search ran with the pin's hold at 4, which
+the three periods after the fourth release do not depend on, and the pin
+search with the duty-cycled hold at 1 and the wake-up deck as committed.
+Each took about 40 min of wall time, four runs at once, and writes its
+table to ``build/hold/hold_search.txt`` or ``build/hold/pin_search.txt``.
+
+The pin's hold therefore went from 4 to 1 as well, so the core samples for
+three cycles after the synchronised PD falls instead of six, and the first
+sampling instant comes at the 5th rising edge after PD falls instead of
+the 8th. Every deck that times its inputs or its PD pulses from the first
+conversion was moved by three cycles: the DC sweep, the agreement bench,
+the residue and the sine now sample first at 4.583 us (the sine with a
+phase of 5.625 degrees, so its sixteen inputs are the same), the PD pulse,
+the power-down, the clock stop and the example deck sample 3 cycles
+earlier with their pulses and stops moved with them, and the clock-stop
+sweep of ``make clock-stop`` holds clock pulse 20 in place of 23. At the
+slow corner with both holds at 0 the first instant's VCM error was
+-10.93 mV after the first release from the power-down of the operating
+point, -10.85 mV to -10.87 mV after 1 us of PD following a conversion and
+-10.84 mV after a 10 us idle at RATE = 1, so the starting state hardly
+matters once VCM has been clamped to VSS.
+
+The wake-up bench's periods run at RATE = 1, where the idle stretch is
+11 cycles (9.2 us). The power-down clamp takes VCM within 1 uV of VSS in
+about 0.5 us, and the other nodes that hold charge in power-down are
+clamped or pulled to a rail within about 1 us, so a wake at RATE = 7, after
+1.27 ms of idle, starts from the same state. The energy of a period less
+the idle power over the period is the energy of one conversion at any rate.
+The idle power is read in the last cycle before a wake, where the drivers'
+inner nodes still leak back from VREF (Power-down current after a
+conversion): 2.02 nA, 2.33 nA and 11.35 nA at typical, slow and fast
+against the power-down current of 0.712 nA, 0.173 nA and 9.88 nA of a
+macro that never woke. The average power at the slower rates, computed with
+it, therefore reads high by up to that difference.
+
+The controller's own DVDD power is not in these figures. It runs in
+Icarus and draws nothing in simulation, and it keeps clocking at 1.2 MHz
+through the idle stretches.
+
 Stopped clock
 -------------
 
@@ -2334,3 +2521,21 @@ Groups read from their own sources
   which is no weight. Both decks now drive one group at a time and read
   the group's charge from the top plate's source, and the cdac bench's
   wiring figures equal the extracted netlist's couplings to TOP.
+
+RATE timed for the old pin hold
+  The wake-up bench first raised RATE at a fixed 128 periods, timed so that
+  the fourth release's settled conversion ended three edges later with the
+  pin's hold at 4. In a scratch run at slow with both holds at 0 that
+  conversion ended a cycle sooner, the synchronised samples did not yet
+  agree at its end, RATE was taken a conversion later, and the post found
+  no wake in the first period and failed. RATE now rises 20 cycles after
+  the fourth release and the inputs step 27 cycles after it, so both sit
+  inside the same conversion and idle stretch for any hold the searches
+  try.
+
+ngspice's truncation-error factor
+  Every converter deck ran at ``trtol`` = 1, because ngspice lowers it from
+  7 whenever XSPICE devices are present and prints so in its log, and an
+  option ``trtol=14`` tried for a cheaper conversion was overridden without
+  notice. The configuration now sets ``xtrtol``, the variable that ngspice
+  reads for that case (CI time).

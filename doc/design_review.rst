@@ -559,3 +559,147 @@ or covered. No reader outside the work read the drawn arrays.
        on the extracted arrays, in the clean-clone CI run of ``dc0bb3e``:
        the DC sweep and wake-up codes exact, the sine within 1 LSB,
        3.561 uW at typical.
+
+Review of the duty-cycled mode
+------------------------------
+
+The plan's duty-cycled mode was read against the specification, the
+controller and the datasheet by one reader who had no part in it, before
+it was built. The findings below changed the plan, and the table gives the
+run that covers each in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - At RATE = 1 to 7 every sample is a first conversion after a wake.
+       A hold cut until the first code is just within the wake-up row's
+       2 LSB would let every such sample carry up to 2 LSB of error, and
+       a VCM error, being common mode, hardly moves the code while it
+       leaves the comparator at a common mode where its offset and delay
+       were never measured.
+     - high
+     - The core is released H cycles before the conversion frame, H being
+       the shortest hold at which VCM is within ±20 mV of its settled
+       level at the sampling instant and the first code equals the settled
+       code at every corner and crossing, plus one cycle. The search
+       (``make hold-search``, on the drawn and extracted comparator and
+       arrays) found 0 cycles everywhere, so H = 1.
+     - Rows ``duty_code`` (0 LSB) and ``duty_vcm`` (±20 mV) of the
+       wake-up bench at every corner, three duty-cycled conversions at
+       ±250 LSB against the settled codes, in @CIRUN@; the hold search's
+       ten cases at H = 0 and H = 1 (design notes, Duty-cycled mode).
+   * - S2
+     - A separate duty-cycled bench would cost about as much as the
+       wake-up bench again, and CI's CPU was already above what a two-core
+       machine runs in its 120 minutes.
+     - high
+     - The duty-cycled periods follow the wake-up bench's four PD
+       releases in the same deck, so the reset and the settled codes are
+       simulated once. A conversion costs about half of its former CPU
+       (design notes, CI time), and CI is held at or below 9,000 s.
+     - The clean-clone run's total CPU, @CICPU@ in @CIRUN@.
+   * - S3
+     - RATE from another clock domain, changed near a period's first edge,
+       could be read as any word, and a metastable bit read differently by
+       the power-down decode and the frame counter could start a
+       conversion with the core powered down.
+     - medium
+     - RATE passes a two-stage synchroniser, and a new rate is taken at a
+       period's end only when two successive synchronised samples agree;
+       one rate register feeds both the counter and the power-down
+       decode. The flow bounds RATE's paths at 40 ns and takes no hold
+       check on them.
+     - The controller bench's duty-cycle group (row ``logic_bench``):
+       every RATE, RATE changes, the bits skewed by a few ns around the
+       edges before a period's end, and two disagreeing samples in a row;
+       every period lasts 12 x 2^r cycles for the old or the new r and no
+       conversion frame is ever powered down. ``flow`` routes it with no
+       violation and positive slack.
+   * - S4
+     - H depends on the arrays, which were schematic in the plan.
+     - low
+     - H is searched on the arrays as drawn and extracted, and again when
+       they change.
+     - The hold search's table in the design notes (Duty-cycled mode),
+       which names the view of every block.
+
+Review of the duty-cycled controller as built
+---------------------------------------------
+
+The controller's duty-cycled sequence as built, and the proposal to
+shorten the PD pin's hold to the duty-cycled hold's value once it passed
+the same search, were given to a reader who had no part in either, before
+the shorter hold was built. The reader ran
+48 Icarus runs of a checker that watches only the controller's pins and a
+hazard analyser that tries every order in which the registers' changes can
+reach each control's gate, over holds of 0 to 10, every RATE, 30 rate
+changes, PD and RST_N pulses at every cycle of a period, and 6,000 RATE
+changes with skewed and metastable bits, and one wake-up run at slow with
+both holds at 0. No sequence failed: idle, wake and conversion lasted as
+planned, the instants were exactly 12 x 2^r cycles apart, no conversion
+was powered down and no cut conversion was flagged. The findings below
+hold the weaker points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - ``idle_q`` was cleared asynchronously by the synchronised PD, which
+       also gates the controls directly. Had the clear reached the gates
+       first, PD or RST_N asserted during idle could pulse top_en, bp_en
+       and the drivers' controls for a fraction of a nanosecond.
+     - low
+     - ``idle_q`` clears at a clock edge while the synchronised PD is
+       high, which always comes before a release.
+     - The controller bench's duty-cycle and PD groups (row
+       ``logic_bench``), the reset test (row ``logic_reset``) and the flow
+       in @CIRUN@.
+   * - D2
+     - RATE bits whose changes are a cycle or more apart can be read, two
+       samples running, as a word that was never set, which is then
+       taken.
+     - low
+     - The datasheet asks that the bits change within half a CLK period of
+       each other.
+     - Datasheet, Duty-cycled mode.
+   * - D3
+     - Before it was shortened, nothing tested the pin's hold against the
+       duty-cycled hold's criterion, and the wake-up bench's RATE step was
+       timed for a hold of 4.
+     - low, medium once shortened
+     - The pin's hold was searched like the duty-cycled hold (``make
+       hold-search-pin``), rows ``wake_first_code`` (0 LSB) and
+       ``wake_vcm`` (±20 mV) judge it at every corner, and the bench times
+       its RATE step from the fourth release.
+     - Rows ``wake_first_code`` and ``wake_vcm`` in @CIRUN@.
+   * - D4
+     - The README's power for the slowest rate is analog power only. The
+       controller keeps clocking at 1.2 MHz through idle on DVDD, about
+       2 uW by the reader's estimate from the typical Liberty, which the
+       co-simulation does not show.
+     - medium
+     - The README and the datasheet say analog power, and the datasheet
+       states that the controller's DVDD power is neither simulated nor
+       included.
+     - Read.
+   * - D5
+     - The RTL comment said that no control changes at the edge where the
+       core powers down, while top_en, the drivers' controls and vcm_pd do
+       change there, as when PD rises. What the delay of ``sample_q`` and
+       ``convert_q`` prevents is a pulse.
+     - low
+     - The comment says so.
+     - Read.

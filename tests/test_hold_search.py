@@ -7,7 +7,10 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "tools"))
 import hold_search  # noqa: E402
-from hold_search import CODE, VCM, SearchError  # noqa: E402
+from hold_search import DUTY, PIN, SearchError  # noqa: E402
+
+CODE, VCM = DUTY.code, DUTY.vcm
+PIN_CODE, PIN_VCM = PIN.code, PIN.vcm
 
 TYPICAL = ("typical", "tt", 1.2, 27, None)
 SLOW = ("slow", "ss", 1.08, 0, "wcs")
@@ -17,6 +20,15 @@ POST_LOG = """duty-cycled at RATE = 1, settled Vcm 499.79 mV
 duty_code_error_lsb = {code}
 duty_vcm_error_mv = {vcm}
 duty_energy_pj = 46.052
+"""
+
+PIN_LOG = """release at 5.500 us: Vcm 0.001 mV before it, first instant 6.586 us later, Vcm error -0.25 mV there
+vcm_error_mv = {vcm}
+vcm_error_lsb = 0.067
+wake_us = 6.5856
+first_code_error_lsb = {code}
+duty_code_error_lsb = 0
+duty_vcm_error_mv = -1.767
 """
 
 
@@ -41,9 +53,18 @@ def settling(shortest, vcm_before=-35.0):
     return figures
 
 
-def search(cases, figures):
+def pin_settling(shortest):
+    """Pin figures of a case whose Vcm misses two holds below the given one and whose code misses one below."""
+    def figures(hold):
+        if hold >= shortest:
+            return {PIN_CODE: 0.0, PIN_VCM: -0.3}
+        return {PIN_CODE: 1.0 if hold == shortest - 1 else 0.0, PIN_VCM: -60.0 if hold < shortest - 1 else -12.0}
+    return figures
+
+
+def search(cases, figures, parameter=DUTY):
     runs, reports = Runs(figures), []
-    chosen = hold_search.find_hold(cases, runs, lambda *report: reports.append(report))
+    chosen = hold_search.find_hold(cases, runs, lambda *report: reports.append(report), parameter)
     return chosen, runs.asked, reports
 
 
@@ -117,11 +138,13 @@ def test_figures_are_read_from_the_post_log(tmp_path):
 def test_missing_or_garbled_post_log_fails(tmp_path):
     with pytest.raises(SearchError, match="no such file"):
         hold_search.read_figures(tmp_path)
-    for text, reason in (("post failed: RATE0 rises 0 times\n", "0 lines 'duty_code_error_lsb"),
+    for text, reason in (("post failed: RATE0 rises 0 times\n", "post failed: RATE0 rises 0 times"),
+                         ("", "0 lines 'duty_code_error_lsb"),
                          (POST_LOG.format(code=0, vcm="x"), "not a number"),
                          (POST_LOG.format(code=0, vcm="nan"), "is nan"),
                          (POST_LOG.format(code=0, vcm=""), "not a number"),
-                         (POST_LOG.format(code=0, vcm=1.0) + "duty_code_error_lsb = 0\n", "2 lines")):
+                         (POST_LOG.format(code=0, vcm=1.0) + "duty_code_error_lsb = 0\n", "2 lines"),
+                         (POST_LOG.format(code=0, vcm=1.0) + "Traceback (most recent call last):\n", "Traceback")):
         (tmp_path / "post.log").write_text(text)
         with pytest.raises(SearchError, match=reason):
             hold_search.read_figures(tmp_path)
@@ -151,3 +174,93 @@ def test_table_lists_every_case_and_hold():
     assert "1 / -30.000 *" in slow and slow.split()[-1] == "1"
     assert "Chosen hold H = 2." in lines
     assert any("extracted from the drawn layout: comparator, cdac" in line for line in lines)
+
+
+def test_pin_pass_needs_exact_first_code_and_vcm_within_20_mv():
+    assert hold_search.passes({PIN_CODE: 0, PIN_VCM: 20.0}, PIN)
+    assert hold_search.passes({PIN_CODE: 0, PIN_VCM: -20.0}, PIN)
+    assert not hold_search.passes({PIN_CODE: 0, PIN_VCM: 20.001}, PIN)
+    assert not hold_search.passes({PIN_CODE: 0, PIN_VCM: -20.001}, PIN)
+    assert not hold_search.passes({PIN_CODE: 1, PIN_VCM: 0.0}, PIN)
+
+
+def test_pin_search_steps_wake_hold(capsys):
+    chosen, asked, reports = search([TYPICAL, SLOW, FAST], {"typical": pin_settling(0), "slow": pin_settling(3),
+                                                           "fast": pin_settling(1)}, PIN)
+    assert chosen == 4
+    assert asked == [(0, ["typical", "slow", "fast"]), (1, ["slow", "fast"]), (2, ["slow"]), (3, ["slow"]),
+                     (4, ["typical", "slow", "fast"])]
+    assert reports[-1][1] == {"typical": 0, "slow": 3, "fast": 1}
+    out = capsys.readouterr().out
+    assert f"WAKE_HOLD = 2, slow: {PIN_CODE} = 1, {PIN_VCM} = -12, misses" in out
+    assert "confirming WAKE_HOLD = 4 at every case" in out
+
+
+def test_pin_case_misses_on_vcm_then_code_then_passes():
+    chosen, _asked, reports = search([SLOW], {"slow": pin_settling(3)}, PIN)
+    tried, shortest, _chosen = reports[-1]
+    assert tried["slow"][1] == {PIN_CODE: 0.0, PIN_VCM: -60.0} and not hold_search.passes(tried["slow"][1], PIN)
+    assert tried["slow"][2] == {PIN_CODE: 1.0, PIN_VCM: -12.0} and not hold_search.passes(tried["slow"][2], PIN)
+    assert hold_search.passes(tried["slow"][3], PIN)
+    assert shortest == {"slow": 3}
+    assert chosen == 4
+
+
+def test_pin_search_stops_at_wake_hold_range():
+    with pytest.raises(SearchError, match="slow never passed up to WAKE_HOLD = 7"):
+        search([TYPICAL, SLOW], {"typical": pin_settling(0), "slow": pin_settling(8)}, PIN)
+    with pytest.raises(SearchError, match="beyond WAKE_HOLD's range of 0 to 7"):
+        search([TYPICAL], {"typical": pin_settling(7)}, PIN)
+
+
+def test_pin_figures_are_read_from_the_post_log(tmp_path):
+    (tmp_path / "post.log").write_text(PIN_LOG.format(code=0, vcm=-0.261))
+    assert hold_search.read_figures(tmp_path, PIN) == {PIN_CODE: 0.0, PIN_VCM: -0.261}
+    (tmp_path / "post.log").write_text(PIN_LOG.format(code=3, vcm=-48.5))
+    assert hold_search.read_figures(tmp_path, PIN) == {PIN_CODE: 3.0, PIN_VCM: -48.5}
+
+
+def test_missing_or_garbled_pin_post_log_fails(tmp_path):
+    with pytest.raises(SearchError, match="no such file"):
+        hold_search.read_figures(tmp_path, PIN)
+    # The duty-cycled Vcm line never stands in for the missing pin one
+    without_vcm = "".join(line + "\n" for line in PIN_LOG.format(code=0, vcm=0).splitlines()
+                          if not line.startswith("vcm_error_mv"))
+    for text, reason in ((without_vcm, "0 lines 'vcm_error_mv"),
+                         ("post failed: PD is never released\n", "post failed: PD is never released"),
+                         ("release at 5.500 us\n", "0 lines 'first_code_error_lsb"),
+                         (PIN_LOG.format(code="x", vcm=0.5), "first_code_error_lsb is 'x', not a number"),
+                         (PIN_LOG.format(code=0, vcm="inf"), "is inf"),
+                         (PIN_LOG.format(code=0, vcm=1.0) + "vcm_error_mv = 2.0\n", "2 lines 'vcm_error_mv"),
+                         (PIN_LOG.format(code=0, vcm=-2.0) + "post failed: 0 wakes in the period from 108.753 us,"
+                          " expected one\n", "post failed: 0 wakes")):
+        (tmp_path / "post.log").write_text(text)
+        with pytest.raises(SearchError, match=reason):
+            hold_search.read_figures(tmp_path, PIN)
+
+
+def test_pin_table_names_wake_hold_and_its_figures():
+    tried = {"typical": {0: {PIN_CODE: 1.0, PIN_VCM: -30.0}, 1: {PIN_CODE: 0.0, PIN_VCM: -0.4}}}
+    text = hold_search.table([TYPICAL], tried, {"typical": 1}, 2, PIN)
+    assert text.startswith(f"Each entry is {PIN_CODE} / {PIN_VCM} at WAKE_HOLD = h;")
+    assert "1 / -30.000 *" in text and "0 / -0.400 *" not in text
+    assert "Chosen hold H = 2." in text.splitlines()
+
+
+def test_pin_search_keeps_its_own_folders():
+    assert PIN.folder != DUTY.folder and PIN.table_file != DUTY.table_file
+    assert PIN.table_file.name == "pin_search.txt" and DUTY.table_file.name == "hold_search.txt"
+    assert PIN.folder == DUTY.folder / "pin"
+
+
+def test_pin_figures_ahead_of_a_failed_duty_part_stop_the_search(tmp_path):
+    def run_hold(hold, cases):
+        return {case[0]: hold_search.read_figures(tmp_path / case[0], PIN) for case in cases}
+
+    for name in ("typical", "slow"):
+        (tmp_path / name).mkdir()
+    (tmp_path / "typical" / "post.log").write_text(PIN_LOG.format(code=0, vcm=-2.0))
+    (tmp_path / "slow" / "post.log").write_text(PIN_LOG.format(code=0, vcm=-10.9)
+                                                + "post failed: 0 wakes in the period from 108.753 us, expected one\n")
+    with pytest.raises(SearchError, match="slow.*post failed"):
+        hold_search.find_hold([TYPICAL, SLOW], run_hold, lambda *report: None, PIN)

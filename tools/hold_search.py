@@ -43,14 +43,23 @@ PIN = Hold("pin", "WAKE_HOLD", 7, "first_code_error_lsb", "vcm_error_mv", OUT / 
 HOLDS = {hold.key: hold for hold in (DUTY, PIN)}
 
 
-def read_figures(folder):
-    """The duty figures that the wake-up post printed in one run folder."""
+
+def read_figures(folder, parameter=DUTY):
+    """The code and Vcm figures that the wake-up post printed in one run folder."""
     log = folder / "post.log"
     if not log.is_file():
         raise SearchError(f"{log}: no such file, so the run or its post script failed")
     text = log.read_text()
+
+    # Refuse a failed post
+    # The wake-up post prints the pin figures before its duty-cycled part, so a failure can follow them.
+    failed = re.findall(r"^(post failed: .*|Traceback .*)$", text, re.MULTILINE)
+    if failed:
+        raise SearchError(f"{log}: {failed[0]}")
+
+    # Read each figure
     figures = {}
-    for name in (CODE, VCM):
+    for name in (parameter.code, parameter.vcm):
         found = re.findall(rf"^{name} = (.*)$", text, re.MULTILINE)
         if len(found) != 1:
             raise SearchError(f"{log}: {len(found)} lines '{name} = ...', expected one")
@@ -63,53 +72,54 @@ def read_figures(folder):
     return figures
 
 
-def passes(figures):
-    return figures[CODE] == 0 and abs(figures[VCM]) <= VCM_LIMIT_MV
+def passes(figures, parameter=DUTY):
+    return figures[parameter.code] == 0 and abs(figures[parameter.vcm]) <= VCM_LIMIT_MV
 
 
-def search(cases, run_hold):
+def search(cases, run_hold, parameter=DUTY):
     """Step the hold up from 0 for the cases not yet passed.
 
     Returns {case: {hold: figures}} and {case: shortest passing hold}.
     """
+    code, vcm = parameter.code, parameter.vcm
     tried = {case[0]: {} for case in cases}
     shortest = {}
-    for hold in range(LAST_HOLD + 1):
+    for hold in range(parameter.last + 1):
         waiting = [case for case in cases if case[0] not in shortest]
         if not waiting:
             break
-        print(f"hold_search: DUTY_HOLD = {hold} at {len(waiting)} cases: {', '.join(case[0] for case in waiting)}",
-              flush=True)
+        print(f"hold_search: {parameter.name} = {hold} at {len(waiting)} cases:"
+              f" {', '.join(case[0] for case in waiting)}", flush=True)
         results = run_hold(hold, waiting)
         for name in (case[0] for case in waiting):
             tried[name][hold] = results[name]
-            verdict = "passes" if passes(results[name]) else "misses"
-            print(f"hold_search: DUTY_HOLD = {hold}, {name}: {CODE} = {results[name][CODE]:g},"
-                  f" {VCM} = {results[name][VCM]:g}, {verdict}", flush=True)
-            if passes(results[name]):
+            verdict = "passes" if passes(results[name], parameter) else "misses"
+            print(f"hold_search: {parameter.name} = {hold}, {name}: {code} = {results[name][code]:g},"
+                  f" {vcm} = {results[name][vcm]:g}, {verdict}", flush=True)
+            if passes(results[name], parameter):
                 shortest[name] = hold
     return tried, shortest
 
 
-def find_hold(cases, run_hold, report):
+def find_hold(cases, run_hold, report, parameter=DUTY):
     """The chosen hold, confirmed at every case; report(tried, shortest, chosen) receives the table's contents."""
-    tried, shortest = search(cases, run_hold)
+    tried, shortest = search(cases, run_hold, parameter)
     never = [case[0] for case in cases if case[0] not in shortest]
     if never:
         report(tried, shortest, None)
-        raise SearchError(f"{', '.join(never)} never passed up to DUTY_HOLD = {LAST_HOLD}")
+        raise SearchError(f"{', '.join(never)} never passed up to {parameter.name} = {parameter.last}")
     chosen = max(shortest.values()) + 1
-    if chosen > LAST_HOLD:
+    if chosen > parameter.last:
         report(tried, shortest, None)
-        raise SearchError(f"the chosen hold {chosen} lies beyond DUTY_HOLD's range of 0 to {LAST_HOLD}")
+        raise SearchError(f"the chosen hold {chosen} lies beyond {parameter.name}'s range of 0 to {parameter.last}")
 
     # Confirm the chosen hold everywhere
-    print(f"hold_search: confirming DUTY_HOLD = {chosen} at every case", flush=True)
+    print(f"hold_search: confirming {parameter.name} = {chosen} at every case", flush=True)
     results = run_hold(chosen, cases)
     for name in tried:
         tried[name][chosen] = results[name]
     report(tried, shortest, chosen)
-    missed = [case[0] for case in cases if not passes(results[case[0]])]
+    missed = [case[0] for case in cases if not passes(results[case[0]], parameter)]
     if missed:
         raise SearchError(f"the chosen hold {chosen} misses at {', '.join(missed)}")
     return chosen
@@ -124,7 +134,8 @@ def views():
             f" Blocks simulated on the schematic: {', '.join(plain) or 'none'}.")
 
 
-def table(cases, tried, shortest, chosen):
+def table(cases, tried, shortest, chosen, parameter=DUTY):
+    code, vcm = parameter.code, parameter.vcm
     holds = sorted({hold for runs in tried.values() for hold in runs})
     head = ["case", "process", "vdd", "temp", "passives"] + [f"h={hold}" for hold in holds] + ["shortest"]
     rows = [head]
@@ -132,13 +143,14 @@ def table(cases, tried, shortest, chosen):
         cells = [name, process, f"{vdd:.2f}", str(temp), passives or "typ"]
         for hold in holds:
             figures = tried[name].get(hold)
-            cells.append(f"{figures[CODE]:g} / {figures[VCM]:.3f}{'' if passes(figures) else ' *'}" if figures else "-")
+            cells.append(f"{figures[code]:g} / {figures[vcm]:.3f}{'' if passes(figures, parameter) else ' *'}"
+                         if figures else "-")
         cells.append(str(shortest.get(name, "none")))
         rows.append(cells)
     widths = [max(len(row[column]) for row in rows) for column in range(len(head))]
     lines = ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
     outcome = f"Chosen hold H = {chosen}." if chosen is not None else "No hold was chosen."
-    return "\n".join([f"Each entry is {CODE} / {VCM}; a star marks a miss"
+    return "\n".join([f"Each entry is {code} / {vcm} at {parameter.name} = h; a star marks a miss"
                       f" (a code error other than 0 or a Vcm error beyond {VCM_LIMIT_MV} mV).", ""]
                      + lines + ["", outcome, views()]) + "\n"
 
@@ -151,28 +163,32 @@ def copy_with(source, old, new):
     return text.replace(old, new)
 
 
-def prepare(hold, cases):
-    """Build the controller with DUTY_HOLD = hold, its decks and a configuration of these cases."""
-    folder = OUT / f"h{hold}"
+def prepare(parameter, hold, cases):
+    """Build the controller with the parameter at hold, its decks and a configuration of these cases."""
+    folder = parameter.folder / f"h{hold}"
     folder.mkdir(parents=True, exist_ok=True)
     place = folder.relative_to(ROOT)
 
     # Build the controller and its decks
-    subprocess.run(["iverilog", "-g2012", f"-Psar_ctrl.DUTY_HOLD={hold}", "-o", str(folder / "sar_ctrl.vvp"),
+    # The other hold keeps its RTL default.
+    subprocess.run(["iverilog", "-g2012", f"-Psar_ctrl.{parameter.name}={hold}", "-o", str(folder / "sar_ctrl.vvp"),
                     str(ROOT / "rtl" / "sar_ctrl.sv")], check=True)
     (folder / "sar_adc.spice").write_text(copy_with(CONVERTER, CONTROLLER, f"$ROOT/{place}/sar_ctrl.vvp"))
     (folder / "wakeup.sp").write_text(copy_with(DECK, f".include $ROOT/{CONVERTER}\n",
                                                 f".include $ROOT/{place}/sar_adc.spice\n"))
 
     # Write the configuration
-    rows = [corner_runs.row_text(row, cases) for row in ROWS]
+    limits = [{"name": f"{parameter.key}_code", "figure": f"wakeup.{parameter.code}", "max": 0, "unit": "LSB"},
+              {"name": f"{parameter.key}_vcm", "figure": f"wakeup.{parameter.vcm}", "min": -VCM_LIMIT_MV,
+               "max": VCM_LIMIT_MV, "unit": "mV"}]
+    rows = [corner_runs.row_text(row, cases) for row in limits]
     return corner_runs.write_config(f"hold_h{hold}", cases, ["wakeup"], rows, folder=folder,
                                     decks={"wakeup": str(place / "wakeup.sp")})
 
 
-def run_hold(hold, cases, cores):
-    """Run the wake-up bench at these cases with DUTY_HOLD = hold; {case: figures}."""
-    config = prepare(hold, cases)
+def run_hold(parameter, hold, cases, cores):
+    """Run the wake-up bench at these cases with the parameter at hold; {case: figures}."""
+    config = prepare(parameter, hold, cases)
     folder = config.parent
     runs = folder / "runs"
 
@@ -189,26 +205,29 @@ def run_hold(hold, cases, cores):
     # signoff sim exits 1 when a row is missed, which the figures below show.
     if code not in (0, 1):
         raise SearchError(f"signoff sim exited with {code}; see {folder.relative_to(ROOT)}/signoff.log")
-    return {case[0]: read_figures(runs / "spec" / "wakeup" / case[0]) for case in cases}
+    return {case[0]: read_figures(runs / "spec" / "wakeup" / case[0], parameter) for case in cases}
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--hold", choices=sorted(HOLDS), default="duty",
+                        help="DUTY_HOLD after a duty-cycled wake or WAKE_HOLD after the PD pin's release")
     parser.add_argument("-j", dest="cores", type=int, default=4, choices=range(1, 5), help="ngspice runs at once")
-    cores = parser.parse_args().cores
+    arguments = parser.parse_args()
+    parameter, cores = HOLDS[arguments.hold], arguments.cores
 
     def report(tried, shortest, chosen):
-        text = table(CASES, tried, shortest, chosen)
-        (OUT / "hold_search.txt").write_text(text)
+        text = table(CASES, tried, shortest, chosen, parameter)
+        parameter.table_file.write_text(text)
         print(text, flush=True)
 
-    OUT.mkdir(parents=True, exist_ok=True)
+    parameter.folder.mkdir(parents=True, exist_ok=True)
     try:
-        chosen = find_hold(CASES, lambda hold, cases: run_hold(hold, cases, cores), report)
+        chosen = find_hold(CASES, lambda hold, cases: run_hold(parameter, hold, cases, cores), report, parameter)
     except (SearchError, subprocess.CalledProcessError) as error:
         print(f"hold_search: {error}", file=sys.stderr)
         return 1
-    print(f"hold_search: DUTY_HOLD = {chosen} passes at all {len(CASES)} cases", flush=True)
+    print(f"hold_search: {parameter.name} = {chosen} passes at all {len(CASES)} cases", flush=True)
     return 0
 
 

@@ -6,7 +6,9 @@ optical-link transceiver (laser bias, received power, die temperature) at
 100 kS/s from a 1.2 MHz clock, twelve cycles a conversion, over ±1.0 V
 differential about a 0.5 V common mode. It runs from 1.08 V to 1.32 V over
 0 °C to 70 °C, takes a 1.0 V reference, and has a power-down pin with a
-defined wake-up.
+defined wake-up. Three rate pins select a duty-cycled mode that converts
+one frame in every 2, 4, ... 128 and powers the analog core down in
+between, down to 781 S/s and tens of nW of analog power.
 
 The input is sampled on the bottom plates of two binary-weighted cap_cmim
 arrays while both top plates sit at Vcm, and the top-plate switches open
@@ -16,14 +18,14 @@ SR latch resolves one bit a cycle, and the controller `sar_ctrl`
 sg13g2_buf_2.
 
 ```
- VINP ──[bp_switch x21]──┐                    ┌──[bp_driver x21]── VREF/VSS
+ VINP ──[bp_switch x10]──┐                    ┌──[bp_driver x10]── VREF/VSS
                          ├─ cdac (p) ─ TOPP ──┤
                          │               │    └─ top_switch ─┐
                          │          comparator ─ CMP ─┐      ├── VCM ── vcm_gen ── PD
                          │               │            │      │
- VINN ──[bp_switch x21]──┴─ cdac (n) ─ TOPN ── top_switch ───┘
+ VINN ──[bp_switch x10]──┴─ cdac (n) ─ TOPN ── top_switch ───┘
                                                       │
- CLK, RST_N, PD ────────────────────────────── sar_ctrl ── DOUT8..0, VALID
+ CLK, RST_N, PD, RATE2..0 ──────────────────── sar_ctrl ── DOUT8..0, VALID
 ```
 
 ## Results
@@ -131,6 +133,7 @@ application notes and integration.
 | CLK | in | DVDD | 1.2 MHz |
 | RST_N | in | DVDD | asynchronous reset, restarts the wake-up sequence |
 | PD | in | DVDD | power-down, active high |
+| RATE2 to RATE0 | in | DVDD | static rate: 0 converts every frame, r from 1 to 7 one frame in every 2^r (datasheet, Duty-cycled mode) |
 | DOUT8 to DOUT0 | out | DVDD | offset binary, DOUT8 the MSB, loaded at cycle 0, held through power-down |
 | VALID | out | DVDD | high for one cycle with each new result |
 
@@ -142,7 +145,7 @@ conversion.
 
 Include `benches/include/sar_adc.spice` and place the subcircuit `sar_adc`
 with its ports in this order: VINP, VINN, VREF, AVDD, DVDD, VSS, CLK,
-RST_N, PD, DOUT8 to DOUT0, VALID. The deck also needs the controller built
+RST_N, PD, RATE2 to RATE0, DOUT8 to DOUT0, VALID. The deck also needs the controller built
 by `make rtl`, the four block netlists of `spice/` other than the
 comparator and the array, the comparator's extracted netlist that
 `signoff run signoff/comparator.toml` writes to
@@ -180,10 +183,11 @@ Yosys (read_slang built in), and Python 3 with numpy and pytest.
 | `make residue` | the residue bench at fast, printing the input implied before each decision |
 | `make clock-stop` | the clock-stop bench at fast: stops in cycle 5 at -231 LSB and in cycle 3 at -250 LSB, and steady clocks from 400 kHz to 50 kHz, printing each code (19 runs, about 30 min) |
 | `make crossings`, `make mismatch`, `make latch-terms` | the once-off runs outside CI (crossings, converter mismatch, offset terms) through `tools/corner_runs.py` |
+| `make hold-search`, `make hold-search-pin` | the searches of the duty-cycled hold and of the PD pin's hold on the wake-up bench at the three corners and seven crossings, outside CI (`tools/hold_search.py`, about 20 min of wall time a hold tried, four runs at once) |
 | `make logic` | the controller's self-checking bench and reset test in Icarus |
 | `make flow` | the controller through the stock OpenROAD flow, with its route violations and slack at the slow and fast Liberty corners |
 | `make model-records` | the model's DNL and INL over every code, SNDR over input frequency and one spectrum, at slow and 70 °C |
-| `make plots` | the datasheet's curves (needs matplotlib): the records above, both SNDR rows' 20 samples and the wake-up bench at each corner |
+| `make plots` | the datasheet's curves (needs matplotlib): the records above, both SNDR rows' 20 samples, and the wake-up bench at each corner with one duty-cycled period at typical |
 | `signoff sim signoff/sar_adc.toml BENCH --corner typical` | one bench at one corner while you design |
 | `python3 tools/run_times.py build/signoff/sar_adc` | each bench's run time at each corner and sample, from a signoff output folder |
 
@@ -209,5 +213,5 @@ runs.
 | `signoff/` | the configurations of the converter, the comparator and the capacitor array, the locked limits and the list of open items |
 | `tests/` | pytest and Icarus tests, and the planted faults (two circuit faults, two layout faults and a logic fault) |
 | `examples/` | a deck that instantiates the macro in plain ngspice, with its post script |
-| `tools/` | the capacitor array's netlist and placement writer, the once-off corner runs, the datasheet's plot script and the run-time table |
+| `tools/` | the capacitor array's netlist and placement writer, the once-off corner runs, the wake hold searches, the datasheet's plot script and the run-time table |
 | `doc/` | the datasheet, the design review table and the design notes |
