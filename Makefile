@@ -26,7 +26,7 @@ endef
 CONVERTER_RUN := converter DC sweep at typical (tt, 1.2 V, 27 C) on transistors
 
 all: rtl layout
-	$(call minutes,$(CONVERTER_RUN),10,signoff sim $(CONFIG) converter --corner typical)
+	$(call minutes,$(CONVERTER_RUN),4,signoff sim $(CONFIG) converter --corner typical)
 	@cat $(BUILD)/signoff/sar_adc.sim.converter/spec/converter/typical/post.log
 
 # Convert three single inputs with the example deck in plain ngspice
@@ -66,7 +66,7 @@ example: rtl $(EXTRACTED_COMPARATOR) $(EXTRACTED_CDAC)
 	{ echo "set num_threads=1"; echo "set xtrtol=7"; for model in $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $$model"; done; } > $(EXAMPLE)/.spiceinit
 	ln -sfn $(CURDIR) '$(EXAMPLE)/$$root'
 	rm -f $(EXAMPLE)/example.txt
-	$(call minutes,$(EXAMPLE_RUN),6,\
+	$(call minutes,$(EXAMPLE_RUN),2,\
 	  cd $(EXAMPLE) && ROOT=$(CURDIR) SPICE_USERINIT_DIR=. ngspice -b $(CURDIR)/examples/sar_adc_example.sp > ngspice.log 2>&1)
 	@! grep -iE "error|unable to open|mismatched|too small" $(EXAMPLE)/ngspice.log
 	$(PYTHON) -m examples.example_post $(EXAMPLE)/example.txt

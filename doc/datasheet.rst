@@ -231,9 +231,9 @@ is cut short but DOUT still holds the code.
      - Slow
      - Fast
    * - VCM error at the first sampling instant
-     - -0.25 mV to -0.26 mV
-     - -0.09 mV
-     - -0.31 mV to -0.33 mV
+     - -0.41 mV to -0.42 mV
+     - -2.90 mV to -2.91 mV
+     - -0.30 mV to -0.34 mV
    * - first code less the settled code, inputs at ±250 LSB
      - 0
      - 0
@@ -241,7 +241,7 @@ is cut short but DOUT still holds the code.
 
 The figures cover four releases, 0.1 and 0.6 of a cycle after a rising
 edge of CLK, in the wake-up bench of the clean-clone CI run of commit
-``dc0bb3e``, where each release is followed by its first conversion and one
+``42a145f``, where each release is followed by its first conversion and one
 settled conversion. The waveform below is the first release of that run.
 The specification's limit is 10 us from release to the first conversion
 within 2 LSB of a settled one, and the wake-up row under Electrical
@@ -264,7 +264,7 @@ figure holds from 10 us after PD rises.
    VCM, top_en (solid) and VALID (dashed) after the first PD release at each
    corner, traces set apart by 1.5 V (schematic with the extracted
    comparator and arrays, wake-up bench of the clean-clone CI run of
-   ``dc0bb3e``, drawn by ``tools/datasheet_plots.py``).
+   ``42a145f``, drawn by ``tools/datasheet_plots.py``).
 
 Duty-cycled mode
 ----------------
@@ -287,9 +287,43 @@ the settled code.
    * - 0
      - 12 cycles
      - 100 kS/s
-     - @E0@ pJ
-     - @P0@ uW, measured
-@RATEROWS@
+     - 35.56 pJ
+     - 3.556 uW, measured
+   * - 1
+     - 24 cycles
+     - 50 kS/s
+     - 39.15 pJ
+     - 1.96 uW, computed
+   * - 2
+     - 48 cycles
+     - 25 kS/s
+     - 39.15 pJ
+     - 981 nW, computed
+   * - 3
+     - 96 cycles
+     - 12.5 kS/s
+     - 39.15 pJ
+     - 492 nW, computed
+   * - 4
+     - 192 cycles
+     - 6.25 kS/s
+     - 39.15 pJ
+     - 247 nW, computed
+   * - 5
+     - 384 cycles
+     - 3.13 kS/s
+     - 39.15 pJ
+     - 125 nW, computed
+   * - 6
+     - 768 cycles
+     - 1.56 kS/s
+     - 39.15 pJ
+     - 63.3 nW, computed
+   * - 7
+     - 1536 cycles
+     - 781 S/s
+     - 39.15 pJ
+     - 32.8 nW, computed
 
 At RATE = 0 the energy is the analog power divided by the sample rate. At
 RATE = 1 to 7 the energy of one conversion, its wake included, and the
@@ -299,7 +333,7 @@ energy x sample rate + idle power. The idle power is read in the last
 cycle before a wake at RATE = 1, only 8.3 us after a conversion, where
 the drivers' inner nodes still leak back from VREF. After a longer idle it
 falls towards the power-down current of a macro that never woke
-(@PDNA@ nA at typical), so the figures at the slower rates are
+(0.714 nA at typical), so the figures at the slower rates are
 conservative. The figures are analog power, AVDD and VREF. The
 controller's DVDD power is not simulated, since the controller runs in
 Icarus, and is not included. It keeps clocking at 1.2 MHz through the idle
@@ -341,8 +375,9 @@ two-stage synchroniser, and a new rate is taken at the edge that
 ends a period only if the last two synchronised samples agree, so hold a
 new RATE for at least three rising edges before a period ends to have it
 taken there. Otherwise the period repeats at the old rate and the new one
-is taken at the next period's end. A RATE whose bits change at different
-times can therefore never start a period of a rate that was never set.
+is taken at the next period's end. A RATE whose bits change within that
+half period of each other can therefore never start a period of a rate
+that was never set.
 After RST_N the rate is 0 until the first period ends.
 
 PD and RST_N keep their meaning at every rate and in every step. PD high
@@ -361,31 +396,31 @@ its VALID.
      - Fast
    * - code less the settled code at the same input
      - 0 (own)
-     - @DC_T@
-     - @DC_S@
-     - @DC_F@
+     - 0
+     - 0
+     - 0
    * - VCM at the sampling instant less its settled level
      - ± 20 mV (own)
-     - @DV_T@
-     - @DV_S@
-     - @DV_F@
+     - -0.17 mV
+     - -2.58 mV
+     - -0.02 mV
    * - energy per conversion, wake included, AVDD and VREF
      - ≤ 45 pJ at typical (own)
-     - @EN_T@
-     - @EN_S@
-     - @EN_F@
+     - 39.15 pJ
+     - 25.64 pJ
+     - 66.25 pJ
    * - idle current, AVDD and VREF
      -
-     - @ID_T@
-     - @ID_S@
-     - @ID_F@
+     - 2.02 nA
+     - 2.33 nA
+     - 11.35 nA
    * - average analog power at RATE = 7, computed
      - ≤ 36 nW at typical (own)
-     - @PW_T@
-     - @PW_S@
-     - @PW_F@
+     - 32.76 nW
+     - 22.39 nW
+     - 66.10 nW
 
-The figures come from the wake-up bench of @RUN@ (schematic, extracted
+The figures come from the wake-up bench of the clean-clone CI run of commit ``42a145f`` (schematic, extracted
 comparator and arrays).
 
 .. figure:: duty_period.png
@@ -393,7 +428,7 @@ comparator and arrays).
    One period at RATE = 1 at typical: VCM, and the core's power-down, top
    switch, bottom switch and VALID controls, from the VALID that starts the
    period (schematic with the extracted comparator and arrays, wake-up
-   bench of @RUN@, drawn by ``tools/datasheet_plots.py``).
+   bench of the clean-clone CI run of commit ``42a145f``, drawn by ``tools/datasheet_plots.py``).
 
 Electrical characteristics
 --------------------------
@@ -401,7 +436,7 @@ Electrical characteristics
 Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with wcs passives; fast
 is ff, 1.32 V, 70 C with bcs passives. VREF is 1.0 V at every corner. The
 figures come from the run of ``.ci/run`` on a clean clone of commit
-``dc0bb3e`` unless the row names another run. Every transistor figure
+``42a145f`` unless the row names another run. Every transistor figure
 simulates the extracted comparator and arrays.
 
 .. list-table::
@@ -455,16 +490,16 @@ simulates the extracted comparator and arrays.
    * - power-down current, AVDD and VREF, the larger of from reset and
        10 us to 20 us after a conversion
      - ≤ 50 nA (≤ 10 nA at typical, stretch)
-     - 0.712 nA
-     - 0.173 nA
-     - 9.88 nA (26.9 nA at 1.08 V)
+     - 0.714 nA
+     - 0.176 nA
+     - 9.86 nA (26.9 nA at 1.08 V)
      - schematic, extracted comparator and arrays
    * - wake-up, release to the first sampling instant whose code is
        within 2 LSB
      - ≤ 10 us
-     - 6.59 us
-     - 6.59 us
-     - 6.59 us
+     - 4.09 us
+     - 4.09 us
+     - 4.09 us
      - schematic, extracted comparator and arrays
    * - comparator offset, \|mean\| + 3 sigma of 30 samples
      - ≤ 12 mV
@@ -515,7 +550,8 @@ simulates the extracted comparator and arrays.
 
    SNDR of each mismatch sample of the two SNDR rows (model of the
    extracted arrays, clean-clone CI run of ``dc0bb3e``, drawn by
-   ``tools/datasheet_plots.py``).
+   ``tools/datasheet_plots.py``). The clean-clone CI run of ``42a145f``
+   read the same worst samples, 54.46 dB and 54.43 dB.
 
 .. figure:: model_spectrum.png
 
@@ -813,11 +849,11 @@ The deck lives in ``examples/`` rather than ``benches/`` because it loads
 the kit itself and runs in plain ngspice, while the sign-off supplies the
 models and cells of every deck in ``benches/``.
 
-In the run of ``make example EXAMPLE_CORNER=slow`` at commit ``dc0bb3e``
+In the run of ``make example EXAMPLE_CORNER=slow`` at commit ``42a145f``
 (ss, 1.08 V, 0 C, wcs passives, schematic with the extracted comparator
 and arrays) the codes were 68, 261 and 429, each equal to the ideal code
-and each held through the power-down that followed, in about 7 min of wall
-time on one thread.
+and each held through the power-down that followed, and a run at typical
+gave the same three codes.
 
 What is not verified
 --------------------
@@ -834,7 +870,7 @@ What is not verified
 * The model has no tracking, aperture or settling terms. Its top-plate
   leakage comes from a deck of the converter's own top-plate netlist. The
   charge that a far top plate loses in one conversion was measured on
-  transistors at 0.013 LSB, -0.009 LSB and 0.036 LSB (typical, slow,
+  transistors at 0.013 LSB, -0.007 LSB and 0.031 LSB (typical, slow,
   fast). The model's SNDR rows leave that leakage out, since it moves
   their SNDR by at most 0.02 dB.
 * The transistor benches start from an operating point that ngspice

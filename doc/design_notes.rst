@@ -335,6 +335,89 @@ CI within 9,000 s of CPU
   of 1 LSB at ±62.68 LSB, and the clock stop at fast 1 LSB (drift
   0.79 LSB).
 
+  The clean-clone run of ``.ci/run`` at ``42a145f``, with these two changes,
+  the duty-cycled periods in the wake-up deck and the PD pin's hold of
+  three sampling cycles (Duty-cycled mode), ended green with all three
+  configurations at ``SIGNOFF PASS`` in 15 min 55 s of wall time on
+  8 cores, and used 5,600 s of CPU (5,519 s user and 81 s system,
+  ``/usr/bin/time -v``, empty HOME, nothing else running), against
+  15,997 s at ``dc0bb3e``. That is within the 9,000 s, so ``ci_cpu`` left
+  ``signoff/pending``. The runs of ``signoff/sar_adc.toml`` add up to
+  91.8 min (``python3 tools/run_times.py build/signoff/sar_adc``):
+
+  .. list-table:: Run times in the clean-clone CI run of ``42a145f``
+     :header-rows: 1
+
+     * - Bench
+       - Runs
+       - Minutes in all
+       - Each run (minutes)
+     * - wakeup
+       - 3
+       - 19.9
+       - typical 6.5, slow 6.9, fast 6.5
+     * - model_agreement
+       - 3
+       - 15.2
+       - typical 5.0, slow 5.3, fast 4.9
+     * - converter
+       - 3
+       - 13.8
+       - typical 4.5, slow 4.9, fast 4.4
+     * - model_sndr
+       - 40
+       - 9.2
+       - 0.1 to 0.3
+     * - sine
+       - 1
+       - 8.2
+       - typical 8.2
+     * - comparator_offset
+       - 90
+       - 8.0
+       - 0.1
+     * - flow
+       - 1
+       - 3.5
+       - 3.5
+     * - powerdown
+       - 4
+       - 3.2
+       - typical 0.7, slow 0.9, fast 0.8, fast at 1.08 V 0.8
+     * - pd_pulse
+       - 1
+       - 2.2
+       - typical 2.2
+     * - residue
+       - 3
+       - 1.8
+       - 0.6 at each corner
+     * - clock_stop
+       - 1
+       - 1.4
+       - fast 1.4
+     * - comparator_delay, vcm_loop, logic
+       - 5
+       - 0.4
+       -
+     * - fault cdac_ladder_swap (model_sndr)
+       - 20
+       - 4.1
+       - 0.1 to 0.3
+     * - fault divider_switch_polarity (powerdown)
+       - 1
+       - 0.7
+       - fast at 1.08 V 0.7
+     * - fault bottom_switch_edge (logic)
+       - 1
+       - 0.2
+       -
+
+  The wake-up deck simulates 171 us now, 57 us more than before, and is
+  still the longest. At fast the residue read 0.0311 LSB in that run and
+  0.0363 LSB at ``xtrtol=1`` on a scratch copy of the configuration, the
+  same design, 0.005 LSB apart.
+
 Comparator offset over 300 samples
 ----------------------------------
 
@@ -1793,6 +1876,19 @@ conversion): 2.02 nA, 2.33 nA and 11.35 nA at typical, slow and fast
 against the power-down current of 0.712 nA, 0.173 nA and 9.88 nA of a
 macro that never woke. The average power at the slower rates, computed with
 it, therefore reads high by up to that difference.
+
+In the clean-clone CI run of ``42a145f`` the wake-up bench read, at
+typical, slow and fast: the first code after each release equal to the
+settled code, VCM at the first instant -0.42 mV, -2.91 mV and -0.34 mV from
+VREF/2, and the wake-up 4.09 us at each corner; in the duty-cycled periods
+every code equal to the settled code, VCM -0.17 mV, -2.58 mV and -0.02 mV
+from its settled level, 39.15 pJ, 25.64 pJ and 66.25 pJ a conversion,
+2.02 nA, 2.33 nA and 11.35 nA of idle current, and 32.76 nW, 22.39 nW and
+66.10 nW computed for RATE = 7. The energy limit of 45 pJ and the power
+limit of 36 nW of the project's own rows at typical are the plan's
+figures, which the design meets by 13 % and 9 %. A conversion at the
+bottom input, -250 LSB, took 3 pJ more than one at the top input, and the
+rows take the larger.
 
 The controller's own DVDD power is not in these figures. It runs in
 Icarus and draws nothing in simulation, and it keeps clocking at 1.2 MHz

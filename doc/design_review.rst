@@ -593,7 +593,8 @@ run that covers each in the design.
        arrays) found 0 cycles everywhere, so H = 1.
      - Rows ``duty_code`` (0 LSB) and ``duty_vcm`` (±20 mV) of the
        wake-up bench at every corner, three duty-cycled conversions at
-       ±250 LSB against the settled codes, in @CIRUN@; the hold search's
+       ±250 LSB against the settled codes, in the clean-clone CI run of
+       ``42a145f``; the hold search's
        ten cases at H = 0 and H = 1 (design notes, Duty-cycled mode).
    * - S2
      - A separate duty-cycled bench would cost about as much as the
@@ -604,7 +605,7 @@ run that covers each in the design.
        releases in the same deck, so the reset and the settled codes are
        simulated once. A conversion costs about half of its former CPU
        (design notes, CI time), and CI is held at or below 9,000 s.
-     - The clean-clone run's total CPU, @CICPU@ in @CIRUN@.
+     - The clean-clone CI run of ``42a145f``: 5,600 s of CPU in all.
    * - S3
      - RATE from another clock domain, changed near a period's first edge,
        could be read as any word, and a metastable bit read differently by
@@ -666,7 +667,7 @@ hold the weaker points.
        high, which always comes before a release.
      - The controller bench's duty-cycle and PD groups (row
        ``logic_bench``), the reset test (row ``logic_reset``) and the flow
-       in @CIRUN@.
+       in the clean-clone CI run of ``42a145f``.
    * - D2
      - RATE bits whose changes are a cycle or more apart can be read, two
        samples running, as a word that was never set, which is then
@@ -684,7 +685,8 @@ hold the weaker points.
        hold-search-pin``), rows ``wake_first_code`` (0 LSB) and
        ``wake_vcm`` (±20 mV) judge it at every corner, and the bench times
        its RATE step from the fourth release.
-     - Rows ``wake_first_code`` and ``wake_vcm`` in @CIRUN@.
+     - Rows ``wake_first_code`` and ``wake_vcm`` in the clean-clone CI
+       run of ``42a145f``.
    * - D4
      - The README's power for the slowest rate is analog power only. The
        controller keeps clocking at 1.2 MHz through idle on DVDD, about

@@ -39,7 +39,7 @@ controller running in d_cosim under Icarus. The limits are the
 specification's, except the rows marked as the project's own.
 
 The figures come from one run of `.ci/run` on a clean clone of commit
-`dc0bb3e`, whose `signoff run` on `signoff/sar_adc.toml`,
+`42a145f`, whose `signoff run` on `signoff/sar_adc.toml`,
 `signoff/comparator.toml` and `signoff/cdac.toml` simulated each bench at
 each corner (typical: tt, 1.2 V, 27 °C; slow: ss, 1.08 V, 0 °C, wcs
 passives; fast: ff, 1.32 V, 70 °C, bcs passives). All three configurations
@@ -50,15 +50,20 @@ LVS a match (41 devices and 612 MIM units).
 |---|---|---|---|---|---|
 | code error, 8-point DC sweep at mid-code inputs (`converter`) | ≤ 1 LSB | 0 LSB | 0 LSB | 0 LSB | schematic, extracted comparator and arrays |
 | code error, 16 conversions of a -1 dBFS 6.25 kHz sine (`sine`) | ≤ 1 LSB | 1 LSB | | | schematic, extracted comparator and arrays |
-| analog power at 100 kS/s, AVDD and VREF (`converter`) | ≤ 10 µW | 3.561 µW | | | schematic, extracted comparator and arrays |
-| power-down current, AVDD and VREF, the larger of from reset and 10 µs to 20 µs after a conversion (`powerdown`) | ≤ 50 nA (stretch ≤ 10 nA at typical) | 0.712 nA | 0.173 nA | 9.88 nA | schematic, extracted comparator and arrays |
+| analog power at 100 kS/s, AVDD and VREF (`converter`) | ≤ 10 µW | 3.556 µW | | | schematic, extracted comparator and arrays |
+| power-down current, AVDD and VREF, the larger of from reset and 10 µs to 20 µs after a conversion (`powerdown`) | ≤ 50 nA (stretch ≤ 10 nA at typical) | 0.714 nA | 0.176 nA | 9.86 nA | schematic, extracted comparator and arrays |
 | the same at ff, 70 °C, 1.08 V (`powerdown`, own row) | ≤ 50 nA | | | 26.9 nA | schematic, extracted comparator and arrays |
-| wake-up, release to the first sampling instant whose code is within 2 LSB (`wakeup`) | ≤ 10 µs | 6.59 µs | 6.59 µs | 6.59 µs | schematic, extracted comparator and arrays |
-| VCM error at the first sampling instant after release (`wakeup`) | ± 20 mV (plan) | -0.26 mV | -0.09 mV | -0.33 mV | schematic, extracted comparator and arrays |
+| wake-up, release to the first sampling instant whose code is within 2 LSB (`wakeup`) | ≤ 10 µs | 4.09 µs | 4.09 µs | 4.09 µs | schematic, extracted comparator and arrays |
+| first code less settled code after each of four releases (`wakeup`, own row) | 0 | 0 | 0 | 0 | schematic, extracted comparator and arrays |
+| VCM less VREF/2 at the first sampling instant after each release (`wakeup`, own row) | ± 20 mV | -0.42 mV | -2.91 mV | -0.34 mV | schematic, extracted comparator and arrays |
+| duty-cycled code less settled code, three periods at RATE = 1 (`wakeup`, own row) | 0 | 0 | 0 | 0 | schematic, extracted comparator and arrays |
+| VCM at each duty-cycled sampling instant less its settled level (`wakeup`, own row) | ± 20 mV | -0.17 mV | -2.58 mV | -0.02 mV | schematic, extracted comparator and arrays |
+| analog energy of a duty-cycled conversion, wake included (`wakeup`, own row) | ≤ 45 pJ | 39.15 pJ | | | schematic, extracted comparator and arrays |
+| average analog power at RATE = 7 (781 S/s), computed from that energy and the idle power (`wakeup`, own row) | ≤ 36 nW | 32.76 nW | | | schematic, extracted comparator and arrays |
 | comparator offset, \|mean\| + 3σ of 30 samples (`comparator_offset`) | ≤ 12 mV | 3.45 mV | 3.46 mV | 3.46 mV | extracted |
 | comparator decision at 2 mV (`comparator_delay`) | ≤ 20 ns | | 4.88 ns | | extracted |
 | Vcm loop phase margin, worse load (`vcm_loop`) | ≥ 60° | 74.9° | 77.3° | 73.0° | schematic |
-| charge lost from a far top plate, one conversion at -231 LSB (`residue`, own row) | ± 0.25 LSB | 0.013 LSB | -0.009 LSB | 0.036 LSB | schematic, extracted comparator and arrays |
+| charge lost from a far top plate, one conversion at -231 LSB (`residue`, own row) | ± 0.25 LSB | 0.013 LSB | -0.007 LSB | 0.031 LSB | schematic, extracted comparator and arrays |
 | PD pulse in cycle 1 and PD mid-conversion: bad flagged codes (`pd_pulse`, own row) | 0 | 0 | | | schematic, extracted comparator and arrays |
 | LU.b and wide-metal spacing violations of the comparator and of the array (`rule_check`, own rows) | 0 | 0 and 0, 0 and 0 | | | layout |
 | worst bit group's capacitance to the top plate against its binary weight, without mismatch (`cdac`, own row of `signoff/cdac.toml`) | ≤ 0.05 LSB | 0.019 LSB | 0.018 LSB | 0.021 LSB | extracted array |
@@ -68,7 +73,7 @@ LVS a match (41 devices and 612 MIM units).
 | code less ideal after a 15 µs clock stop in cycle 3 at -250 LSB (`clock_stop`, own row) | ≤ 1 LSB | | | 1 LSB | schematic, extracted comparator and arrays, no node shunt |
 | controller bench failures and unknown outputs after reset (`logic`) | 0 and 0 | 0 and 0 | | | RTL in Icarus |
 | controller route violations, derate (`flow`) | 0, ≥ 5 % | 0, 5 % | | | stock OpenROAD flow |
-| controller setup and hold slack, slow and fast Liberty (`flow`) | ≥ 0 ns | | 28.87 ns, 0.271 ns | 29.53 ns, 0.114 ns | routed, OpenRCX wiring |
+| controller setup and hold slack, slow and fast Liberty (`flow`) | ≥ 0 ns | | 28.89 ns, 0.273 ns | 29.53 ns, 0.114 ns | routed, OpenRCX wiring |
 
 A code error counts whole codes at mid-code inputs, so 1 means the input
 moved more than half an LSB. Every bench judges the first conversion after
@@ -77,11 +82,11 @@ within 0.17 LSB of a code edge where the sine is steepest, and fit the
 comparator's aperture delay. The comparator has a self-timed reset, so
 its input pair no longer sits in inversion with a gate on a far top plate.
 Every converter bench runs at `method=gear reltol=1e-4 rshunt=1e13
-itl1=1000 pivtol=1e-18 pivrel=1e-6`, and the residue, the figure that
-rests most on a fraction of an LSB of charge, read 0.054 LSB at fast and
-0.0595 LSB at reltol = 1e-5 with the schematic arrays (design notes, CI
-time), and 0.036 LSB at fast with the extracted arrays and 0.0388 LSB
-there at reltol = 1e-5 (design notes, Capacitor arrays). The drawn
+itl1=1000 pivtol=1e-18 pivrel=1e-6` with `set xtrtol=7`, ngspice's own
+truncation-error factor, which it would otherwise drop to 1 for the
+controller's XSPICE devices. The residue, the figure that rests most on a
+fraction of an LSB of charge, read 0.0311 LSB at fast in CI and 0.0363 LSB
+there at the tighter factor of 1 (design notes, CI time). The drawn
 comparator is 27.1 µm × 20.6 µm (558 µm²).
 
 ![comparator layout](doc/comparator_layout.png)
@@ -114,8 +119,8 @@ clock-stop sweep (`make clock-stop`) and the model's records
 floating top plates leak, and the datasheet gives the longest stop and the
 lowest clock rate that keep the code within 1 LSB.
 
-`signoff/pending`, which CI prints, lists what is still open: CI's CPU is
-above the 9,000 s that the plan holds it to.
+`signoff/pending`, which CI prints, lists what is still open, and holds no
+open item.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide to
 the macro: ports, timing, power-down and wake-up, the electrical table,
@@ -137,9 +142,13 @@ application notes and integration.
 | DOUT8 to DOUT0 | out | DVDD | offset binary, DOUT8 the MSB, loaded at cycle 0, held through power-down |
 | VALID | out | DVDD | high for one cycle with each new result |
 
-The datasheet's Power-down and wake-up section gives the timing after PD
-falls in rising edges of CLK and the rule for raising PD after a
-conversion.
+After PD falls, the first sampling instant is the 5th rising edge of CLK
+(3.33 µs to 4.17 µs at 1.2 MHz) and the first VALID rises at the 15th
+(11.67 µs to 12.50 µs). At RATE = r from 1 to 7 the sampling instants are
+12 × 2^r cycles apart, the core wakes 3 cycles before each, and VALID rises
+10 cycles after it. The datasheet's Power-down and wake-up and
+Duty-cycled mode sections give this timing in full, with the rule for
+raising PD after a conversion and for changing RATE.
 
 ## Using the macro
 
@@ -173,8 +182,8 @@ Yosys (read_slang built in), and Python 3 with numpy and pytest.
 
 | command | what it does |
 |---|---|
-| `make` | builds the controller and the layouts and runs the converter's DC sweep at typical, printing each code (about 20 min, with a line each minute) |
-| `make example` | the example deck in plain ngspice (datasheet, Integration): three single conversions with power-down between them, at `EXAMPLE_CORNER` (typical, slow or fast), on the extracted comparator and arrays, printing each code, its ideal value and the code held through power-down, in about 7 min |
+| `make` | builds the controller and the layouts and runs the converter's DC sweep at typical, printing each code (about 4 min, with a line each minute) |
+| `make example` | the example deck in plain ngspice (datasheet, Integration): three single conversions with power-down between them, at `EXAMPLE_CORNER` (typical, slow or fast), on the extracted comparator and arrays, printing each code, its ideal value and the code held through power-down, in about 2 min |
 | `make test` | the test command of CI: builds the controller and the layout, runs the controller's Icarus test and the pytest tests, then `signoff run` on `signoff/sar_adc.toml`, `signoff/comparator.toml` and `signoff/cdac.toml`, and prints `signoff/pending` |
 | `make rtl-test` | the controller test with an ideal comparator |
 | `make layout` | draws the comparator and one side's capacitor array into `build/layout/comparator.gds` and `build/layout/cdac.gds` |
@@ -194,8 +203,9 @@ Yosys (read_slang built in), and Python 3 with numpy and pytest.
 `.ci/run` installs what CI needs (Debian's make, patch and python3-venv,
 numpy, pytest and klayout from PyPI into `build/venv`), calls `make test`
 and prints the CPU time of the whole run. It checks that OpenROAD, Yosys
-and `$FLOW_HOME` are there but does not install them. The run of `dc0bb3e`
-took 43 min 55 s of wall time and 15,997 s of CPU on 8 cores. The design notes
+and `$FLOW_HOME` are there but does not install them. The run of `42a145f`
+took 15 min 55 s of wall time and 5,600 s of CPU on 8 cores, within the
+9,000 s that CI is held to. The design notes
 (CI time) give each bench's time at each corner and the CPU of earlier
 runs.
 
