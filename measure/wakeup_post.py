@@ -70,10 +70,12 @@ def settled_code(settled, conversion):
     return same[-1].code
 
 
-def duty_cycled(table, vref, vdd, found, settled):
-    """Print the duty-cycled periods' codes, Vcm errors, energy and idle power."""
+def duty_cycled(table, vdd, found, settled, rises):
+    """Print the duty-cycled periods' codes, Vcm errors, energy and idle power.
+
+    rises are the times at which RATE0 rises, which must happen once.
+    """
     time = signal(table, "time")
-    rises = crossings(time, signal(table, "v(rate0_s)"), vdd / 2, rising=True)
     if rises.size != 1:
         raise WaveformError(f"RATE0 rises {rises.size} times, expected once")
     duty = [one for one in found if one.instant > rises[0]]
@@ -98,6 +100,7 @@ def duty_cycled(table, vref, vdd, found, settled):
 
     # Energy of each period and idle power before each wake
     power = analog_power(table)
+    current = -(signal(table, "i(vavdd)") + signal(table, "i(vvref)"))
     wakes = crossings(time, signal(table, "v(xadc.xcore.vcm_pd)"), vdd / 2, rising=False)
     ends = [before[-1].ready] + [one.ready for one in duty]
     energies, idle_powers, idle_currents = [], [], []
@@ -108,7 +111,6 @@ def duty_cycled(table, vref, vdd, found, settled):
         if wake[0] - PERIOD < start:
             raise WaveformError(f"the period from {start * 1e6:.3f} us has no whole idle cycle")
         idle_powers.append(integral(time, power, wake[0] - PERIOD, wake[0]) / PERIOD)
-        current = -(signal(table, "i(vavdd)") + signal(table, "i(vvref)"))
         idle_currents.append(integral(time, current, wake[0] - PERIOD, wake[0]) / PERIOD)
         energies.append(integral(time, power, start, end) - idle_powers[-1] * (end - start))
 
@@ -119,16 +121,17 @@ def duty_cycled(table, vref, vdd, found, settled):
               f" Vcm error {vcm_errors[number] * 1e3:+.2f} mV, energy {energies[number] * 1e12:.2f} pJ,"
               f" idle {idle_currents[number] * 1e9:.3f} nA ({idle_powers[number] * 1e9:.3f} nW)")
     energy, idle_power = max(energies), max(idle_powers)
+    averages = {}
     for rate in range(1, SLOWEST_RATE + 1):
         rate_hz = 1 / (12 * 2**rate * PERIOD)
-        print(f"RATE {rate}: {rate_hz:8.1f} S/s, average analog power {(energy * rate_hz + idle_power) * 1e9:8.2f} nW"
+        averages[rate] = energy * rate_hz + idle_power
+        print(f"RATE {rate}: {rate_hz:8.1f} S/s, average analog power {averages[rate] * 1e9:8.2f} nW"
               f" (computed from the energy and idle power above)")
     print(f"duty_code_error_lsb = {max(map(abs, code_errors))}")
     print(f"duty_vcm_error_mv = {max(vcm_errors, key=abs) * 1e3:.3f}")
     print(f"duty_energy_pj = {energy * 1e12:.3f}")
     print(f"duty_idle_na = {max(idle_currents) * 1e9:.4f}")
-    rate_hz = 1 / (12 * 2**SLOWEST_RATE * PERIOD)
-    print(f"duty_power_r{SLOWEST_RATE}_nw = {(energy * rate_hz + idle_power) * 1e9:.3f}")
+    print(f"duty_power_r{SLOWEST_RATE}_nw = {averages[SLOWEST_RATE] * 1e9:.3f}")
 
 
 def main():
@@ -155,7 +158,7 @@ def main():
     print(f"vcm_error_lsb = {max(map(abs, vcm_errors)) / lsb_of(vref):.3f}")
     print(f"wake_us = {max(wakes) * 1e6:.4f}")
     print(f"first_code_error_lsb = {max(map(abs, first_errors))}")
-    duty_cycled(table, vref, vdd, found, settled)
+    duty_cycled(table, vdd, found, settled, rises)
 
 
 if __name__ == "__main__":

@@ -15,7 +15,8 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.waveform import read_table, signal  # noqa: E402
+from measure.codes import PERIOD  # noqa: E402
+from measure.waveform import crossings, read_table, signal  # noqa: E402
 
 SIZE = (6.4, 3.2)
 DPI = 100
@@ -139,13 +140,12 @@ def duty_period(runs, out):
         sys.exit(f"datasheet_plots: no {path}")
     table = read_table(path)
     time = signal(table, "time")
-    valid = signal(table, "v(valid)")
-    rises = time[1:][(valid[1:] > 0.6) & (valid[:-1] <= 0.6)]
+    rises = crossings(time, signal(table, "v(valid)"), 0.6, rising=True)
     if rises.size < 2:
         sys.exit(f"datasheet_plots: {path} holds fewer than two VALID pulses")
 
     # Last whole period, from the VALID before it to a cycle after its own
-    start, end = rises[-2], rises[-1] + 1 / 1.2e6
+    start, end = rises[-2], rises[-1] + PERIOD
     shown = (time >= start) & (time <= end)
     micro = (time[shown] - start) * 1e6
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(SIZE[0], 4.0), sharex=True)
