@@ -44,7 +44,7 @@ module sar_ctrl (
     logic [2:0] hold;
     logic [8:0] trial;
     logic       sample_q, sample_late_q, convert_q, ready;
-    logic [2:0] rate_meta, rate_sync, rate_last, r;
+    logic [2:0] rate_meta, rate_sync, rate_last, r, next_r;
     logic [6:0] left, next_left;
     logic       period_end, next_awake, next_converting, idle_q, core_pd;
 
@@ -82,21 +82,20 @@ module sar_ctrl (
     // A period is 2^r frames of twelve cycles: idle frames, then the
     // conversion frame, whose last cycle ends the period.
     assign period_end = cycle == LAST_CYCLE && left == 7'd0;
+    assign next_r = period_end && rate_sync == rate_last ? rate_sync : r;
 
     always_comb begin
-        if (!period_end)
-            next_left = cycle == LAST_CYCLE ? left - 7'd1 : left;
-        else if (rate_sync == rate_last)
-            next_left = 7'((8'd1 << rate_sync) - 8'd1);
+        if (period_end)
+            next_left = 7'((8'd1 << next_r) - 8'd1);
         else
-            next_left = 7'((8'd1 << r) - 8'd1);
+            next_left = cycle == LAST_CYCLE ? left - 7'd1 : left;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             r <= 3'd0;
-        else if (!pd_sync && period_end && rate_sync == rate_last)
-            r <= rate_sync;
+        else if (!pd_sync)
+            r <= next_r;
     end
 
     // Wake the core DUTY_HOLD cycles before the conversion frame
