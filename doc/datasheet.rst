@@ -165,15 +165,24 @@ change just after the rising edge of cycle 0 and hold for one cycle, so take
 DOUT at the next rising edge of CLK while VALID is high. The controller's
 flow constrains them to arrive within half a period of the edge.
 
-The input is held by the array from the sampling instant on, so VINP and
-VINN may move freely from the rising edge of cycle 2 until cycle 0. The
-codes follow the input as it was an aperture delay before the sampling
+The array holds the input once the bottom switches open at the falling edge
+of cycle 2, so VINP and VINN may move from then until the rising edge of
+cycle 0. Keep them still in the half cycle after the sampling instant. The
+top plates already float then and follow the input, and a step of about
+full scale there drives them past the rails and moves the code. A copy of
+the converter bench with its inputs stepping between +250 and -250 LSB
+0.1 us after each sampling instant gave codes 11 LSB off at fast and 3 LSB
+off at typical, and the same steps 0.5 us after the instant gave exact
+codes at fast (schematic with the extracted comparator and arrays, runs
+outside CI).
+
+The codes follow the input as it was an aperture delay before the sampling
 instant, because the array's charging current flows through the top
 switches. That delay is 16.6 ns at typical, 112.5 ns at slow and 6.3 ns at
 fast, and it varies by at most 3.3 ns over the input range (schematic with
 the extracted comparator and the schematic arrays, ``signoff sim
-signoff/sar_adc.toml aperture``, before the arrays were drawn).
-A fixed delay costs no SNDR.
+signoff/sar_adc.toml aperture``, before the arrays were drawn). A fixed
+delay costs no SNDR.
 
 Power-down and wake-up
 ----------------------
@@ -602,11 +611,14 @@ Source impedance
   Each input charges about 1.5 pF through its bottom-plate switches during
   the sampling phase, two cycles (1.67 us) in steady conversion: 1.2 pF of
   array and about 0.3 pF of the array's bottom-plate wiring to VSS in its
-  extraction. All runs used a 1 kohm source on each input. To settle a
-  full-scale step to a tenth of an LSB the source and switch time constant
-  must stay below about 190 ns, which allows about 120 kohm of source
-  resistance. That is an estimate from the time constant and was not
-  simulated. Keep the source
+  extraction. The array's charge also flows through the top switches to
+  VCM, so while the array samples the top switches are in series with the
+  source and the bottom-plate switches. Every converter bench of the
+  project feeds each input through 1 kohm. A 100 kohm source on each input
+  fails to settle a full-scale step within 1 LSB at slow: in a copy of the
+  converter bench with its inputs stepping between +250 and -250 LSB 0.6 us
+  after each sampling instant, the codes were 2 LSB off (schematic with the
+  extracted comparator and arrays, a run outside CI). Keep the source
   low-impedance at the sampling instant, because a source that still moves
   then adds its own aperture error.
 

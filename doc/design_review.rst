@@ -391,6 +391,13 @@ the model, the controller's flow and the datasheet.
      - ``model_agreement`` with 3 samples at slow, 70 C, at the 1e12 shunt
        because the chosen setting finds no operating point there (every
        point within 1 LSB; 1, 8 and 1 points differ), design notes.
+   * - G8
+     - The datasheet let inputs move from the sampling instant and
+       estimated 120 kohm of source; steps 0.1 us after the instant, or
+       100 kohm at slow, moved codes.
+     - medium
+     - Datasheet, Conversion timing and Source impedance.
+     - Converter runs outside CI.
 
 Review of the top plates' charge and the integrator's view
 ----------------------------------------------------------
