@@ -418,6 +418,19 @@ CI within 9,000 s of CPU
   0.0363 LSB at ``xtrtol=1`` on a scratch copy of the configuration, the
   same design, 0.005 LSB apart.
 
+  The clean-clone run of ``.ci/run`` at ``5903204`` (the design of
+  ``42a145f``, two mends that changed no figure in their own runs, and
+  datasheet text) ended green with all three configurations at
+  ``SIGNOFF PASS``, but used 8,807 s of CPU (8,691 s user and 116 s system)
+  in 26 min 43 s, within the 9,000 s by 2 %. Its simulation runs took 1.5
+  to 1.9 times as long as in the run of ``42a145f`` (at typical, slow and
+  fast: wakeup 10.5, 11.5 and 10.2 min, converter 7.2, 7.6 and 6.6 min,
+  145.8 min in all against 91.8), and the flow half as long. The residue
+  deck at typical, run alone on the idle machine after it, took 1.1 min
+  against 0.6 min in the run of ``42a145f`` and read the same 0.0134 LSB,
+  so a thread of this machine ran about 1.8 times slower that day. On such
+  a machine CI has almost no room left under the 9,000 s.
+
 Comparator offset over 300 samples
 ----------------------------------
 
