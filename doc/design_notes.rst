@@ -181,7 +181,7 @@ CI within 9,000 s of CPU
      * - Bench
        - Runs
        - Minutes in all
-       - Each run (minutes)
+       - Each run at ``42a145f`` (minutes)
      * - wakeup
        - 3
        - 52.9
@@ -345,71 +345,87 @@ CI within 9,000 s of CPU
   ``signoff/pending``. The runs of ``signoff/sar_adc.toml`` add up to
   91.8 min (``python3 tools/run_times.py build/signoff/sar_adc``):
 
-  .. list-table:: Run times in the clean-clone CI run of ``42a145f``
+  .. list-table:: Run times in the clean-clone CI runs of ``42a145f`` and ``5903204``
      :header-rows: 1
 
      * - Bench
        - Runs
-       - Minutes in all
+       - Minutes at ``42a145f``
+       - Minutes at ``5903204``
        - Each run (minutes)
      * - wakeup
        - 3
        - 19.9
+       - 32.2
        - typical 6.5, slow 6.9, fast 6.5
      * - model_agreement
        - 3
        - 15.2
+       - 26.8
        - typical 5.0, slow 5.3, fast 4.9
      * - converter
        - 3
        - 13.8
+       - 21.3
        - typical 4.5, slow 4.9, fast 4.4
      * - model_sndr
        - 40
        - 9.2
+       - 13.8
        - 0.1 to 0.3
      * - sine
        - 1
        - 8.2
+       - 14.2
        - typical 8.2
      * - comparator_offset
        - 90
        - 8.0
+       - 12.1
        - 0.1
      * - flow
        - 1
        - 3.5
+       - 1.7
        - 3.5
      * - powerdown
        - 4
        - 3.2
+       - 5.6
        - typical 0.7, slow 0.9, fast 0.8, fast at 1.08 V 0.8
      * - pd_pulse
        - 1
        - 2.2
+       - 3.7
        - typical 2.2
      * - residue
        - 3
        - 1.8
+       - 3.1
        - 0.6 at each corner
      * - clock_stop
        - 1
        - 1.4
+       - 2.6
        - fast 1.4
      * - comparator_delay, vcm_loop, logic
        - 5
        - 0.4
+       - 0.7
        -
      * - fault cdac_ladder_swap (model_sndr)
        - 20
        - 4.1
+       - 6.5
        - 0.1 to 0.3
      * - fault divider_switch_polarity (powerdown)
        - 1
        - 0.7
+       - 1.2
        - fast at 1.08 V 0.7
      * - fault bottom_switch_edge (logic)
        - 1
+       - 0.2
        - 0.2
        -
 
@@ -419,17 +435,17 @@ CI within 9,000 s of CPU
   same design, 0.005 LSB apart.
 
   The clean-clone run of ``.ci/run`` at ``5903204`` (the design of
-  ``42a145f``, two mends that changed no figure in their own runs, and
-  datasheet text) ended green with all three configurations at
+  ``42a145f``, two mends whose only moved figures are the flow's slacks,
+  and datasheet text) ended green with all three configurations at
   ``SIGNOFF PASS``, but used 8,807 s of CPU (8,691 s user and 116 s system)
   in 26 min 43 s, within the 9,000 s by 2 %. Its simulation runs took 1.5
-  to 1.9 times as long as in the run of ``42a145f`` (at typical, slow and
-  fast: wakeup 10.5, 11.5 and 10.2 min, converter 7.2, 7.6 and 6.6 min,
-  145.8 min in all against 91.8), and the flow half as long. The residue
-  deck at typical, run alone on the idle machine after it, took 1.1 min
-  against 0.6 min in the run of ``42a145f`` and read the same 0.0134 LSB,
-  so a thread of this machine ran about 1.8 times slower that day. On such
-  a machine CI has almost no room left under the 9,000 s.
+  to 1.9 times as long as in the run of ``42a145f`` (table above; at
+  typical, slow and fast: wakeup 10.5, 11.5 and 10.2 min, converter 7.2,
+  7.6 and 6.6 min, 145.8 min in all against 91.8), and the flow half as
+  long. The residue deck at typical, run alone on the idle machine after
+  it, took 1.1 min against 0.6 min in the run of ``42a145f`` and read the
+  same 0.0134 LSB, so a thread of this machine ran about 1.8 times slower
+  that day. On such a machine CI has almost no room left under the 9,000 s.
 
 Comparator offset over 300 samples
 ----------------------------------
